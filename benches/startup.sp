@@ -1,0 +1,75 @@
+hurdlefree_gm power-up against a DC continuation from VDD/2, codes 32 and 63
+.include ../cells/gm_dac.spice
+.include ../cells/gm_inputs.spice
+.include ../cells/gm_switch.spice
+.include ../cells/gm_sum.spice
+.include ../cells/hurdlefree_gm.spice
+.options num_threads=1
+
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+ibias 0 ib dc 10u pwl(0 0 10u 10u)
+rib ib 0 10meg
+cib ib 0 1p
+
+* D5 is high at both codes; D0 to D4 follow vlow, which the control block sets
+vd5 d5s 0 dc {vdd} pwl(0 0 10u {vdd})
+rd5 d5s d5 10k
+vlow low 0 dc 0 pwl(0 0 10u 0)
+rd0 low d0 10k
+rd1 low d1 10k
+rd2 low d2 10k
+rd3 low d3 10k
+rd4 low d4 10k
+
+vcm cm 0 dc {vdd/2}
+rinp cm inp 1k
+cinp inp 0 10p
+rinn cm inn 1k
+cinn inn 0 10p
+vout out 0 dc {vdd/2}
+x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
+
+.control
+let vsup = @vdd[dc]
+let vmid = vsup/2
+let codes = 0
+while codes < 2
+  if codes = 1
+    alter vlow dc=$&vsup
+    alter @vlow[pwl] = [ 0 0 10u $&vsup ]
+  end
+
+  * half-steered points: each switch takes half its tail where the input meets its reference
+  alter vcm dc=$&vmid
+  op
+  let park = vector(3)
+  let park[0] = vmid
+  let park[1] = v(x1.xsw.vrefn)
+  let park[2] = v(x1.xsw.vrefp)
+
+  let k = 0
+  while k < 3
+    let vpark = park[k]
+    alter vcm dc=$&vpark
+    tran 20n 20u
+    meas tran idd_ramp avg i(vdd) from=18u to=20u
+    if k = 0
+      op
+    else
+      let stepv = 0.01
+      if vpark < vmid
+        let stepv = -0.01
+      end
+      dc vcm $&vmid $&vpark $&stepv
+    end
+    let idd_dc = i(vdd)[length(i(vdd))-1]
+    let error = 100*abs((idd_ramp - idd_dc)/idd_dc)
+    let idd_ua = -1e6*idd_dc
+    echo "idd_dc_ua = $&idd_ua"
+    echo "idd_error_pct = $&error"
+    let k = k + 1
+  end
+  let codes = codes + 1
+end
+.endc
+.end

@@ -1,0 +1,203 @@
+"""Command benches that search the trim code: trim and lpf. Both run under signoff."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gmcell import measure, trim
+from gmcell.ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_US = 40.0
+CHORD = 1e-3
+CM_STEP = 0.01
+
+
+class Environment:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"bench: signoff environment incomplete ({error})")
+
+    def lines(self, title, body):
+        return [title, f".include {self.header}", f".include {self.netlist}",
+                f".include {ROOT / 'cells' / 'hurdlefree_gm.spice'}", *body,
+                ".options num_threads=1"]
+
+
+def _common_sources():
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "ibias 0 ib 10u",
+        "rib ib 0 10meg",
+        "cib ib 0 1p",
+    ]
+    for bit in range(trim.BITS):
+        lines += [f"vd{bit} d{bit}s 0 dc 0", f"rd{bit} d{bit}s d{bit} 10k"]
+    return lines
+
+
+def held_output_circuit():
+    """Cell with OUT held at VDD/2; the input pair of sources gives a chord in .dc and +-0.5 V in .ac."""
+    return _common_sources() + [
+        "vcm cm 0 dc {vdd/2}",
+        "vinp inps cm dc 0 ac 0.5",
+        "rinp inps inp 1k",
+        "cinp inp 0 10p",
+        "vinn inns cm dc 0 ac 0.5 180",
+        "rinn inns inn 1k",
+        "cinn inn 0 10p",
+        "vout out 0 dc {vdd/2}",
+        "x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm",
+    ]
+
+
+def lowpass_circuit(step_mv=20.0, step_at=1e-6):
+    """First-order gm-C low-pass: INN on OUT, 5 pF MIM to VSS, a step on INP."""
+    return _common_sources() + [
+        f"vinp inps 0 pwl(0 {{vdd/2}} {step_at} {{vdd/2}} {step_at + 1e-9} {{vdd/2+{step_mv * 1e-3}}})",
+        "rinp inps inp 1k",
+        "cinp inp 0 10p",
+        "x1 vdd 0 inp out out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm",
+        "xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85",
+    ]
+
+
+def set_code(session, code, vdd):
+    for bit in range(trim.BITS):
+        level = vdd if code >> bit & 1 else 0.0
+        session.command(f"alter vd{bit} dc={level}")
+
+
+def gm_at_mid(session, code, vdd):
+    """Gm in uS at VDD/2 from an .ac at the operating point of the code."""
+    set_code(session, code, vdd)
+    session.command("op")
+    session.command("ac lin 1 1k 1k")
+    current = session.vector("vout#branch")[0]
+    return float(current.real) * 1e6
+
+
+def switch_gap(session, code, vdd):
+    """VREFP - VREFN at VDD/2 common mode."""
+    set_code(session, code, vdd)
+    session.command("op")
+    return float((session.vector("x1.xsw.vrefp") - session.vector("x1.xsw.vrefn"))[0])
+
+
+def cm_sweep(session, vdd, downward):
+    """Gm, I(VDD), V(SN), V(SP) and the drains along a .dc continuation of the common mode."""
+    low, high = 0.1, round(vdd - 0.1, 6)
+    span = f"{high} {low} {-CM_STEP}" if downward else f"{low} {high} {CM_STEP}"
+    result = {}
+    currents = []
+    for half in (CHORD / 2, -CHORD / 2):
+        session.command(f"alter vinp dc={half / 2}")
+        session.command(f"alter vinn dc={-half / 2}")
+        session.command(f"dc vcm {span}")
+        currents.append(session.vector("vout#branch"))
+        if half > 0:
+            for name, vector in (("vcm", "v-sweep"), ("idd", "vdd#branch"), ("sn", "x1.sn"), ("sp", "x1.sp"),
+                                 ("dn1", "x1.dn1"), ("dp1", "x1.dp1")):
+                result[name] = np.real(session.vector(vector))
+    session.command("alter vinp dc=0")
+    session.command("alter vinn dc=0")
+    result["gm_us"] = measure.gm_chord(currents[0], currents[1], CHORD) * 1e6
+    if downward:
+        result = {name: values[::-1] for name, values in result.items()}
+    return result
+
+
+def run_trim(env, session):
+    vdd = env.vdd
+    code, gm_mid, _ = trim.search(lambda c: gm_at_mid(session, c, vdd), TARGET_US)
+    return code, gm_mid
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def trim_bench():
+    env = Environment()
+    session = Session(env.lines("trim search and common-mode sweep", held_output_circuit() + [
+        ".options reltol=1e-6"]), env.folder / "ngspice.log")
+    vdd = env.vdd
+    code, gm_mid = run_trim(env, session)
+    gm_low = gm_at_mid(session, 0, vdd)
+    gm_high = gm_at_mid(session, trim.LAST_CODE, vdd)
+    gap_high = switch_gap(session, trim.LAST_CODE, vdd)
+    gap_trim = switch_gap(session, code, vdd)
+
+    set_code(session, code, vdd)
+    up = cm_sweep(session, vdd, downward=False)
+    down = cm_sweep(session, vdd, downward=True)
+    if not np.allclose(up["vcm"], down["vcm"], atol=1e-6):
+        raise SimulationError("up and down sweeps do not share their points")
+    ratio = measure.max_min_ratio(np.concatenate([up["gm_us"], down["gm_us"]]))
+    hysteresis = float(np.max(np.abs(up["gm_us"] - down["gm_us"])))
+    idd_max = float(np.max(np.abs(np.concatenate([up["idd"], down["idd"]]))))
+
+    figure("gm_mid_us", gm_mid)
+    figure("gm_ratio", ratio)
+    figure("code", code)
+    figure("gm_code0_us", gm_low)
+    figure("gm_code63_us", gm_high)
+    figure("gap_trim_mv", 1e3 * gap_trim)
+    figure("gap_code63_mv", 1e3 * gap_high)
+    figure("sp_minus_dp1_low_mv", 1e3 * (up["sp"][0] - up["dp1"][0]))
+    figure("sn_low_mv", 1e3 * up["sn"][0])
+    figure("dn1_minus_sn_high_mv", 1e3 * (up["dn1"][-1] - up["sn"][-1]))
+    figure("vdd_minus_sp_high_mv", 1e3 * (vdd - up["sp"][-1]))
+    figure("idd_max_ua", 1e6 * idd_max)
+    figure("gm_hysteresis_us", hysteresis)
+    figure("gm_min_us", float(np.min(np.concatenate([up["gm_us"], down["gm_us"]]))))
+    figure("gm_max_us", float(np.max(np.concatenate([up["gm_us"], down["gm_us"]]))))
+    with open(env.folder / "gm_sweep.csv", "w") as handle:
+        handle.write("vcm,gm_up_us,gm_down_us,idd_up_ua,sn_up,sp_up\n")
+        for row in zip(up["vcm"], up["gm_us"], down["gm_us"], 1e6 * up["idd"], up["sn"], up["sp"]):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    session.save_log()
+
+
+def lpf_bench():
+    env = Environment()
+    search = Session(env.lines("trim search", held_output_circuit()), env.folder / "ngspice_trim.log")
+    code, gm_mid = run_trim(env, search)
+    search.save_log()
+
+    step_at = 1e-6
+    session = Session(env.lines("trimmed gm-C low-pass step", lowpass_circuit(step_at=step_at)),
+                      env.folder / "ngspice_step.log")
+    set_code(session, code, env.vdd)
+    session.command("tran 2n 5u")
+    time = np.real(session.vector("time"))
+    output = np.real(session.vector("out"))
+    f3db = measure.f3db_from_step(time, output, step_at + 0.5e-9)
+    figure("code", code)
+    figure("gm_mid_us", gm_mid)
+    figure("f3db_mhz", f3db * 1e-6)
+    session.save_log()
+
+
+def main(argv):
+    benches = {"trim": trim_bench, "lpf": lpf_bench}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m gmcell.bench {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]]()
+    except (SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,98 @@
+"""Figures from the files that the decks write, printed as `name = value` for signoff."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gmcell import measure
+from gmcell.measure import MeasurementError
+
+CODES = (0, 32, 63)
+
+
+def read_columns(path, columns):
+    """Numeric columns of an ngspice wrdata file; every line must hold exactly `columns` numbers."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path.name} line {number}: not numbers") from None
+        if len(row) != columns:
+            raise MeasurementError(f"{path.name} line {number}: {len(row)} columns, expected {columns}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{path.name} is empty")
+    return np.array(rows)
+
+
+def read_named(path, names):
+    """`name value` lines, every name present once."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path.name} line {number}: not 'name value'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path.name}: no {', '.join(missing)}")
+    return values
+
+
+def follower(folder):
+    for code in CODES:
+        voltage = read_columns(folder / f"loop_voltage_code{code}.txt", 6)
+        current = read_columns(folder / f"loop_current_code{code}.txt", 3)
+        if not np.allclose(voltage[:, 0], current[:, 0]):
+            raise MeasurementError(f"code {code}: injection runs have different frequencies")
+        gain = measure.loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 4] + 1j * voltage[:, 5],
+                                 current[:, 1] + 1j * current[:, 2])
+        margin, crossing = measure.phase_margin(voltage[:, 0], gain)
+        print(f"unity_code{code}_mhz = {crossing * 1e-6:.6g}")
+        print(f"pm_deg = {margin:.6g}")
+
+
+def offset(folder):
+    values = read_named(folder / "offset_currents.txt", ("i_zero", "i_high", "i_low", "chord"))
+    gm = measure.gm_chord(values["i_high"], values["i_low"], values["chord"])[0]
+    print(f"gm_us = {gm * 1e6:.6g}")
+    print(f"vos_mv = {measure.offset_mv(values['i_zero'], gm):.6g}")
+
+
+def hd3(folder):
+    record = read_columns(folder / "output_current.txt", 2)
+    print(f"hd3_dbc = {measure.harmonic_dbc(record[:, 0], record[:, 1], 10e3):.6g}")
+
+
+def main(argv):
+    steps = {"follower": follower, "offset": offset, "hd3": hd3}
+    if len(argv) != 2 or argv[1] not in steps:
+        print(f"usage: python3 -m gmcell.post {'|'.join(steps)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        steps[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from gmcell import post
+from gmcell.measure import MeasurementError
+
+
+def test_offset_file(tmp_path, capsys):
+    (tmp_path / "offset_currents.txt").write_text("i_zero 4e-08\ni_high 2e-08\ni_low -2e-08\nchord 1e-3\n")
+    post.offset(tmp_path)
+    out = capsys.readouterr().out
+    assert "gm_us = 40" in out and "vos_mv = -1\n" in out
+
+
+@pytest.mark.parametrize("text", ["i_zero 4e-08\ni_high 2e-08\nchord 1e-3\n", "i_zero 4e-08 x\ni_high 1\ni_low 0\nchord 1e-3\n",
+                                  "i_zero four\ni_high 2e-08\ni_low -2e-08\nchord 1e-3\n"])
+def test_offset_file_bad(tmp_path, text):
+    (tmp_path / "offset_currents.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.offset(tmp_path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="not written"):
+        post.hd3(tmp_path)
+
+
+def test_columns_garbled(tmp_path):
+    (tmp_path / "a.txt").write_text("1 2\n3 x\n")
+    with pytest.raises(MeasurementError, match="line 2"):
+        post.read_columns(tmp_path / "a.txt", 2)
+    (tmp_path / "b.txt").write_text("1 2\n3 4 5\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        post.read_columns(tmp_path / "b.txt", 2)
+
+
+def _write_follower(folder, g=40e-6, c_out=5e-12):
+    frequency = np.logspace(2, 8, 121)
+    s = 2j * np.pi * frequency
+    y_driver, y_load = 1e-8 + s * c_out, s * 1e-15
+    v_load = y_driver / (y_driver + g + y_load)
+    v_driver = v_load - 1
+    i_probe = -y_load / (g + y_driver + y_load)
+    for code in post.CODES:
+        rows = np.column_stack([frequency, v_driver.real, v_driver.imag, frequency, v_load.real, v_load.imag])
+        np.savetxt(folder / f"loop_voltage_code{code}.txt", rows)
+        np.savetxt(folder / f"loop_current_code{code}.txt", np.column_stack([frequency, i_probe.real, i_probe.imag]))
+
+
+def test_follower_files(tmp_path, capsys):
+    _write_follower(tmp_path)
+    post.follower(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    margins = [float(line.split("=")[1]) for line in lines if line.startswith("pm_deg")]
+    unity = [float(line.split("=")[1]) for line in lines if line.startswith("unity_code0")]
+    assert margins == pytest.approx([90.0] * 3, abs=0.5)
+    assert unity[0] == pytest.approx(40e-6 / (2 * np.pi * 5e-12) * 1e-6, rel=0.01)
+
+
+def test_follower_missing_code(tmp_path):
+    _write_follower(tmp_path)
+    (tmp_path / "loop_current_code63.txt").unlink()
+    with pytest.raises(MeasurementError, match="code63"):
+        post.follower(tmp_path)
