@@ -1,0 +1,31 @@
+.subckt gm_inputs VDD VSS INP INN NBIAS PBIAS SN SP DN1 DN2 DP1 DP2
+
+* n pair, gm 18.7 uS at 0.95 uA tt, W set to match the p pair's gm at every corner
+XN1 DN1 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 DN2 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p pair, 2-4 um bin, gm 18.1 uS at 0.95 uA tt, gm/I levels off beyond this width
+XP1 DP1 INP SP SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
+XP2 DP2 INN SP SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
+
+* n tail, 4 units of I_DAC/8
+XTN1 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTN2 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTN3 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTN4 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* p tail, 8 units of I_DAC/16
+XTP1 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP2 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP3 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP4 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP5 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP6 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP7 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTP8 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire load
+cw_sn SN VSS 5f
+cw_sp SP VSS 5f
+
+.ends gm_inputs
