@@ -43,16 +43,19 @@ alter vd5 dc=$&vsup
 option temp=-40
 ac lin 1 1k 1k
 let gm_cold = real(i(vout))*1e6
+set gm_cold_s = "$&gm_cold"
 option temp=27
 ac lin 1 1k 1k
 let gm_room = real(i(vout))*1e6
+set gm_room_s = "$&gm_room"
 option temp=85
 ac lin 1 1k 1k
 let gm_hot = real(i(vout))*1e6
-let drift = 100*(gm_hot - gm_cold)/gm_room
-echo "gm_m40c_us = $&gm_cold"
-echo "gm_27c_us = $&gm_room"
-echo "gm_85c_us = $&gm_hot"
+set gm_hot_s = "$&gm_hot"
+let drift = 100*($gm_hot_s - $gm_cold_s)/$gm_room_s
+echo "gm_m40c_us = $gm_cold_s"
+echo "gm_27c_us = $gm_room_s"
+echo "gm_85c_us = $gm_hot_s"
 echo "drift_pct = $&drift"
 .endc
 .end

@@ -38,10 +38,12 @@ alter vd2 dc=0
 alter vd3 dc=$&vsup
 alter vd4 dc=$&vsup
 alter vd5 dc=0
-noise v(out) vinp dec 20 1k 10meg
+* ten points a decade from 10 kHz, so point 10 is 100 kHz
+noise v(out) vinp dec 10 10k 1meg
 setplot noise1
-meas noise vn_in find inoise_spectrum at=100k
-let vn_nv = vn_in*1e9
+let f_check = frequency[10]
+let vn_nv = inoise_spectrum[10]*1e9
+echo "noise_freq_hz = $&f_check"
 echo "vn_nv = $&vn_nv"
 .endc
 .end

@@ -46,17 +46,20 @@ alter vd4 dc=0
 alter vd5 dc=$&vsup
 op
 let i_zero = i(vout)
+set i_zero = "$&i_zero"
 alter vinp dc=0.25m
 alter vinn dc=-0.25m
 op
 let i_high = i(vout)
+set i_high = "$&i_high"
 alter vinp dc=-0.25m
 alter vinn dc=0.25m
 op
 let i_low = i(vout)
-echo "i_zero $&i_zero" > offset_currents.txt
-echo "i_high $&i_high" >> offset_currents.txt
-echo "i_low $&i_low" >> offset_currents.txt
+set i_low = "$&i_low"
+echo "i_zero $i_zero" > offset_currents.txt
+echo "i_high $i_high" >> offset_currents.txt
+echo "i_low $i_low" >> offset_currents.txt
 echo "chord 1e-3" >> offset_currents.txt
 .endc
 .end

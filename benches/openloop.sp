@@ -47,13 +47,14 @@ alter @vinn[acmag] = 0.5
 alter @vout[acmag] = 0
 ac lin 1 1 1
 let gm = real(i(vout))
+set gm_value = "$&gm"
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vout[acmag] = 1
 ac lin 1 1 1
 let gout = -real(i(vout))
-let gain = 20*log10(gm/gout)
-let gm_us = gm*1e6
+let gain = 20*log10($gm_value/gout)
+let gm_us = $gm_value*1e6
 let rout_mohm = 1e-6/gout
 echo "gm_code0_us = $&gm_us"
 echo "rout_code0_mohm = $&rout_mohm"
@@ -71,13 +72,14 @@ alter @vinn[acmag] = 0.5
 alter @vout[acmag] = 0
 ac lin 1 1 1
 let gm = real(i(vout))
+set gm_value = "$&gm"
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vout[acmag] = 1
 ac lin 1 1 1
 let gout = -real(i(vout))
-let gain = 20*log10(gm/gout)
-let gm_us = gm*1e6
+let gain = 20*log10($gm_value/gout)
+let gm_us = $gm_value*1e6
 let rout_mohm = 1e-6/gout
 echo "gm_code32_us = $&gm_us"
 echo "rout_code32_mohm = $&rout_mohm"
@@ -95,13 +97,14 @@ alter @vinn[acmag] = 0.5
 alter @vout[acmag] = 0
 ac lin 1 1 1
 let gm = real(i(vout))
+set gm_value = "$&gm"
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vout[acmag] = 1
 ac lin 1 1 1
 let gout = -real(i(vout))
-let gain = 20*log10(gm/gout)
-let gm_us = gm*1e6
+let gain = 20*log10($gm_value/gout)
+let gm_us = $gm_value*1e6
 let rout_mohm = 1e-6/gout
 echo "gm_code63_us = $&gm_us"
 echo "rout_code63_mohm = $&rout_mohm"

@@ -30,46 +30,49 @@ vout out 0 dc {vdd/2}
 x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
 
 .control
-let vsup = @vdd[dc]
-let vmid = vsup/2
-let codes = 0
-while codes < 2
-  if codes = 1
-    alter vlow dc=$&vsup
-    alter @vlow[pwl] = [ 0 0 10u $&vsup ]
+let supply = @vdd[dc]
+let middle = supply/2
+set vsup = "$&supply"
+set vmid = "$&middle"
+foreach code 32 63
+  if $code = 63
+    alter vlow dc=$vsup
+    alter @vlow[pwl] = [ 0 0 10u $vsup ]
   end
 
   * half-steered points: each switch takes half its tail where the input meets its reference
-  alter vcm dc=$&vmid
+  alter vcm dc=$vmid
   op
-  let park = vector(3)
-  let park[0] = vmid
-  let park[1] = v(x1.xsw.vrefn)
-  let park[2] = v(x1.xsw.vrefp)
+  let refn = v(x1.xsw.vrefn)
+  let refp = v(x1.xsw.vrefp)
+  set park0 = $vmid
+  set park1 = "$&refn"
+  set park2 = "$&refp"
 
-  let k = 0
-  while k < 3
-    let vpark = park[k]
-    alter vcm dc=$&vpark
+  foreach vpark $park0 $park1 $park2
+    alter vcm dc=$vpark
     tran 20n 20u
     meas tran idd_ramp avg i(vdd) from=18u to=20u
-    if k = 0
+    set idd_ramp_value = "$&idd_ramp"
+    if $vpark = $vmid
       op
+      let idd_dc = i(vdd)
     else
       let stepv = 0.01
-      if vpark < vmid
+      if $vpark < $vmid
         let stepv = -0.01
       end
-      dc vcm $&vmid $&vpark $&stepv
+      set step_value = "$&stepv"
+      dc vcm $vmid $vpark $step_value
+      let idd_dc = i(vdd)[length(i(vdd))-1]
     end
-    let idd_dc = i(vdd)[length(i(vdd))-1]
-    let error = 100*abs((idd_ramp - idd_dc)/idd_dc)
+    let error = 100*abs(($idd_ramp_value - idd_dc)/idd_dc)
     let idd_ua = -1e6*idd_dc
+    echo "code = $code"
+    echo "park_v = $vpark"
     echo "idd_dc_ua = $&idd_ua"
     echo "idd_error_pct = $&error"
-    let k = k + 1
   end
-  let codes = codes + 1
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 .subckt gm_inputs VDD VSS INP INN NBIAS PBIAS SN SP DN1 DN2 DP1 DP2
 
-* n pair, gm 18.7 uS at 0.95 uA tt, W set to match the p pair's gm at every corner
-XN1 DN1 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 DN2 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n pair, W/L 2 matches the p pair's gm at every corner, 18 um^2 keeps its offset near 1.8 mV
+XN1 DN1 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 DN2 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * p pair, 2-4 um bin, gm 18.1 uS at 0.95 uA tt, gm/I levels off beyond this width
 XP1 DP1 INP SP SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58

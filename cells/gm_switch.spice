@@ -1,8 +1,8 @@
 .subckt gm_switch VDD VSS NBIAS PBIAS SN SP
 
 * n switch, two n pair devices so it carries the whole tail at the pair's density
-XSN1 PMIRROR VREFN SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN2 PMIRROR VREFN SN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 PMIRROR VREFN SN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSN2 PMIRROR VREFN SN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pmos mirror into SP, k = 5/4, units of I_B/4 at L=2 for matching
 * the rail tail gives about 0.95 I_B, so the p pair (near ic 0.2, gm ~ I^0.92) gets 2.2 I_B and twice its gm
@@ -42,7 +42,7 @@ XRNS4 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.5
 XRNS5 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNS6 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNS7 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRN VREFN VREFN NFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN VREFN VREFN NFOOT VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRNT1 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT2 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT3 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

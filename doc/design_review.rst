@@ -19,16 +19,19 @@ that nothing does yet.
      - ss_cold and sf at 1.62 V, -40 C, code 63: the lvt PMOS threshold shift closes the
        gap VREFP - VREFN, both switches conduct and Gm bumps by up to 1.9 times
      - breaks gm_ratio, risks a latched state
-     - tails near weak inversion, pairs at IC near 0.5 with k = 1.5, P pair in the 2 um to
-       4 um length bin, replica margins of 25 mV
-     - trim bench figures gap_trim_mv and gap_code63_mv at every corner. The crossings run
-       (sf at 1.62 V, -40 C) is not built yet.
+     - tails near weak inversion, P pair in the 2 um to 4 um length bin, replica margins of
+       about 25 mV. The pairs came out near IC 0.2, so the mirror ratio is k = 5/4 rather
+       than the 1.5 planned for IC 0.5 (see the design failures).
+     - trim bench figures gap_trim_mv and gap_code63_mv at every corner: smallest gap
+       178 mV at ss_cold, code 63. The crossings (sf at 1.62 V, -40 C) have not been run,
+       and stand in the pending list.
    * - DR2
      - ff_hot, Vcm = 0.1 V: SP near 0.37 V while a strong-inversion bottom mirror holds the
        P drains near 0.28 V, so the P pair leaves saturation
      - breaks gm_ratio
      - bottom mirror at V_DSAT of at most 0.13 V at 10 uA, VBNC keeps the P drains below 0.2 V
-     - trim bench figures sp_minus_dp1_low_mv and dn1_minus_sn_high_mv at every corner
+     - trim bench figures sp_minus_dp1_low_mv and dn1_minus_sn_high_mv at every corner:
+       at least 214 mV (ff_hot) and 457 mV (ff_hot)
    * - DR3
      - tt, offset at 0.3 V and 1.5 V measured as a follower: OUT leaves the summing stage's
        range and the loop gain scales the offset down
@@ -47,14 +50,15 @@ that nothing does yet.
        17 mV above V_DSAT
      - breaks rail headroom
      - each switch is two pair devices
-     - trim bench figures sn_low_mv and vdd_minus_sp_high_mv at every corner
+     - trim bench figures sn_low_mv and vdd_minus_sp_high_mv at every corner: at least
+       117 mV (ss_cold) and 113 mV (ss_hot)
    * - DR6
      - separate .op points cannot show a latched branch, and the switch loop needs a
        start-up row
      - hides DR1
      - common-mode sweeps by .dc continuation up and down; start-up bench and row
-     - trim bench figure gm_hysteresis_us (largest up-down difference); startup bench and
-       the startup row at every corner
+     - trim bench figure gm_hysteresis_us (largest up-down difference, at most 1.2 nS);
+       startup bench and the startup row at every corner (largest error 0.57%, ss_hot)
    * - DR7
      - gm_trim loads a partial word on UPD during shifting, and after RST_N mid-load
      - breaks the glitch-free code guarantee
@@ -65,10 +69,14 @@ that nothing does yet.
      - CI time budget left out configurations, extractions and faults
      - breaks the CI time budget
      - a CPU table per configuration with every rerun counted
-     - CPU times of each bench per corner and of the whole CI run in the CPU time record
+     - CPU times of each bench per corner and of the whole CI run in the CPU time record.
+       Faults, extractions and drawn blocks are not built yet, so
+       their share is not measured.
    * - DR9
      - ss_hot, code 63: with the nominal point at code 27 the trim range stops short of
        44 uS
      - budget margin
      - nominal point near code 24
-     - trim bench figures gm_code0_us and gm_code63_us at every corner
+     - trim bench figures gm_code0_us and gm_code63_us at every corner: code 0 gives at
+       most 29.3 uS (ff_cold) and code 63 at least 57.8 uS (ss_hot), and the picked code is
+       22 at tt
