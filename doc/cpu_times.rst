@@ -3,9 +3,8 @@ CPU time record
 
 Each bench's CPU time (user plus system, in seconds) was taken by ``/usr/bin/time`` around
 ``signoff sim signoff/hurdlefree_gm.toml BENCH --corner CORNER`` on this machine (8 cores,
-one ngspice thread a run). A signoff run repeats SKY130's .lib read for every run, which
-``signoff sim`` avoids, so a whole run costs somewhat more than the sum below. The whole CI
-run is timed by .ci/run itself.
+one ngspice thread a run). The whole CI run was timed around .ci/run, which also prints its
+own time.
 
 .. list-table:: CPU seconds per bench and corner
    :header-rows: 1
@@ -88,7 +87,8 @@ run is timed by .ci/run itself.
      -
      - 5
 
-The sum is about 2100 CPU seconds (35 CPU minutes). The startup bench takes 42% of it, most
+The sum is about 2100 CPU seconds (35 CPU minutes). The whole CI run below took less, 1734 CPU
+seconds, and the difference was not traced. The startup bench takes 42% of it, most
 at ff, where its 20 us transients with a 20 ns step limit run six times. The offset bench's
 150 samples run in parallel, so its 644 CPU seconds took 116 s of wall time.
 
@@ -104,6 +104,10 @@ Whole CI run
    * - Run
      - CPU
      - Wall
-   * - CI_RUN
-     - CI_CPU
-     - CI_WALL
+   * - .ci/run on a clean clone of d64fcea, with an empty HOME
+     - 1734 s (user 1670 s, system 64 s)
+     - 376 s
+
+The signoff run inside it took 370 s of wall time on 8 cores and ended SIGNOFF OPEN with 9
+of 15 specification items passed and the 6 others in the pending list. It does not run the
+drift bench, since no row uses it.
