@@ -140,7 +140,8 @@ def trim_bench():
     down = cm_sweep(session, vdd, downward=True)
     if not np.allclose(up["vcm"], down["vcm"], atol=1e-6):
         raise SimulationError("up and down sweeps do not share their points")
-    ratio = measure.max_min_ratio(np.concatenate([up["gm_us"], down["gm_us"]]))
+    gm_both = np.concatenate([up["gm_us"], down["gm_us"]])
+    ratio = measure.max_min_ratio(gm_both)
     hysteresis = float(np.max(np.abs(up["gm_us"] - down["gm_us"])))
     idd_max = float(np.max(np.abs(np.concatenate([up["idd"], down["idd"]]))))
 
@@ -157,8 +158,8 @@ def trim_bench():
     figure("vdd_minus_sp_high_mv", 1e3 * (vdd - up["sp"][-1]))
     figure("idd_max_ua", 1e6 * idd_max)
     figure("gm_hysteresis_us", hysteresis)
-    figure("gm_min_us", float(np.min(np.concatenate([up["gm_us"], down["gm_us"]]))))
-    figure("gm_max_us", float(np.max(np.concatenate([up["gm_us"], down["gm_us"]]))))
+    figure("gm_min_us", float(np.min(gm_both)))
+    figure("gm_max_us", float(np.max(gm_both)))
     with open(env.folder / "gm_sweep.csv", "w") as handle:
         handle.write("vcm,gm_up_us,gm_down_us,idd_up_ua,sn_up,sp_up\n")
         for row in zip(up["vcm"], up["gm_us"], down["gm_us"], 1e6 * up["idd"], up["sn"], up["sp"]):
