@@ -5,6 +5,9 @@ The architecture was reviewed before design work by reviewers who were given onl
 specification and the plan. Each finding below was fixed in the plan before any circuit was
 drawn. The last column names what covers the finding in the project as it stands, or says
 that nothing does yet.
+The figures in that column are from the schematic, printed by ``signoff sim
+signoff/hurdlefree_gm.toml BENCH --corner CORNER`` at each of the five corners on the same
+tree as the README's results.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,11 @@ Design failures
 Each failure met while the first circuit was built and simulated is listed here with its cause
 and the change that mended it. Failures that are still open say so.
 
+Every figure below is from the schematic. The offset figures come from ``signoff sim
+signoff/hurdlefree_gm.toml offset --corner tt``. The others come from the block deck named in
+the row's first column, run by ``make block-NAME`` on the cell as it stood before its fix. Those
+block runs were not kept.
+
 Circuit
 -------
 
@@ -15,7 +20,7 @@ Circuit
      - Failure
      - Cause
      - Fix
-   * - gm_inputs
+   * - gm_inputs (offset bench)
      - Offset sigma 6.34 mV at 1.5 V common mode, over the 5 mV limit, in the offset bench
        at tt with 50 samples. 2.44 mV at 0.3 V and 3.46 mV at 0.9 V.
      - The N pair was W = 2 um, L = 1 um. nfet_01v8_lvt has a threshold mismatch
@@ -24,40 +29,40 @@ Circuit
      - N pair, N switch and the VREFN replica device resized to W = 6 um, L = 3 um. The
        W/L and so the inversion level are unchanged, and 18 um^2 brings the pair's share
        near 1.8 mV.
-   * - gm_inputs
+   * - gm_inputs (gm_in_sweep)
      - The P pair could not reach the 20 uS per pair of the plan at 0.95 uA.
      - gm/I of pfet_01v8_lvt in the 2 um to 4 um bin levels off near 19.6 /V, so the pair
        sits near IC 0.2 rather than 0.5.
      - Accepted. The DAC range places 40 uS near code 24 with both pairs at 18 uS to 19 uS,
        and the switch ratio follows the lower inversion level (next row).
-   * - gm_switch
+   * - gm_switch (gm_in_sweep)
      - Gm ratio up to 1.26 over common mode with the mirror ratio k = 3/2 of the plan.
      - At IC near 0.2 the pairs' gm rises almost linearly with current, so 2.5 I_B gives
        well over twice the gm.
      - k = 5/4, from four units of I_B/4 into five. The tail at the rail also gives only
        about 0.95 I_B, which the ratio takes into account.
-   * - gm_sum
+   * - gm_sum (gm_sum_op)
      - The top sources carried 4.9 uA, not 6 uA.
      - The VBP diode in the summing-stage bias ran at a different current density from
        the top sources.
      - VBP diode resized to the top sources' density.
-   * - gm_sum
+   * - gm_sum (gm_sum_op)
      - Output resistance 24 MOhm with the P drains at 0.10 V.
      - The bottom mirror's V_DS was too small to keep it saturated.
      - VBNC raised, so the bottom mirror gets more V_DS while the P drains stay below
        0.2 V.
-   * - gm_dac
+   * - gm_dac (gm_dac_code)
      - A single narrow (W = 1 um) reference sink drifted 12% over the corners against the
        IBIAS diode.
      - Narrow-width threshold shift, which the kit varies with process and temperature.
      - Four IBIAS-sized units in series, which track the diode to 2%.
-   * - gm_dac
+   * - gm_dac (gm_dac_code)
      - With 32 reference units the unit current came out 2.85% low, and 40 uS fell above
        the nominal point near code 24 that keeps the top of the range clear at ss_hot.
-     - The reference units and the output units do not sit at the same drain voltage.
-     - 27 reference units (I_u about 78 nA). The trim bench picks code 22 at tt and code 29
-       at ss_hot.
-   * - gm_dac
+     - Not traced to one device. The reference was rescaled instead.
+     - 27 reference units (I_u about 78 nA). The trim bench (signoff sim trim) picks code 22
+       at tt and code 29 at ss_hot.
+   * - gm_dac (gm_dac_code)
      - The P tail runs up to 10.5% above its ideal share at ff_hot.
      - The PBIAS sink's drain voltage differs from the tail's.
      - Open. The trim code absorbs it at VDD/2, and the Gm ratio at ff_hot stays within its
@@ -74,7 +79,7 @@ Benches and measurements
      - Failure
      - Cause
      - Fix
-   * - gm_inputs block bench
+   * - gm_in_sweep block deck
      - Gm from a chord came out twice the .ac value.
      - The current step was divided by half the chord's span.
      - Divided by the whole span; gmcell.measure.gm_chord is tested against a straight
@@ -94,11 +99,11 @@ Benches and measurements
      - A loop over parked inputs could not index vectors or expand device names.
      - ngspice expands neither $&vec[$index] nor @m.$name inside foreach.
      - Each parked voltage is written to its own set variable before the loop.
-   * - gm_dac block bench
+   * - gm_dac_code block deck
      - Mismatch runs repeated the same draw.
      - The bench set no seed.
      - The bench sets a fixed seed in its options.
-   * - gm_switch block bench
+   * - gm_in_sweep block deck, fs
      - Isolated non-converged points at fs, 1.62 V, -40 C near 0 V common mode.
      - Not found yet. The points are isolated in the sweep.
      - Open until the crossings are run. The trim bench's .dc continuation at the five
