@@ -107,7 +107,10 @@ Whole CI run
    * - .ci/run on a clean clone of d64fcea, with an empty HOME
      - 1734 s (user 1670 s, system 64 s)
      - 376 s
+   * - .ci/run on a clean clone of 9c9b2da, with an empty HOME
+     - 1532 s (user 1458 s, system 75 s)
+     - 308 s
 
-The signoff run inside it took 370 s of wall time on 8 cores and ended SIGNOFF OPEN with 9
-of 15 specification items passed and the 6 others in the pending list. It does not run the
+The signoff run inside the 9c9b2da run took 304 s of wall time on 8 cores and ended SIGNOFF
+OPEN with 9 of 15 specification items passed and the 6 others in the pending list. It does not run the
 drift bench, since no row uses it.
