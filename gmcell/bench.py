@@ -114,8 +114,7 @@ def cm_sweep(session, vdd, downward):
     return result
 
 
-def run_trim(env, session):
-    vdd = env.vdd
+def run_trim(session, vdd):
     code, gm_mid, _ = trim.search(lambda c: gm_at_mid(session, c, vdd), TARGET_US)
     return code, gm_mid
 
@@ -129,7 +128,7 @@ def trim_bench():
     session = Session(env.lines("trim search and common-mode sweep", held_output_circuit() + [
         ".options reltol=1e-6"]), env.folder / "ngspice.log")
     vdd = env.vdd
-    code, gm_mid = run_trim(env, session)
+    code, gm_mid = run_trim(session, vdd)
     gm_low = gm_at_mid(session, 0, vdd)
     gm_high = gm_at_mid(session, trim.LAST_CODE, vdd)
     gap_high = switch_gap(session, trim.LAST_CODE, vdd)
@@ -170,7 +169,7 @@ def trim_bench():
 def lpf_bench():
     env = Environment()
     search = Session(env.lines("trim search", held_output_circuit()), env.folder / "ngspice_trim.log")
-    code, gm_mid = run_trim(env, search)
+    code, gm_mid = run_trim(search, env.vdd)
     search.save_log()
 
     step_at = 1e-6
