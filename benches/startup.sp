@@ -58,13 +58,16 @@ foreach code 32 63
       op
       let idd_dc = i(vdd)
     else
-      let stepv = 0.01
-      if $vpark < $vmid
-        let stepv = -0.01
-      end
+      * the step is cut by 100 ppm so that its six printed digits never carry the last
+      * point past the parked voltage, where ngspice would drop it
+      let span = $vpark - $vmid
+      let stepv = 0.9999*span/ceil(abs(span)/0.01)
       set step_value = "$&stepv"
       dc vcm $vmid $vpark $step_value
-      let idd_dc = i(vdd)[length(i(vdd))-1]
+      let last = length(i(vdd)) - 1
+      let idd_dc = i(vdd)[last]
+      let park_dc = v(cm)[last]
+      echo "park_dc_v = $&park_dc"
     end
     let error = 100*abs(($idd_ramp_value - idd_dc)/idd_dc)
     let idd_ua = -1e6*idd_dc

@@ -31,12 +31,12 @@ own time.
      - 52
      - 188
    * - startup
-     - 142
-     - 66
-     - 101
-     - 279
-     - 304
-     - 892
+     - 90
+     - 39
+     - 56
+     - 164
+     - 170
+     - 519
    * - openloop
      - 8
      - 8
@@ -87,10 +87,13 @@ own time.
      -
      - 5
 
-The sum is about 2100 CPU seconds (35 CPU minutes). The whole CI run below took less, 1734 CPU
-seconds, and the difference was not traced. The startup bench takes 42% of it, most
-at ff, where its 20 us transients with a 20 ns step limit run six times. The offset bench's
-150 samples run in parallel, so its 644 CPU seconds took 116 s of wall time.
+The startup row was timed after its .dc continuation was made to end at the parked voltage,
+and the other rows before, on decks and cells that the change left as they were. Before the
+change the startup bench was timed at 892 CPU seconds over the five corners, and the cause of
+the difference was not traced. The sum is about 1730 CPU seconds (29 CPU minutes). The startup
+bench takes 30% of it, most at ff, where its 20 us transients with a 20 ns step limit run six
+times. The offset bench's 150 samples run in parallel, so its 644 CPU seconds took 116 s of
+wall time.
 
 Faults, extracted netlists, the model and the logic and flow benches are not built yet, so
 their share of the plan's budget is not measured.

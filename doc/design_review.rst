@@ -61,7 +61,7 @@ tree as the README's results.
      - hides DR1
      - common-mode sweeps by .dc continuation up and down; start-up bench and row
      - trim bench figure gm_hysteresis_us (largest up-down difference, at most 1.2 nS);
-       startup bench and the startup row at every corner (largest error 0.57%, ss_hot)
+       startup bench and the startup row at every corner (largest error 0.018%, ss_cold)
    * - DR7
      - gm_trim loads a partial word on UPD during shifting, and after RST_N mid-load
      - breaks the glitch-free code guarantee

@@ -4,10 +4,10 @@ Design failures
 Each failure met while the first circuit was built and simulated is listed here with its cause
 and the change that mended it. Failures that are still open say so.
 
-Every figure below is from the schematic. The offset figures come from ``signoff sim
-signoff/hurdlefree_gm.toml offset --corner tt``. The others come from the block deck named in
-the row's first column, run by ``make block-NAME`` on the cell as it stood before its fix. Those
-block runs were not kept.
+Every figure below is from the schematic. The offset and startup figures come from ``signoff
+sim signoff/hurdlefree_gm.toml BENCH --corner CORNER`` with the bench named in the row's first
+column, before and after its fix. The others come from the block deck named in that column, run
+by ``make block-NAME`` on the cell as it stood before its fix. Those block runs were not kept.
 
 Circuit
 -------
@@ -95,6 +95,15 @@ Benches and measurements
      - ngspice's meas works only on tran, dc, sp and ac plots.
      - Ten points a decade from 10 kHz, so the spectrum's point 10 is 100 kHz, which the
        deck prints beside the noise.
+   * - startup
+     - The supply current error after power-up read 0.34% at tt and up to 0.57% at
+       ss_hot, nearly all of it at the half-steered points.
+     - The .dc continuation stepped 10 mV from VDD/2 and stopped at the last whole step
+       short of the parked voltage, up to 10 mV away, where the supply current already
+       differs by a few tenths of a percent.
+     - The step divides the span exactly, cut by 100 ppm so that rounding never drops the
+       last point, and the deck prints that point as park_dc_v. The error is now at most
+       0.018% (ss_cold).
    * - startup
      - A loop over parked inputs could not index vectors or expand device names.
      - ngspice expands neither $&vec[$index] nor @m.$name inside foreach.

@@ -213,11 +213,11 @@ Low-pass and start-up
      - 1.411
      - 1.455
    * - idd_error_pct, worst
-     - 0.34
-     - 0.44
-     - 0.57
-     - 0.17
-     - 0.55
+     - 0.0037
+     - 0.018
+     - 0.0040
+     - 0.0030
+     - 0.0039
 
 f_3dB moves with the MIM capacitor's corner (high C at ss, low C at ff) while Gm stays
 trimmed.

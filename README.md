@@ -45,7 +45,7 @@ Every figure comes from the schematic (kit devices with junction areas and estim
 | phase_margin | follower on 5 pF, codes 0, 32, 63 | at least 65 deg | 84.5 deg | 83.2 deg, ff_hot | follower |
 | offset | sigma of 50 samples, 0.3, 0.9, 1.5 V | at most 5 mV | 2.61 mV (1.5 V) | tt only | offset |
 | power | code 32, worst common mode | at most 200 uW | 95.5 uW | tt only | power |
-| startup | supply current error after power-up | at most 5% | 0.34% | 0.57%, ss_hot | startup |
+| startup | supply current error after power-up | at most 5% | 0.0037% | 0.018%, ss_cold | startup |
 | lpf_tt | f_3dB of the trimmed gm-C low-pass | 1.209 to 1.337 MHz | 1.276 MHz | tt only | lpf |
 | lpf | f_3dB with the capacitor's corner | 1.018 to 1.528 MHz | 1.276 MHz | 1.455 MHz, ff_hot | lpf |
 | model_gm | model against transistors | at most 5% | not built | | pending |
