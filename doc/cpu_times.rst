@@ -113,7 +113,12 @@ Whole CI run
    * - .ci/run on a clean clone of 9c9b2da, with an empty HOME
      - 1532 s (user 1458 s, system 75 s)
      - 308 s
+   * - .ci/run on a clean clone of ccaa85f, with an empty HOME
+     - 1347 s (user 1281 s, system 66 s)
+     - 275 s
 
-The signoff run inside the 9c9b2da run took 304 s of wall time on 8 cores and ended SIGNOFF
-OPEN with 9 of 15 specification items passed and the 6 others in the pending list. It does not run the
+The signoff run inside the ccaa85f run took 270 s of wall time on 8 cores and ended SIGNOFF
+OPEN with 9 of 15 specification items passed and the 6 others in the pending list. Its
+report's worst figure of every row, and its trim, lpf, gain, phase margin and start-up figures
+at each corner, agree with the README and the results by corner. It does not run the
 drift bench, since no row uses it.

@@ -83,7 +83,7 @@ Gaps and headroom are in mV, Gm in uS, current in uA.
      - 41.52
      - 44.05
      - 41.02
-     - 45.78
+     - 45.77
      - 41.74
    * - gm_code0_us
      - 25.53
