@@ -5,7 +5,7 @@ VDD ?= 1.8
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff block-%
+.PHONY: all lpf test pytest signoff crossings mismatch block-%
 
 all: lpf
 
@@ -22,6 +22,15 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# records outside CI: shortest benches at the crossings, hand-over under mismatch
+CROSSINGS := sf_cold,fs_cold,ff_hot_low,ss_cold_lowrc,ff_cold_highrc,ss_cold_high
+
+crossings:
+	signoff sim benches/crossings/crossings.toml trim follower startup --corner $(CROSSINGS) --out build/crossings
+
+mismatch:
+	signoff sim benches/mismatch/mismatch.toml trim startup --corner tt --samples 30 --out build/mismatch
 
 block-%: benches/block/%.sp
 	mkdir -p build/block/$*-$(CORNER)-$(TEMP)

@@ -10,9 +10,11 @@ from gmcell import measure, trim
 from gmcell.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = "hurdlefree_gm"
 TARGET_US = 40.0
 CHORD = 1e-3
 CM_STEP = 0.01
+RESET_CODE = 32
 
 
 class Environment:
@@ -26,9 +28,34 @@ class Environment:
             raise SystemExit(f"bench: signoff environment incomplete ({error})")
 
     def lines(self, title, body):
-        return [title, f".include {self.header}", f".include {self.netlist}",
-                f".include {ROOT / 'cells' / 'hurdlefree_gm.spice'}", *body,
+        cells = [f".include {path}" for path in missing_cells(self.netlist)]
+        return [title, f".include {self.header}", f".include {self.netlist}", *cells, *body,
                 ".options num_threads=1"]
+
+
+def defined_subcircuits(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SystemExit(f"bench: cannot read {path} ({error})")
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def missing_cells(netlist):
+    """Schematics of the cells that the signoff netlist does not define, the top cell last.
+
+    ngspice keeps the first definition of a subcircuit, so a listed (drawn) block's own
+    schematic must never follow its extracted netlist.
+    """
+    defined = defined_subcircuits(netlist)
+    paths = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        if path.stem == TOP:
+            continue
+        if path.stem.lower() not in defined:
+            paths.append(path)
+    return paths + [ROOT / "cells" / f"{TOP}.spice"]
 
 
 def _common_sources():
@@ -129,6 +156,7 @@ def trim_bench():
         ".options reltol=1e-6"]), env.folder / "ngspice.log")
     vdd = env.vdd
     code, gm_mid = run_trim(session, vdd)
+    gm_reset = gm_at_mid(session, RESET_CODE, vdd)
     gm_low = gm_at_mid(session, 0, vdd)
     gm_high = gm_at_mid(session, trim.LAST_CODE, vdd)
     gap_high = switch_gap(session, trim.LAST_CODE, vdd)
@@ -147,6 +175,7 @@ def trim_bench():
     figure("gm_mid_us", gm_mid)
     figure("gm_ratio", ratio)
     figure("code", code)
+    figure("gm_code32_us", gm_reset)
     figure("gm_code0_us", gm_low)
     figure("gm_code63_us", gm_high)
     figure("gap_trim_mv", 1e3 * gap_trim)
