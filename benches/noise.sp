@@ -38,12 +38,11 @@ alter vd2 dc=0
 alter vd3 dc=$&vsup
 alter vd4 dc=$&vsup
 alter vd5 dc=0
-* ten points a decade from 10 kHz, so point 10 is 100 kHz
-noise v(out) vinp dec 10 10k 1meg
+* one point at 100 kHz, with each device's share kept in the noise1 plot
+noise v(out) vinp lin 1 100k 100k 1
 setplot noise1
-let f_check = frequency[10]
-let vn_nv = inoise_spectrum[10]*1e9
-echo "noise_freq_hz = $&f_check"
+let vn_nv = inoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
+print all > noise_contributors.txt
 .endc
 .end

@@ -29,8 +29,8 @@ XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.
 XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode replica, so the diode sees the top sources' vsd
 XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* one third of a top source, 2.1 uA here gives 6 uA there
-XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a third of a top source's W/L, trimmed by 5% for the diode's lower vsd, 2.1 uA gives 6 uA there
+XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3.8 L=4.8 ad=1.1 as=1.1 pd=8.18 ps=8.18
 
 * vbpc leg
 * 1.0 uA, four half-width IBIAS units in series
@@ -40,12 +40,12 @@ XSB9 sb_c3 IBIAS sb_c2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.
 XSB10 VBPC IBIAS sb_c3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pmos cascode replica at its 5 uA density
 XSB11 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* edge of saturation, sets the top sources' vsd near 0.25 v
-XSB12 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* edge of saturation, sets the top sources' vsd near 0.37 v, above their 0.23 v vdsat
+XSB12 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbnc leg
 * 1.4 uA from vbp
-XSB13 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4.8 L=2.4 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XSB13 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.28 L=4.8 ad=0.66 as=0.66 pd=5.14 ps=5.14
 * nmos cascode replica at its 5 uA density
 XSB14 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=7.5 L=3 ad=2.18 as=2.18 pd=16.08 ps=16.08
 * edge of saturation, sets dp near 0.15 v

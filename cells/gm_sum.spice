@@ -1,10 +1,11 @@
 .subckt gm_sum VDD VSS DN1 DN2 DP1 DP2 VBP VBPC VBNC OUT
 
 * top sources
-* 6 uA at vdsat 0.11 to 0.14 v, 58 um^2 for the offset share
-XMT1 DN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2.4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 6 uA at vdsat 0.23 v, so half the gm and noise current of a weak-inversion source
+* 58 um^2 for the offset share
+XMT1 DN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * matched to XMT1
-XMT2 DN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2.4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMT2 DN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pmos cascodes
 * 2 to 6 uA, l = 2 for a gm ro near 140
@@ -19,10 +20,11 @@ XMNC1 MIRROR VBNC DP1 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.5
 XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * bottom mirror
-* vdsat 0.11 v at 10 uA, 48 um^2 for the offset share
-XMB1 DP1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* vdsat near 0.09 v at 10 uA, 48 um^2 for the offset share
+* lvt, whose flicker noise power at 100 khz is under 2% of nfet_01v8's at this size
+XMB1 DP1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * matched to XMB1
-XMB2 DP2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2 DP2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * wire load
 cw_mirror MIRROR VSS 5f

@@ -167,3 +167,51 @@ def harmonic_dbc(time, value, fundamental, order=3):
     if first <= 0:
         raise MeasurementError("no fundamental")
     return 20 * math.log10(max(amplitude(order), 1e-30) / first)
+
+
+def excess_phase(frequency, gain, at):
+    """Phase lag of the loop gain beyond an integrator's -90 degrees at one frequency, in degrees.
+
+    The phase is interpolated on a log frequency axis. Positive means more lag than -90.
+    """
+    frequency = _array(frequency, "frequency", minimum=2)
+    gain = _array(gain, "gain", minimum=2)
+    if frequency.shape != gain.shape:
+        raise MeasurementError("frequency and gain differ in length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency does not rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at} Hz lies outside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasurementError("loop gain is not positive at the lowest frequency (sign of the loop)")
+    return float(-90.0 - np.interp(math.log10(at), np.log10(frequency), phase))
+
+
+def noise_shares(entries):
+    """Each noise source's share of the output noise power, largest first.
+
+    entries maps ngspice's noise1 names (onoise.<kind>.<instance>[.<part>]) to output noise
+    densities in V/rtHz. A name that extends another by one field is a part of it (.id,
+    .1overf, ...); the others are whole sources. Returns (source, share, flicker share) tuples,
+    where the flicker share is the source's own .1overf power over its whole power.
+    """
+    if not entries:
+        raise MeasurementError("no noise entries")
+    densities = {}
+    for name, value in entries.items():
+        if not name.startswith("onoise.") or name == "onoise_spectrum":
+            continue
+        if value is None or not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"noise entry {name} is {value}")
+        densities[name] = value
+    sources = [name for name in densities if name.rsplit(".", 1)[0] not in densities]
+    total = sum(densities[name] ** 2 for name in sources)
+    if not sources or total <= 0:
+        raise MeasurementError("no noise source with a density above zero")
+    shares = []
+    for name in sources:
+        power = densities[name] ** 2
+        flicker = densities.get(name + ".1overf", 0.0) ** 2
+        shares.append((name[len("onoise."):], power / total, flicker / power if power > 0 else 0.0))
+    return sorted(shares, key=lambda item: -item[1])

@@ -10,6 +10,8 @@ from gmcell import measure
 from gmcell.measure import MeasurementError
 
 CODES = (0, 32, 63)
+F_UNITY = 1.273e6
+NOISE_RANKED = 3
 
 
 def read_columns(path, columns):
@@ -66,6 +68,7 @@ def follower(folder):
         margin, crossing = measure.phase_margin(voltage[:, 0], gain)
         print(f"unity_code{code}_mhz = {crossing * 1e-6:.6g}")
         print(f"pm_deg = {margin:.6g}")
+        print(f"excess_code{code}_deg = {measure.excess_phase(voltage[:, 0], gain, F_UNITY):.6g}")
 
 
 def offset(folder):
@@ -75,13 +78,38 @@ def offset(folder):
     print(f"vos_mv = {measure.offset_mv(values['i_zero'], gm):.6g}")
 
 
+def noise(folder):
+    """Shares of the largest contributors to the output noise power at 100 kHz."""
+    path = folder / "noise_contributors.txt"
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    entries = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[1] != "=":
+            raise MeasurementError(f"{path.name} line {number}: not 'name = value'")
+        try:
+            entries[fields[0]] = float(fields[2])
+        except ValueError:
+            raise MeasurementError(f"{path.name} line {number}: not a number") from None
+    ranked = measure.noise_shares(entries)
+    if len(ranked) < NOISE_RANKED:
+        raise MeasurementError(f"only {len(ranked)} noise sources")
+    for place, (source, share, flicker) in enumerate(ranked[:NOISE_RANKED], 1):
+        print(f"contributor {place}: {source}")
+        print(f"noise_share{place}_pct = {100 * share:.4g}")
+        print(f"noise_flicker{place}_pct = {100 * flicker:.4g}")
+
+
 def hd3(folder):
     record = read_columns(folder / "output_current.txt", 2)
     print(f"hd3_dbc = {measure.harmonic_dbc(record[:, 0], record[:, 1], 10e3):.6g}")
 
 
 def main(argv):
-    steps = {"follower": follower, "offset": offset, "hd3": hd3}
+    steps = {"follower": follower, "offset": offset, "hd3": hd3, "noise": noise}
     if len(argv) != 2 or argv[1] not in steps:
         print(f"usage: python3 -m gmcell.post {'|'.join(steps)}", file=sys.stderr)
         return 2

@@ -150,3 +150,50 @@ def test_harmonic_bad_input():
         measure.harmonic_dbc(time, np.sin(2 * np.pi * 1e4 * time), 1e4)
     with pytest.raises(MeasurementError):
         measure.harmonic_dbc(time, np.full(3, 1.0), 1e4)
+
+
+def test_excess_phase_of_a_second_pole():
+    frequency = np.logspace(2, 8, 241)
+    s = 2j * np.pi * frequency
+    gain = 1e3 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 20e6))
+    expected = math.degrees(math.atan(1.273e6 / 20e6)) - (90 - math.degrees(math.atan(1.273e6 / 1e3)))
+    assert measure.excess_phase(frequency, gain, 1.273e6) == pytest.approx(expected, abs=0.05)
+    assert measure.excess_phase(frequency, gain, 1.273e6) == pytest.approx(3.6, abs=0.1)
+    faster = 1e3 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 40e6))
+    assert measure.excess_phase(frequency, faster, 1.273e6) < measure.excess_phase(frequency, gain, 1.273e6)
+
+
+@pytest.mark.parametrize("at", [50.0, 2e8])
+def test_excess_phase_outside_sweep(at):
+    frequency = np.logspace(2, 8, 61)
+    with pytest.raises(MeasurementError):
+        measure.excess_phase(frequency, 1e3 / (1 + 2j * np.pi * frequency / 1e3), at)
+
+
+def test_excess_phase_inverted_loop():
+    frequency = np.logspace(2, 8, 61)
+    with pytest.raises(MeasurementError, match="sign"):
+        measure.excess_phase(frequency, -1e3 / (1 + 2j * np.pi * frequency / 1e3), 1e6)
+
+
+def test_noise_shares_known_split_both_orders():
+    entries = {
+        "onoise.m.x1.a.msky": 3e-8, "onoise.m.x1.a.msky.id": math.sqrt(5e-16), "onoise.m.x1.a.msky.1overf": 2e-8,
+        "onoise.m.x1.b.msky": 4e-8, "onoise.m.x1.b.msky.id": 4e-8, "onoise.m.x1.b.msky.1overf": 0.0,
+        "onoise_spectrum": 5e-8,
+    }
+    ranked = measure.noise_shares(entries)
+    assert [name for name, _, _ in ranked] == ["m.x1.b.msky", "m.x1.a.msky"]
+    assert ranked[0][1] == pytest.approx(16 / 25)
+    assert ranked[1][1] == pytest.approx(9 / 25)
+    assert ranked[1][2] == pytest.approx(4 / 9)
+    assert ranked[0][2] == pytest.approx(0.0)
+    swapped = dict(entries, **{"onoise.m.x1.a.msky": 4e-8, "onoise.m.x1.b.msky": 3e-8})
+    assert [name for name, _, _ in measure.noise_shares(swapped)] == ["m.x1.a.msky", "m.x1.b.msky"]
+
+
+@pytest.mark.parametrize("entries", [{}, {"onoise_spectrum": 1e-8}, {"onoise.r.r1": float("nan")},
+                                     {"onoise.r.r1": -1e-9}, {"onoise.r.r1": 0.0}])
+def test_noise_shares_bad_input(entries):
+    with pytest.raises(MeasurementError):
+        measure.noise_shares(entries)

@@ -62,3 +62,41 @@ def test_follower_missing_code(tmp_path):
     (tmp_path / "loop_current_code63.txt").unlink()
     with pytest.raises(MeasurementError, match="code63"):
         post.follower(tmp_path)
+
+
+def _write_noise(folder, text):
+    (folder / "noise_contributors.txt").write_text(text)
+
+
+def test_noise_file(tmp_path, capsys):
+    _write_noise(tmp_path, "frequency = 1.0e+05\ninoise_spectrum = 7e-08\n"
+                 "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.a.msky.1overf = 3e-08\n"
+                 "onoise.m.x1.b.msky = 4e-08\nonoise.r.x1.r1 = 1e-09\n")
+    post.noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "contributor 1: m.x1.b.msky" in out
+    assert "noise_share1_pct = 63.97" in out
+    assert "noise_share2_pct = 35.99" in out
+    assert "noise_flicker2_pct = 100" in out
+
+
+@pytest.mark.parametrize("text", ["onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky 4e-08\nonoise.r.r1 = 1e-9\n",
+                                  "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = four\nonoise.r.r1 = 1e-9\n",
+                                  "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = 4e-08\n"])
+def test_noise_file_bad(tmp_path, text):
+    _write_noise(tmp_path, text)
+    with pytest.raises(MeasurementError):
+        post.noise(tmp_path)
+
+
+def test_noise_file_missing(tmp_path):
+    with pytest.raises(MeasurementError, match="not written"):
+        post.noise(tmp_path)
+
+
+def test_follower_excess_phase(tmp_path, capsys):
+    _write_follower(tmp_path)
+    post.follower(tmp_path)
+    excess = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("excess")]
+    assert len(excess) == 3
+    assert excess == pytest.approx([0.0] * 3, abs=0.5)
