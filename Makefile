@@ -1,11 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff crossings mismatch block-%
+.PHONY: all lpf test pytest signoff layout plots crossings mismatch block-%
 
 all: lpf
 
@@ -13,15 +14,33 @@ all: lpf
 lpf:
 	signoff sim signoff/hurdlefree_gm.toml lpf --corner tt
 
-test: pytest signoff
+test: pytest layout signoff
+
+# gm_inputs, gm_switch and gm_sum into build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side on the machine's cores; each keeps its own log and time
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/ci
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( /usr/bin/time -f "$$name: cpu %U s user, %S s system, wall %e s" -o build/ci/$$name.time \
+	        signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "==== signoff run $$config"; cat build/ci/$$name.log; \
+	    [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "==== time of each configuration"; cat build/ci/*.time; exit $$status
+
+# pictures of the drawn blocks
+plots: layout
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/gds doc/plots
 
 # records outside CI: shortest benches at the crossings, hand-over under mismatch
 CROSSINGS := sf_cold,fs_cold,ff_hot_low,ss_cold_lowrc,ff_cold_highrc,ss_cold_high

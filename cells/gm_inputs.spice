@@ -24,8 +24,4 @@ XTP6 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps
 XTP7 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTP8 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire load
-cw_sn SN VSS 5f
-cw_sp SP VSS 5f
-
 .ends gm_inputs

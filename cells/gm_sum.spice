@@ -26,7 +26,4 @@ XMB1 DP1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=
 * matched to XMB1
 XMB2 DP2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* wire load
-cw_mirror MIRROR VSS 5f
-
 .ends gm_sum

@@ -61,12 +61,4 @@ XRPT5 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.5
 XRPT6 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT7 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire load
-cw_pmirror PMIRROR VSS 2f
-cw_nmirror NMIRROR VSS 2f
-cw_vrefn VREFN VSS 5f
-cw_vrefp VREFP VSS 5f
-cw_nfoot NFOOT VSS 2f
-cw_pfoot PFOOT VSS 2f
-
 .ends gm_switch

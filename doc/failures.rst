@@ -1,13 +1,16 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was built and simulated is listed here with its cause
+Each failure met while the circuit was built, simulated and drawn is listed here with its cause
 and the change that mended it. Failures that are still open say so.
 
-Every figure below is from the schematic. The offset and startup figures come from ``signoff
+Every figure in the first two tables is from the schematic. The offset and startup figures come from ``signoff
 sim signoff/hurdlefree_gm.toml BENCH --corner CORNER`` with the bench named in the row's first
 column, before and after its fix. The others come from the block deck named in that column, run
 by ``make block-NAME`` on the cell as it stood before its fix. Those block runs were not kept.
+The noise row's figures come from ``signoff sim signoff/hurdlefree_gm.toml noise follower
+--corner tt``, before the change on the cells of commit 332f206 and after it on the resized
+schematic, before the summing stage was drawn.
 
 Circuit
 -------
@@ -67,6 +70,23 @@ Circuit
      - The PBIAS sink's drain voltage differs from the tail's.
      - Open. The trim code absorbs it at VDD/2, and the Gm ratio at ff_hot stays within its
        limit, so no row is lost.
+   * - gm_sum (noise bench)
+     - Input noise 106.2 nV/rtHz at 100 kHz at tt, against the 60 nV/rtHz stretch row.
+       The bottom mirror XMB2 and XMB1 gave 40.1% and 40.0% of the output noise power,
+       57% of it flicker, and the top source XMT1 gave 6.2%. The follower's excess phase
+       at 1.273 MHz was 3.88, 3.64 and 3.65 deg at codes 0, 32 and 63.
+     - nfet_01v8 at W = 24 um, L = 2 um has a large flicker coefficient, and the
+       weak-inversion top sources (W = 24 um, L = 2.4 um) have a high gm for their current.
+     - One attempt, made before the block was drawn. Bottom mirror to nfet_01v8_lvt at the
+       same W and L, so its flicker falls to 2.5% of its noise and its capacitance, and
+       with it the mirror pole, is unchanged. Top sources to W = 12 um, L = 4.8 um (same
+       area, V_DSAT 0.23 V), with the VBP diode, the VBNC leg's source and the VBPC edge
+       device in gm_dac resized so that the top sources keep 6 uA and 0.37 V of V_SD.
+       Noise 69.7 nV/rtHz, XMB2 and XMB1 32.8% each (thermal), XMT1 8.5%. Excess phase
+       3.78, 3.55 and 3.56 deg. Offset sigma 3.37 mV worst (0.3 V), up from 2.61 mV.
+       The row stays unmet: the mirror's thermal noise alone is about 57 nV/rtHz, and a
+       lower gm there needs more than the 0.13 V of V_DSAT at 10 uA that DR2 allows, or
+       less than the 6 uA that the top sources need at code 63.
 
 Benches and measurements
 ------------------------

@@ -82,14 +82,19 @@ def loop_gain(v_driver, v_load, i_probe):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+def _response(frequency, gain):
     frequency = _array(frequency, "frequency", minimum=2)
     gain = _array(gain, "gain", minimum=2)
     if frequency.shape != gain.shape:
         raise MeasurementError("frequency and gain differ in length")
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("frequency does not rise")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+    frequency, gain = _response(frequency, gain)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain is below 1 at the lowest frequency")
@@ -174,12 +179,7 @@ def excess_phase(frequency, gain, at):
 
     The phase is interpolated on a log frequency axis. Positive means more lag than -90.
     """
-    frequency = _array(frequency, "frequency", minimum=2)
-    gain = _array(gain, "gain", minimum=2)
-    if frequency.shape != gain.shape:
-        raise MeasurementError("frequency and gain differ in length")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency does not rise")
+    frequency, gain = _response(frequency, gain)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasurementError(f"{at} Hz lies outside the sweep")
     phase = np.degrees(np.unwrap(np.angle(gain)))

@@ -1,0 +1,43 @@
+"""Draws gm_inputs, gm_switch and gm_sum into one GDS a block.
+
+Usage: draw_core.py [FOLDER] [BLOCK ...]   (default build/gds and all three)
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import draw_inputs  # noqa: E402
+import draw_sum  # noqa: E402
+import draw_switch  # noqa: E402
+
+BLOCKS = {
+    "gm_inputs": draw_inputs.draw,
+    "gm_switch": draw_switch.draw,
+    "gm_sum": draw_sum.draw,
+}
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else HERE.parent / "build" / "gds"
+    names = argv[2:] or list(BLOCKS)
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown:
+        print(f"draw_core: no block {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        BLOCKS[name](layout, HERE.parent / "cells" / f"{name}.spice")
+        layout.write(str(folder / f"{name}.gds"))
+        print(f"wrote {folder / f'{name}.gds'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
