@@ -152,10 +152,10 @@ def figure(name, value):
 
 def trim_bench():
     env = Environment()
-    # the down sweep starts from a fresh operating point near VDD-0.1 V, which at ff_cold
-    # needs more than the default 100 iterations
+    # near VDD-0.1 V at ff_cold the down sweep's fresh operating point and its next steps
+    # need more than the default 100 and 50 iterations, or they fall back to a transient op
     session = Session(env.lines("trim search and common-mode sweep", held_output_circuit() + [
-        ".options reltol=1e-6 itl1=1000"]), env.folder / "ngspice.log")
+        ".options reltol=1e-6 itl1=1000 itl2=500"]), env.folder / "ngspice.log")
     vdd = env.vdd
     code, gm_mid = run_trim(session, vdd)
     gm_reset = gm_at_mid(session, RESET_CODE, vdd)
