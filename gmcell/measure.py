@@ -215,3 +215,27 @@ def noise_shares(entries):
         flicker = densities.get(name + ".1overf", 0.0) ** 2
         shares.append((name[len("onoise."):], power / total, flicker / power if power > 0 else 0.0))
     return sorted(shares, key=lambda item: -item[1])
+
+
+def noise_groups(shares):
+    """Shares of noise_shares summed over the devices of one model in one subcircuit.
+
+    An extracted block gives each finger a name of its own, so a matched pair or a mirror is
+    only seen whole as the sum of its fingers. Returns (subcircuit model, share, flicker share)
+    tuples, largest first.
+    """
+    if not shares:
+        raise MeasurementError("no noise sources to group")
+    groups = {}
+    for source, share, flicker in shares:
+        fields = source.split(".")
+        if len(fields) < 3:
+            raise MeasurementError(f"noise source {source} has no instance path")
+        if fields[-1].startswith("msky130"):
+            key = f"{'.'.join(fields[1:-2])} {fields[-1][1:]}"
+        else:
+            key = f"{'.'.join(fields[1:-1])} {fields[0]}"
+        total, flickering = groups.get(key, (0.0, 0.0))
+        groups[key] = (total + share, flickering + share * flicker)
+    ranked = [(key, total, flickering / total if total > 0 else 0.0) for key, (total, flickering) in groups.items()]
+    return sorted(ranked, key=lambda item: -item[1])

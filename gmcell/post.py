@@ -79,7 +79,7 @@ def offset(folder):
 
 
 def noise(folder):
-    """Shares of the largest contributors to the output noise power at 100 kHz."""
+    """Shares of the largest contributors to the output noise power at 100 kHz, by model and subcircuit."""
     path = folder / "noise_contributors.txt"
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
@@ -94,7 +94,7 @@ def noise(folder):
             entries[fields[0]] = float(fields[2])
         except ValueError:
             raise MeasurementError(f"{path.name} line {number}: not a number") from None
-    ranked = measure.noise_shares(entries)
+    ranked = measure.noise_groups(measure.noise_shares(entries))
     if len(ranked) < NOISE_RANKED:
         raise MeasurementError(f"only {len(ranked)} noise sources")
     for place, (source, share, flicker) in enumerate(ranked[:NOISE_RANKED], 1):

@@ -197,3 +197,23 @@ def test_noise_shares_known_split_both_orders():
 def test_noise_shares_bad_input(entries):
     with pytest.raises(MeasurementError):
         measure.noise_shares(entries)
+
+
+def test_noise_groups_sum_fingers_both_orders():
+    shares = [("m.x1.xsum.x0.msky130_fd_pr__nfet_01v8_lvt", 0.3, 0.1),
+              ("m.x1.xsum.x9.msky130_fd_pr__nfet_01v8_lvt", 0.3, 0.3),
+              ("m.x1.xin.xn1.msky130_fd_pr__nfet_01v8_lvt", 0.35, 0.0),
+              ("r.x1.xdac.r1", 0.05, 0.0)]
+    for order in (shares, shares[::-1]):
+        ranked = measure.noise_groups(order)
+        assert ranked[0][0] == "x1.xsum sky130_fd_pr__nfet_01v8_lvt"
+        assert ranked[0][1] == pytest.approx(0.6)
+        assert ranked[0][2] == pytest.approx(0.2)
+        assert ranked[1][0] == "x1.xin sky130_fd_pr__nfet_01v8_lvt"
+        assert ranked[2] == ("x1.xdac r", pytest.approx(0.05), 0.0)
+
+
+@pytest.mark.parametrize("shares", [[], [("m", 1.0, 0.0)], [("m.x1", 1.0, 0.0)]])
+def test_noise_groups_bad_input(shares):
+    with pytest.raises(MeasurementError):
+        measure.noise_groups(shares)

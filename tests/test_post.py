@@ -70,11 +70,12 @@ def _write_noise(folder, text):
 
 def test_noise_file(tmp_path, capsys):
     _write_noise(tmp_path, "frequency = 1.0e+05\ninoise_spectrum = 7e-08\n"
-                 "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.a.msky.1overf = 3e-08\n"
-                 "onoise.m.x1.b.msky = 4e-08\nonoise.r.x1.r1 = 1e-09\n")
+                 "onoise.m.x1.xsum.xa.msky130_fd_pr__nfet_01v8 = 3e-08\n"
+                 "onoise.m.x1.xsum.xa.msky130_fd_pr__nfet_01v8.1overf = 3e-08\n"
+                 "onoise.m.x1.xin.xb.msky130_fd_pr__pfet_01v8 = 4e-08\nonoise.r.x1.r1 = 1e-09\n")
     post.noise(tmp_path)
     out = capsys.readouterr().out
-    assert "contributor 1: m.x1.b.msky" in out
+    assert "contributor 1: x1.xin sky130_fd_pr__pfet_01v8" in out
     assert "noise_share1_pct = 63.97" in out
     assert "noise_share2_pct = 35.99" in out
     assert "noise_flicker2_pct = 100" in out
