@@ -35,25 +35,36 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
-def read_named(path, names):
-    """`name value` lines, every name present once."""
+def read_pairs(path, separator=None):
+    """Lines of a name and a number, with the separator word between them where one is given."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
+    shape = f"name {separator} value" if separator else "name value"
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
+        if separator:
+            if len(fields) != 3 or fields[1] != separator:
+                raise MeasurementError(f"{path.name} line {number}: not '{shape}'")
+            fields = [fields[0], fields[2]]
         try:
             if len(fields) != 2:
                 raise ValueError
             values[fields[0]] = float(fields[1])
         except ValueError:
-            raise MeasurementError(f"{path.name} line {number}: not 'name value'") from None
+            raise MeasurementError(f"{path.name} line {number}: not '{shape}'") from None
+    return values
+
+
+def read_named(path, names):
+    """`name value` lines, every name present once."""
+    values = read_pairs(path)
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasurementError(f"{path.name}: no {', '.join(missing)}")
+        raise MeasurementError(f"{Path(path).name}: no {', '.join(missing)}")
     return values
 
 
@@ -80,20 +91,7 @@ def offset(folder):
 
 def noise(folder):
     """Shares of the largest contributors to the output noise power at 100 kHz, by model and subcircuit."""
-    path = folder / "noise_contributors.txt"
-    if not path.exists():
-        raise MeasurementError(f"{path.name} was not written")
-    entries = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3 or fields[1] != "=":
-            raise MeasurementError(f"{path.name} line {number}: not 'name = value'")
-        try:
-            entries[fields[0]] = float(fields[2])
-        except ValueError:
-            raise MeasurementError(f"{path.name} line {number}: not a number") from None
+    entries = read_pairs(folder / "noise_contributors.txt", "=")
     ranked = measure.noise_groups(measure.noise_shares(entries))
     if len(ranked) < NOISE_RANKED:
         raise MeasurementError(f"only {len(ranked)} noise sources")
