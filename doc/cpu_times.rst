@@ -1,6 +1,50 @@
 CPU time record
 ===============
 
+Configurations
+--------------
+
+CI runs the four configurations side by side on the machine's 8 cores, and ``make signoff``
+prints the CPU and wall time of each from ``/usr/bin/time``. The figures below are from the CI
+run of e02d41d on a clean clone with an empty HOME.
+
+.. list-table:: CPU and wall time of each configuration
+   :header-rows: 1
+
+   * - Configuration
+     - CPU (user plus system)
+     - Wall
+     - What runs
+   * - gm_inputs
+     - 684 s
+     - 493 s
+     - DRC, LVS, extraction, trim at 5 corners, the layout fault
+   * - gm_switch
+     - 968 s
+     - 559 s
+     - DRC, LVS, extraction, trim at 5 corners
+   * - gm_sum
+     - 59 s
+     - 51 s
+     - DRC, LVS, extraction, follower at 5 corners
+   * - hurdlefree_gm
+     - 3374 s
+     - 979 s
+     - every bench at its rows' corners with the core extracted, 150 offset samples, the
+       switch-path fault at 5 corners
+   * - whole CI run
+     - 5086 s (user 5028 s, system 58 s)
+     - 980 s
+     - pytest, the layout, the four configurations
+
+On average 5.2 cores were busy. An earlier run of the same configurations, before the trim
+session's iteration limits were raised (itl1 = 1000, itl2 = 500), took 361 s for gm_inputs,
+472 s for gm_switch and 2690 s for hurdlefree_gm, but failed to converge at ff_cold, so the
+raised limits cost about 1500 CPU-s. A smaller itl2 was not tried.
+
+First cut, by bench
+-------------------
+
 Each bench's CPU time (user plus system, in seconds) was taken by ``/usr/bin/time`` around
 ``signoff sim signoff/hurdlefree_gm.toml BENCH --corner CORNER`` on this machine (8 cores,
 one ngspice thread a run). The whole CI run was timed around .ci/run, which also prints its
@@ -87,7 +131,7 @@ own time.
      -
      - 5
 
-The startup row was timed after its .dc continuation was made to end at the parked voltage,
+These times were taken on the first cut's schematic, before the core was drawn. The startup row was timed after its .dc continuation was made to end at the parked voltage,
 and the other rows before, on decks and cells that the change left as they were. Before the
 change the startup bench was timed at 892 CPU seconds over the five corners, and the cause of
 the difference was not traced. The sum is about 1730 CPU seconds (29 CPU minutes). The startup
@@ -95,8 +139,8 @@ bench takes 30% of it, most at ff, where its 20 us transients with a 20 ns step 
 times. The offset bench's 150 samples run in parallel, so its 644 CPU seconds took 116 s of
 wall time.
 
-Faults, extracted netlists, the model and the logic and flow benches are not built yet, so
-their share of the plan's budget is not measured.
+The model and the logic and flow benches are not built yet, so their share of the plan's
+budget is not measured.
 
 Whole CI run
 ------------
@@ -116,9 +160,16 @@ Whole CI run
    * - .ci/run on a clean clone of ccaa85f, with an empty HOME
      - 1347 s (user 1281 s, system 66 s)
      - 275 s
+   * - .ci/run on a clean clone of e02d41d, with an empty HOME, core drawn
+     - 5086 s (user 5028 s, system 58 s)
+     - 980 s
 
 The signoff run inside the ccaa85f run took 270 s of wall time on 8 cores and ended SIGNOFF
 OPEN with 9 of 15 specification items passed and the 6 others in the pending list. Its
 report's worst figure of every row, and its trim, lpf, gain, phase margin and start-up figures
 at each corner, agree with the README and the results by corner. It does not run the
 drift bench, since no row uses it.
+
+The e02d41d run ended SIGNOFF PASS for gm_inputs, gm_switch and gm_sum, and SIGNOFF OPEN for
+hurdlefree_gm with 9 of 15 specification items passed, the 6 others in the pending list, and
+the planted fault caught. Its worst figures agree with the README and the results by corner.

@@ -3,11 +3,13 @@ Design review
 
 The architecture was reviewed before design work by reviewers who were given only the
 specification and the plan. Each finding below was fixed in the plan before any circuit was
-drawn. The last column names what covers the finding in the project as it stands, or says
-that nothing does yet.
-The figures in that column are from the schematic, printed by ``signoff sim
-signoff/hurdlefree_gm.toml BENCH --corner CORNER`` at each of the five corners on the same
-tree as the README's results.
+drawn. DR10 to DR13 come from a second review of the plan's layout, model, register and
+configuration sections, made after the first circuit met its rows on the schematic. The last
+column names what covers the finding in the project as it stands, or says that nothing does
+yet.
+The figures in that column were printed by the CI run of commit e02d41d at the five corners,
+with gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +28,15 @@ tree as the README's results.
        about 25 mV. The pairs came out near IC 0.2, so the mirror ratio is k = 5/4 rather
        than the 1.5 planned for IC 0.5 (see the design failures).
      - trim bench figures gap_trim_mv and gap_code63_mv at every corner: smallest gap
-       178 mV at ss_cold, code 63. The crossings (sf at 1.62 V, -40 C) have not been run,
-       and stand in the pending list.
+       177 mV at ss_cold, code 63, with the core extracted. The crossings give 177 mV at sf,
+       1.62 V, -40 C, and 30 mismatch samples at tt at least 400 mV (records outside CI).
    * - DR2
      - ff_hot, Vcm = 0.1 V: SP near 0.37 V while a strong-inversion bottom mirror holds the
        P drains near 0.28 V, so the P pair leaves saturation
      - breaks gm_ratio
      - bottom mirror at V_DSAT of at most 0.13 V at 10 uA, VBNC keeps the P drains below 0.2 V
      - trim bench figures sp_minus_dp1_low_mv and dn1_minus_sn_high_mv at every corner:
-       at least 214 mV (ff_hot) and 457 mV (ff_hot)
+       at least 216 mV (ff_hot) and 296 mV (ff_hot)
    * - DR3
      - tt, offset at 0.3 V and 1.5 V measured as a follower: OUT leaves the summing stage's
        range and the loop gain scales the offset down
@@ -60,8 +62,8 @@ tree as the README's results.
        start-up row
      - hides DR1
      - common-mode sweeps by .dc continuation up and down; start-up bench and row
-     - trim bench figure gm_hysteresis_us (largest up-down difference, at most 1.2 nS);
-       startup bench and the startup row at every corner (largest error 0.018%, ss_cold)
+     - trim bench figure gm_hysteresis_us (largest up-down difference, at most 1.1 nS);
+       startup bench and the startup row at every corner (largest error 0.031%, ss_cold)
    * - DR7
      - gm_trim loads a partial word on UPD during shifting, and after RST_N mid-load
      - breaks the glitch-free code guarantee
@@ -72,8 +74,9 @@ tree as the README's results.
      - CI time budget left out configurations, extractions and faults
      - breaks the CI time budget
      - a CPU table per configuration with every rerun counted
-     - CPU times of each bench per corner and of the whole CI run in the CPU time record.
-       Faults, extractions and drawn blocks are not built yet, so
+     - CPU and wall time of each configuration and of the whole CI run in the CPU time
+       record, with the extractions, the drawn blocks' configurations and two planted
+       faults counted. The model, the register and their faults are not built yet, so
        their share is not measured.
    * - DR9
      - ss_hot, code 63: with the nominal point at code 27 the trim range stops short of
@@ -81,5 +84,41 @@ tree as the README's results.
      - budget margin
      - nominal point near code 24
      - trim bench figures gm_code0_us and gm_code63_us at every corner: code 0 gives at
-       most 29.3 uS (ff_cold) and code 63 at least 57.8 uS (ss_hot), and the picked code is
-       22 at tt
+       most 29.35 uS (ff_cold) and code 63 at least 57.96 uS (ss_hot), and the picked code
+       is 22 at tt
+   * - DR10
+     - an analog configuration that lists all four leaf blocks fails for ever, since gm_dac
+       is never drawn; one that lists only its drawn block leaves the trim bench without
+       the other subcircuits
+     - three locked rows can never pass
+     - each analog configuration lists its drawn block alone; the command benches include
+       every schematic that the signoff netlist does not define, never the drawn block's
+       own (gmcell.bench.missing_cells)
+     - signoff run on signoff/gm_inputs.toml, gm_switch.toml and gm_sum.toml, each row met
+       on its extracted block at every corner (gm_mid 39.69 uS to 40.27 uS, gm_ratio at
+       most 1.179, phase margin at least 83.3 deg). tests/test_bench.py checks the include
+       list
+   * - DR11
+     - lpf with gm_trim in d_cosim inside one libngspice process: Icarus cannot run twice
+       in a process, and a path with capitals hangs it
+     - lpf rows fail at every corner
+     - the co-simulated transient runs as its own ngspice -b process in the run folder,
+       with the register linked under a lower-case name
+     - nothing yet: gm_trim is not built, and the lpf bench drives the code from sources
+       (pending list)
+   * - DR12
+     - the model's EKV form leaves the current scale free, the switch thresholds ignore the
+       code, and the current limit is the top sources' above code 46
+     - model_gm may pass while the long records on the model are wrong
+     - a large-signal differential sweep in the fit, thresholds linear in ln(32 + code),
+       the switch loop's closed-loop share, the smaller of the two current limits
+     - nothing yet: the model is not built (pending list)
+   * - DR13
+     - CI time: the configurations ran one after another and the model bench was
+       undercounted
+     - CI misses its 30-minute aim
+     - the four configurations run side by side; long records are make targets
+     - make signoff starts the four configurations together and prints the CPU and wall
+       time of each, recorded in the CPU time record. The CI run of e02d41d took 5086 CPU-s
+       in 980 s of wall time, with 5.2 cores busy on average
+

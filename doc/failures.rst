@@ -72,21 +72,23 @@ Circuit
        limit, so no row is lost.
    * - gm_sum (noise bench)
      - Input noise 106.2 nV/rtHz at 100 kHz at tt, against the 60 nV/rtHz stretch row.
-       The bottom mirror XMB2 and XMB1 gave 40.1% and 40.0% of the output noise power,
-       57% of it flicker, and the top source XMT1 gave 6.2%. The follower's excess phase
-       at 1.273 MHz was 3.88, 3.64 and 3.65 deg at codes 0, 32 and 63.
+       The bottom mirror (XMB1, XMB2) gave 80.2% of the output noise power, 57% of it
+       flicker, the top sources (XMT1, XMT2) 12.4% and the N pair 5.4%. The follower's
+       excess phase at 1.273 MHz was 3.88, 3.64 and 3.65 deg at codes 0, 32 and 63.
      - nfet_01v8 at W = 24 um, L = 2 um has a large flicker coefficient, and the
        weak-inversion top sources (W = 24 um, L = 2.4 um) have a high gm for their current.
      - One attempt, made before the block was drawn. Bottom mirror to nfet_01v8_lvt at the
-       same W and L, so its flicker falls to 2.5% of its noise and its capacitance, and
-       with it the mirror pole, is unchanged. Top sources to W = 12 um, L = 4.8 um (same
-       area, V_DSAT 0.23 V), with the VBP diode, the VBNC leg's source and the VBPC edge
-       device in gm_dac resized so that the top sources keep 6 uA and 0.37 V of V_SD.
-       Noise 69.7 nV/rtHz, XMB2 and XMB1 32.8% each (thermal), XMT1 8.5%. Excess phase
-       3.78, 3.55 and 3.56 deg. Offset sigma 3.37 mV worst (0.3 V), up from 2.61 mV.
-       The row stays unmet: the mirror's thermal noise alone is about 57 nV/rtHz, and a
+       same W and L, so its flicker falls to 2.5% of its noise while its capacitance, and
+       with it the mirror pole, stays. Top sources to W = 12 um, L = 4.8 um (same area,
+       V_DSAT 0.23 V), with the VBP diode, the VBNC leg's source and the VBPC edge device in
+       gm_dac resized so that the top sources keep 6 uA and 0.37 V of V_SD. Noise 69.7
+       nV/rtHz: bottom mirror 65.6% (thermal), top sources 16.9%, N pair 12.6%. Excess
+       phase 3.78, 3.55 and 3.56 deg. Offset sigma 3.37 mV worst (0.3 V), up from 2.61 mV.
+       The row stays unmet: the mirror's thermal noise alone is about 56 nV/rtHz, and a
        lower gm there needs more than the 0.13 V of V_DSAT at 10 uA that DR2 allows, or
-       less than the 6 uA that the top sources need at code 63.
+       less than the 6 uA that the top sources need at code 63. With the core extracted
+       the CI run of commit e02d41d gives 71.3 nV/rtHz, with the bottom mirror at 66.3%, the top
+       sources at 16.7% and the N pair at 12.4%.
 
 Benches and measurements
 ------------------------
@@ -113,8 +115,9 @@ Benches and measurements
    * - noise
      - The deck gave no figure.
      - ngspice's meas works only on tran, dc, sp and ac plots.
-     - Ten points a decade from 10 kHz, so the spectrum's point 10 is 100 kHz, which the
-       deck prints beside the noise.
+     - First ten points a decade from 10 kHz, so that point 10 was 100 kHz. The deck now
+       runs one point at 100 kHz with a summary per device and prints inoise_spectrum,
+       a scalar there, straight from its plot.
    * - startup
      - The supply current error after power-up read 0.34% at tt and up to 0.57% at
        ss_hot, nearly all of it at the half-steered points.
@@ -134,6 +137,66 @@ Benches and measurements
      - The bench sets a fixed seed in its options.
    * - gm_in_sweep block deck, fs
      - Isolated non-converged points at fs, 1.62 V, -40 C near 0 V common mode.
-     - Not found yet. The points are isolated in the sweep.
-     - Open until the crossings are run. The trim bench's .dc continuation at the five
-       corners shows none.
+     - Not traced. The points are isolated in the sweep.
+     - The crossings' trim bench at fs, 1.62 V, -40 C (fs_cold in the records outside CI)
+       ran its up and down continuation with no failed point, as do the five corners. The
+       block deck's points were not traced further.
+   * - trim bench, gm_switch extracted, ff_cold
+     - The bench exited with an error at ff_cold and gave no figure.
+     - The down sweep starts from a fresh operating point at VDD-0.1 V. It failed gmin and
+       source stepping within the default 100 iterations and fell back to a transient
+       operating point, which the bench refuses. The schematic needs source stepping at
+       the same point, and a scan of fresh operating points from 1.86 V to 1.90 V failed
+       on the schematic too at codes 24, 32 and 63, so it is not the layout's.
+     - itl1 = 1000 in the trim session. gm_ratio 1.179 extracted against 1.1785 on the
+       schematic (``signoff sim signoff/gm_switch.toml trim --corner ff_cold``).
+   * - planted layout fault
+     - The fault run crashed instead of failing LVS, and signoff counts no crash as a catch.
+     - Row.track began to refuse a net with both a diffusion and a gate track, and the
+       patched line called it without saying which.
+     - The drawing names the track (track(sp, False)), so the patch swaps only the net.
+
+Layout
+------
+
+Each failure met while gm_inputs, gm_switch and gm_sum were drawn, found by ``signoff run
+signoff/BLOCK.toml --only drc,lvs,pex`` on the block as it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 32 18
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - gm_inputs, gm_sum
+     - LVS found extra devices and nets: the dummies did not merge away.
+     - Row.track and Row.extent returned the diffusion track for a net that also has a
+       gate track (a dummy's VDD or VSS), so the dummies' gate tracks were never tied.
+     - Both take gate=True or False and refuse a call that does not say which.
+   * - gm_sum
+     - m1.2 in both decks (2 markers in KLayout, 18 in Magic).
+     - Where the two NMOS rows share the MIRROR track, the cascode's MIRROR strap ended
+       0.095 um from two mirror gate straps.
+     - Bridged on metal 1, since all three are MIRROR.
+   * - gm_inputs
+     - psdm.1 (0.38 um).
+     - The psdm of the N pair's ring and of the N tail's ring came 0.05 um apart across a
+       0.3 um gap.
+     - The gap is filled with psdm and the two VSS rings are joined on metal 1.
+   * - gm_switch
+     - LVS refused the schematic for its ideal capacitors.
+     - The wire-load capacitors were still in the schematic.
+     - Removed from gm_inputs, gm_switch and gm_sum once each was drawn. gm_dac keeps its
+       wire loads.
+   * - gm_inputs
+     - The pairs' drains see unequal wiring. DP1 has 11.2 fF to SP against 4.1 fF for
+       DP2, and DN1 2.5 fF to VSS against 0.35 fF for DN2.
+     - In A B B A fingers on shared diffusion the A device owns both end drain strips,
+       and the dummies stand on their own islands, so the outer A fingers do not see equal
+       diffusion on both sides.
+     - Open. The fingering is common-centroid, so threshold gradients cancel, but the
+       capacitance and diffusion differences are systematic and no mismatch run shows
+       them. gm_mid moves by less than 0.5% between schematic and extracted at tt.
+
