@@ -79,14 +79,10 @@ class Router:
         self.canvas = canvas
         self.risers = []
 
-    def track(self, slot, net, gate=False):
-        row = slot.row
-        return row.gate_track[net] if gate else row.sd_track[net]
-
     def reach(self, slot, net, x, gate=False):
         """Extends a row's track of net along its own height to x."""
         row = slot.row
-        y = self.track(slot, net, gate)
+        y = slot.row.track(net, gate)
         if gate:
             xs = [(left + right) / 2 for left, right, name in row.gates if name == net]
         else:
@@ -109,7 +105,7 @@ class Router:
 
     def tie(self, slot, net, gate=False):
         """Straps a track to both sides of the row's ring."""
-        y = self.track(slot, net, gate)
+        y = slot.row.track(net, gate)
         x0, _, x1, _ = slot.inner
         self.canvas.hwire("met2", x0 - TAP / 2 - 0.16, x1 + TAP / 2 + 0.16, y)
         self.canvas.via1(x0 - TAP / 2, y)
