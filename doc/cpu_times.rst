@@ -40,7 +40,9 @@ run of e02d41d on a clean clone with an empty HOME.
 On average 5.2 cores were busy. An earlier run of the same configurations, before the trim
 session's iteration limits were raised (itl1 = 1000, itl2 = 500), took 361 s for gm_inputs,
 472 s for gm_switch and 2690 s for hurdlefree_gm, but failed to converge at ff_cold, so the
-raised limits cost about 1500 CPU-s. A smaller itl2 was not tried.
+raised limits cost about 1500 CPU-s. With itl2 = 100 the trim bench of signoff/gm_switch.toml
+failed again at ff_cold (``signoff sim signoff/gm_switch.toml trim --corner ff_cold``), so 500
+stays. Values between 100 and 500 were not tried.
 
 First cut, by bench
 -------------------
