@@ -150,6 +150,12 @@ Benches and measurements
        on the schematic too at codes 24, 32 and 63, so it is not the layout's.
      - itl1 = 1000 in the trim session. gm_ratio 1.179 extracted against 1.1785 on the
        schematic (``signoff sim signoff/gm_switch.toml trim --corner ff_cold``).
+   * - trim bench under CI, gm_switch, ff_cold
+     - In the CI run of 2843780 the bench had not finished after its 10 minutes, and the
+       row gave no figure.
+     - The raised iteration limits bring the extracted sweep at ff_cold to about 300 CPU-s,
+       and the four configurations share the 8 cores, so it ran at half speed or less.
+     - The trim bench's limit is 30 minutes in all three configurations that run it.
    * - planted layout fault
      - The fault run crashed instead of failing LVS, and signoff counts no crash as a catch.
      - Row.track began to refuse a net with both a diffusion and a gate track, and the
