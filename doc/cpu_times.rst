@@ -165,6 +165,12 @@ Whole CI run
    * - .ci/run on a clean clone of e02d41d, with an empty HOME, core drawn
      - 5086 s (user 5028 s, system 58 s)
      - 980 s
+   * - .ci/run on a clean clone of 2843780, with an empty HOME, core drawn
+     - 5574 s (user 5511 s, system 64 s), failed
+     - 1022 s
+   * - .ci/run on a clean clone of 4f0ee47, with an empty HOME, core drawn
+     - 5565 s (user 5505 s, system 60 s)
+     - 1026 s
 
 The signoff run inside the ccaa85f run took 270 s of wall time on 8 cores and ended SIGNOFF
 OPEN with 9 of 15 specification items passed and the 6 others in the pending list. Its
@@ -174,4 +180,10 @@ drift bench, since no row uses it.
 
 The e02d41d run ended SIGNOFF PASS for gm_inputs, gm_switch and gm_sum, and SIGNOFF OPEN for
 hurdlefree_gm with 9 of 15 specification items passed, the 6 others in the pending list, and
-the planted fault caught. Its worst figures agree with the README and the results by corner.
+both planted faults caught. Its worst figures agree with the README and the results by corner.
+
+In the 2843780 run the trim bench of signoff/gm_switch.toml had not finished at ff_cold
+after its 10 minutes (see the design failures). With 30 minutes the 4f0ee47 run passed, with
+gm_inputs at 787 CPU-s and 556 s of wall time, gm_switch at 1090 CPU-s and 608 s, gm_sum at
+70 CPU-s and 64 s, and hurdlefree_gm at 3616 CPU-s and 1025 s, and printed the same figures as
+the e02d41d run.

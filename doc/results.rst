@@ -2,7 +2,7 @@ Results by corner
 =================
 
 Every figure below was printed by the CI run of commit e02d41d, in which ``signoff run`` ran
-each configuration in signoff/ on a clean clone. In signoff/hurdlefree_gm.toml gm_inputs,
+each configuration in signoff/ on a clean clone, and again, unchanged, by that of 4f0ee47. In signoff/hurdlefree_gm.toml gm_inputs,
 gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is
 its schematic with estimated wire loads. The last section gives the figures of the three
 configurations of kind analog, in which only the named block is extracted. The corners are

@@ -35,7 +35,7 @@ Complementary lvt pairs cover the input range. Two constant-gm current switches 
 
 ## Results
 
-Every row below was printed by the CI run of commit e02d41d (`make test` on a clean clone, in which `signoff run` runs each configuration in signoff/). In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner.
+Every row below was printed by the CI run of commit e02d41d (`make test` on a clean clone, in which `signoff run` runs each configuration in signoff/), and again, unchanged, by that of 4f0ee47. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|---|
