@@ -25,7 +25,7 @@ pytest:
 
 # the configurations run side by side on the machine's cores; each keeps its own log and time
 signoff:
-	@mkdir -p build/ci
+	@rm -rf build/ci && mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( /usr/bin/time -f "$$name: cpu %U s user, %S s system, wall %e s" -o build/ci/$$name.time \

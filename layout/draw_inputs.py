@@ -1,6 +1,7 @@
 """Layout of gm_inputs."""
 
-from parts import PITCH, SD, TAP, TRACK, Canvas, Row, chain, devices, ring, snap
+import parts
+from parts import TAP, Canvas, Row, chain, devices, ring, snap
 
 # clearances inside and between the tap rings
 MARGIN_X = 0.6
@@ -26,13 +27,10 @@ class Plan:
         self.lvt = lvt
 
     def span(self):
-        diffusions = sum(len(diffs) for diffs, _ in self.islands)
-        gates = sum(len(gates) for _, gates in self.islands)
-        return diffusions * SD + gates * self.length + (len(self.islands) - 1) * ISLAND_GAP
+        return parts.span(self.islands, self.length, ISLAND_GAP)
 
     def below(self):
-        nets = {net for diffs, _ in self.islands for net in diffs}
-        return 0.6 + PITCH * (len(nets) - 1) + TRACK / 2
+        return parts.below(self.islands)
 
     def draw(self, canvas, x, y):
         return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt, gap=ISLAND_GAP)

@@ -1,6 +1,7 @@
 """Layout of gm_sum."""
 
-from parts import PITCH, SD, TAP, TRACK, Canvas, Row, chain, devices, ring, snap
+import parts
+from parts import TAP, TRACK, Canvas, Row, chain, devices, ring, snap
 
 # clearances inside and between the tap rings
 MARGIN_X = 0.6
@@ -47,9 +48,7 @@ class Plan:
         self.islands = [dummy] + checked + [dummy]
 
     def span(self):
-        strips = sum(len(diffs) for diffs, _ in self.islands)
-        gates = sum(len(gates) for _, gates in self.islands)
-        return strips * SD + gates * self.length + (len(self.islands) - 1) * ISLAND_GAP
+        return parts.span(self.islands, self.length, ISLAND_GAP)
 
     def nets(self, part):
         seen = []
@@ -60,7 +59,7 @@ class Plan:
         return seen
 
     def below(self):
-        return 0.6 + PITCH * (len(self.nets(0)) - 1) + TRACK / 2
+        return parts.below(self.islands)
 
     def draw(self, canvas, y):
         return Row(canvas, -self.span() / 2, y, self.kind, self.width, self.length, self.islands,

@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from parts import HEAD, LABELS, PITCH, SD, TAP, TRACK, Canvas, Row, devices, ring, snap
+import parts
+from parts import LABELS, PITCH, TAP, TRACK, Canvas, Row, devices, ring, snap
 
 MARGIN = 0.4
 SPACE = 0.3
@@ -52,13 +53,9 @@ class Slot:
 
     def __init__(self, kind, width, length, islands, lvt=False):
         self.kind, self.width, self.length, self.islands, self.lvt = kind, snap(width), length, islands, lvt
-        span = sum(len(diffs) * SD + len(gates) * length for diffs, gates in islands)
-        span += ISLAND_GAP * (len(islands) - 1)
-        diffs = {net for strips, _ in islands for net in strips}
-        gates = {net for _, nets in islands for net in nets}
-        self.below = 0.6 + PITCH * (len(diffs) - 1) + TRACK / 2
-        self.above = HEAD + 0.55 + PITCH * (len(gates) - 1) + TRACK / 2
-        self.w = snap(span + 2 * (MARGIN + TAP))
+        self.below = parts.below(islands)
+        self.above = parts.above(islands)
+        self.w = snap(parts.span(islands, length, ISLAND_GAP) + 2 * (MARGIN + TAP))
         self.h = snap(self.width + self.below + self.above + 2 * (MARGIN + TAP))
 
     def place(self, canvas, x, y):

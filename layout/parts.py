@@ -33,6 +33,9 @@ STRIP = 0.32
 TRACK = 0.30
 PITCH = 0.60
 HEAD = 0.55
+# first diffusion track under the diffusion, first gate track over the gate heads
+BELOW = 0.6
+ABOVE = 0.55
 TAP = 0.34
 MET3 = 0.40
 
@@ -149,8 +152,8 @@ class Row:
 
         self.sd_nets = _ordered(net for _, net in self.strips)
         self.gate_nets = _ordered(net for _, _, net in self.gates)
-        self.sd_track = {net: snap(self.y0 - 0.6 - PITCH * i) for i, net in enumerate(self.sd_nets)}
-        self.gate_track = {net: snap(self.y1 + HEAD + 0.55 + PITCH * i) for i, net in enumerate(self.gate_nets)}
+        self.sd_track = {net: snap(self.y0 - BELOW - PITCH * i) for i, net in enumerate(self.sd_nets)}
+        self.gate_track = {net: snap(self.y1 + HEAD + ABOVE + PITCH * i) for i, net in enumerate(self.gate_nets)}
         self.bottom = min(self.sd_track.values()) - TRACK / 2
         self.top = max(self.gate_track.values()) + TRACK / 2
 
@@ -212,6 +215,25 @@ class Row:
         if self._is_gate(net, gate):
             return self.gate_track[net]
         return self.sd_track[net]
+
+
+def span(islands, length, gap=0.5):
+    """Width of a row's diffusion, before the row is drawn."""
+    strips = sum(len(diffs) for diffs, _ in islands)
+    gates = sum(len(gates) for _, gates in islands)
+    return strips * SD + gates * length + (len(islands) - 1) * gap
+
+
+def below(islands):
+    """Depth of a row's diffusion tracks under its diffusion, to the last track's edge."""
+    nets = _ordered(net for diffs, _ in islands for net in diffs)
+    return BELOW + PITCH * (len(nets) - 1) + TRACK / 2
+
+
+def above(islands):
+    """Height of a row's gate heads and gate tracks over its diffusion, to the last track's edge."""
+    nets = _ordered(net for _, gates in islands for net in gates)
+    return HEAD + ABOVE + PITCH * (len(nets) - 1) + TRACK / 2
 
 
 def ring(canvas, kind, x0, y0, x1, y1, well=False):
