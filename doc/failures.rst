@@ -9,8 +9,9 @@ sim signoff/hurdlefree_gm.toml BENCH --corner CORNER`` with the bench named in t
 column, before and after its fix. The others come from the block deck named in that column, run
 by ``make block-NAME`` on the cell as it stood before its fix. Those block runs were not kept.
 The noise row's figures come from ``signoff sim signoff/hurdlefree_gm.toml noise follower
---corner tt``, before the change on the cells of commit 332f206 and after it on the resized
-schematic, before the summing stage was drawn.
+--corner tt`` and its offset figure from the same command with the offset bench, before the
+change on the cells of commit 332f206 and after it on the resized schematic, before the
+summing stage was drawn.
 
 Circuit
 -------
@@ -166,7 +167,10 @@ Layout
 ------
 
 Each failure met while gm_inputs, gm_switch and gm_sum were drawn, found by ``signoff run
-signoff/BLOCK.toml --only drc,lvs,pex`` on the block as it stood then.
+signoff/BLOCK.toml --only drc,lvs,pex`` on the block as it stood then. The wiring figures of
+the last row come from ``signoff extract signoff/gm_inputs.toml gm_inputs`` on the drawn
+block, and the gm_mid figures from ``signoff sim signoff/gm_inputs.toml trim --corner tt``,
+with and without --schematic.
 
 .. list-table::
    :header-rows: 1
