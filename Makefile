@@ -6,7 +6,7 @@ VDD ?= 1.8
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff layout plots crossings mismatch block-%
+.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step block-%
 
 all: lpf
 
@@ -14,7 +14,7 @@ all: lpf
 lpf:
 	signoff sim signoff/hurdlefree_gm.toml lpf --corner tt
 
-test: pytest layout signoff
+test: pytest layout model signoff
 
 # gm_inputs, gm_switch and gm_sum into build/gds
 layout:
@@ -51,8 +51,44 @@ crossings:
 mismatch:
 	signoff sim benches/mismatch/mismatch.toml trim startup --corner tt --samples 30 --out build/mismatch
 
+# gm_trim moves the code by one step while the low-pass settles
+code-step:
+	signoff sim benches/codestep/codestep.toml codestep --corner tt -j 1 --out build/codestep
+
 block-%: benches/block/%.sp
 	mkdir -p build/block/$*-$(CORNER)-$(TEMP)
 	sed -e 's|@KITLIB@|$(KITLIB)|' -e 's|@CORNER@|$(CORNER)|' -e 's|@TEMP@|$(TEMP)|' \
 	    -e 's|@VDD@|$(VDD)|' -e 's|@ROOT@|$(CURDIR)|' $< > build/block/$*-$(CORNER)-$(TEMP)/deck.sp
 	cd build/block/$*-$(CORNER)-$(TEMP) && ngspice -b deck.sp
+
+# datasheet curves outside CI, extracted, each bench at its row's corners (benches/curves/curves.toml)
+.PHONY: curves datasheet-plots
+
+curves:
+	signoff sim benches/curves/curves.toml gm_code gain_out cin_cm drift_temp -j 2 --out build/curves
+
+# plots of the datasheet from the last signoff run of hurdlefree_gm and from the curves
+datasheet-plots:
+	$(PYTHON) -m gmcell.plots build/signoff/hurdlefree_gm build/curves doc/plots
+
+# behavioural model: compiled by openvaf, and the long records run on its fit at tt
+MODEL_RUN := build/model_tt/spec/model/tt
+
+.PHONY: model model-fit records-model records-hd3 records-map records-lowpass
+
+model: build/model/hurdlefree_gm.osdi
+
+build/model/hurdlefree_gm.osdi: model/hurdlefree_gm.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-fit:
+	signoff sim signoff/hurdlefree_gm.toml model --corner tt --out build/model_tt
+
+$(MODEL_RUN)/params.json:
+	$(MAKE) model-fit
+
+records-model: records-hd3 records-map records-lowpass
+
+records-hd3 records-map records-lowpass: records-%: model $(MODEL_RUN)/params.json
+	$(PYTHON) -m gmcell.records $* $(MODEL_RUN) build/records

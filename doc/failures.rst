@@ -90,6 +90,15 @@ Circuit
        less than the 6 uA that the top sources need at code 63. With the core extracted
        the CI run of commit e02d41d gives 71.3 nV/rtHz, with the bottom mirror at 66.3%, the top
        sources at 16.7% and the N pair at 12.4%.
+   * - gm_dac
+     - The first code step (code 0 to 1) raises Gm at VDD/2 by 2.70% at tt and by up to
+       2.78% (ss_cold, ff_cold), against the plan's budget of an LSB of at most 2.5% of Gm
+       at code 0 (``make curves``, bench gm_code, extracted core).
+     - The tail follows 32 + code, so the first step is 1/32 of the tail, and Gm rises
+       faster than the square root of the tail in moderate inversion.
+     - Open. Each step is 1/(32 + code) of the tail, so the steps shrink as the code
+       rises (the smallest is 0.85% to 0.89%), and half of the largest step is still
+       below 1.4%, well inside the 3% of the gm_mid row.
 
 Benches and measurements
 ------------------------
@@ -210,3 +219,113 @@ with and without --schematic.
        capacitance and diffusion differences are systematic and no mismatch run shows
        them. gm_mid moves by less than 0.5% between schematic and extracted at tt.
 
+
+Trim register and co-simulation
+-------------------------------
+
+Each failure met while gm_trim, its testbenches and its flow were built, and while the
+register was co-simulated with the cell. The register's failures were found by its own
+testbenches in Icarus (13, and 12 where named). The co-simulation
+figures come from small probe decks of the bridges and a stand-in register, run with
+``ngspice -b`` before the lpf bench was changed, and from ``signoff sim
+signoff/hurdlefree_gm.toml lpf --corner tt`` after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - lpf bench, bridges
+     - A 6-bit load of 101100 read back as 110000. Every CLK edge was seen twice, 1 ns
+       apart.
+     - An adc_bridge with in_low below in_high reads an input between the two as unknown,
+       so a rising CLK went 0, X, 1, and the register took both steps as rising edges.
+     - The input bridge has one threshold at VDD/2 (in_low = in_high). The same probe then
+       read back 101100. This is likely the cause of the bit offset in a clocked shift
+       register that the known traps of this machine leave untraced.
+   * - lpf bench, reset
+     - With RST_N low from time zero, the register held no code after reset.
+     - The co-simulated register sees no edge on the level that an input starts with, so
+       the asynchronous reset of an always block never fired.
+     - RST_N starts high and falls 20 ns into the run, for 80 ns.
+   * - gm_trim_tb
+     - A register that dropped the SEN-low check of UPD passed the first testbench.
+     - At the edge that shifts in the sixth bit the counter still reads five, so UPD on
+       that edge never tested the SEN check.
+     - A case with UPD at the seventh shift edge, where the counter reads six and SEN is
+       still high.
+   * - gm_trim_tb
+     - Syntax errors in Icarus 13 and 12.
+     - ``before`` is a keyword of SystemVerilog, Icarus 13 refuses an initialised
+       ``automatic`` declaration in an initial block, and Icarus 12 refuses ``return`` in a
+       task.
+     - Renamed, the declaration split from its assignment, and the task written with
+       if and else.
+   * - flow bench
+     - The stock final report gives only the worst slack over both corners.
+     - report_worst_slack has no corner option.
+     - A hook after the final report writes each corner's setup and hold slack with
+       ``sta::worst_slack -corner``, and the runner checks that their worst agrees with the
+       flow's own figure within 1 ps.
+
+Model
+-----
+
+Each failure met while the model, its fit and the model bench were built. The figures come
+from ``signoff sim signoff/hurdlefree_gm.toml model --corner CORNER`` on the extracted core,
+and from the fit's tests on synthetic curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - model bench
+     - Gm twice the trim bench's at code 0, and the large-signal current of the wrong sign.
+     - The chord was applied as 2 mV instead of 1 mV, and the output branch current was
+       read with the wrong sign.
+     - Both mended, and checked against the trim bench's Gm at code 0.
+   * - model bench
+     - "Unable to find definition of model" in the second libngspice session.
+     - libngspice does not load an OSDI file again by a path that it has loaded before.
+     - Each session loads its own copy of the compiled model.
+   * - model bench
+     - 612 CPU-s at ff_cold.
+     - With the trim bench's raised iteration limits each fresh operating point at VDD/2
+       took about 10 s.
+     - The model bench runs at ngspice's default limits and retries a failed .dc once with
+       itl1 = 1000 and itl2 = 500. No run needed the retry. ff_cold takes 113 CPU-s.
+   * - model
+     - The compiled model's Gm was 0.6% below the equations.
+     - The benches' 10 MOhm shunt on IBIAS takes 0.65% of the reference current.
+     - The fit's equations include the shunt.
+   * - fit
+     - The fitted P slope factor came out near 4, twice a physical value.
+     - The EKV relation was applied to the whole pair current, which doubles a pair's
+       weak-inversion Gm.
+     - Each device of a pair is taken at half of its tail current.
+   * - fit
+     - Under a planted fault the fit followed the transistors with a slope factor of 0.22.
+     - Nothing bound the slope factors.
+     - n_n and n_p are held at 1 or above.
+   * - model
+     - The model's low-pass f_3dB was 1.36 MHz against 1.268 MHz from the lpf bench at tt.
+     - The model had no input capacitance, which the low-pass loads through INN on OUT.
+     - c_in is fitted from the follower's crossing frequency.
+   * - model bench
+     - Under one trial fault the operating point at zero differential input failed at
+       ff_cold.
+     - A fresh operating point at each point of the differential sweep.
+     - The differential sweep is one .dc from -0.4 V to 0.4 V.
+   * - model fault
+     - One replica foot unit removed from VREFN (XRNT4) failed model_gm by a narrow margin
+       only (5.31% at ss_cold).
+     - The gap closes only partly with one of four foot units gone.
+     - The planted fault removes one of seven foot units of VREFP (XRPT7), which fails the
+       row with 11.99% at ss_cold.

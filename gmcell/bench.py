@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gmcell import measure, trim
+from gmcell import cosim, measure, trim
 from gmcell.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +15,8 @@ TARGET_US = 40.0
 CHORD = 1e-3
 CM_STEP = 0.01
 RESET_CODE = 32
+LPF_STEP_AT = 3e-6
+LPF_TIMEOUT = 540
 
 
 class Environment:
@@ -58,15 +60,16 @@ def missing_cells(netlist):
     return paths + [ROOT / "cells" / f"{TOP}.spice"]
 
 
-def _common_sources():
+def _common_sources(code_sources=True):
     lines = [
         "vdd vdd 0 {vdd}",
         "ibias 0 ib 10u",
         "rib ib 0 10meg",
         "cib ib 0 1p",
     ]
-    for bit in range(trim.BITS):
-        lines += [f"vd{bit} d{bit}s 0 dc 0", f"rd{bit} d{bit}s d{bit} 10k"]
+    if code_sources:
+        for bit in range(trim.BITS):
+            lines += [f"vd{bit} d{bit}s 0 dc 0", f"rd{bit} d{bit}s d{bit} 10k"]
     return lines
 
 
@@ -85,9 +88,9 @@ def held_output_circuit():
     ]
 
 
-def lowpass_circuit(step_mv=20.0, step_at=1e-6):
+def lowpass_circuit(step_mv=20.0, step_at=1e-6, code_sources=True):
     """First-order gm-C low-pass: INN on OUT, 5 pF MIM to VSS, a step on INP."""
-    return _common_sources() + [
+    return _common_sources(code_sources) + [
         f"vinp inps 0 pwl(0 {{vdd/2}} {step_at} {{vdd/2}} {step_at + 1e-9} {{vdd/2+{step_mv * 1e-3}}})",
         "rinp inps inp 1k",
         "cinp inp 0 10p",
@@ -103,9 +106,8 @@ def set_code(session, code, vdd):
 
 
 def gm_at_mid(session, code, vdd):
-    """Gm in uS at VDD/2 from an .ac at the operating point of the code."""
+    """Gm in uS at VDD/2 from an .ac, which finds the operating point of the code itself."""
     set_code(session, code, vdd)
-    session.command("op")
     session.command("ac lin 1 1k 1k")
     current = session.vector("vout#branch")[0]
     return float(current.real) * 1e6
@@ -197,28 +199,96 @@ def trim_bench():
     session.save_log()
 
 
-def lpf_bench():
-    env = Environment()
+def cosim_lowpass(env, waves, step_at, stop, name):
+    """One co-simulated low-pass transient; returns time, OUT and the code on D0..D5 at each point."""
+    circuit = lowpass_circuit(step_at=step_at, code_sources=False) + cosim.register_lines(waves)
+    control = [
+        ".control",
+        f"tran 2n {stop}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)",
+        ".endc",
+    ]
+    cosim.run_batch(env.lines(f"trimmed gm-C low-pass, code loaded by gm_trim ({name})", circuit) + control,
+                    env.folder, name, timeout=LPF_TIMEOUT)
+    names = ["time", "v(out)"] + [f"v(d{bit})" for bit in range(trim.BITS)]
+    columns = cosim.read_columns(env.folder / f"{name}.txt", names)
+    pins = np.array([columns[f"v(d{bit})"] for bit in range(trim.BITS)])
+    return columns["time"], columns["v(out)"], pins
+
+
+def code_at(time, pins, instant, vdd):
+    index = np.nonzero(time <= instant)[0][-1]
+    return cosim.code_from_pins(pins[:, index], vdd)
+
+
+def trimmed_code(env):
     search = Session(env.lines("trim search", held_output_circuit()), env.folder / "ngspice_trim.log")
     code, gm_mid = run_trim(search, env.vdd)
     search.save_log()
+    return code, gm_mid
 
-    step_at = 1e-6
-    session = Session(env.lines("trimmed gm-C low-pass step", lowpass_circuit(step_at=step_at)),
-                      env.folder / "ngspice_step.log")
-    set_code(session, code, env.vdd)
-    session.command("tran 2n 5u")
-    time = np.real(session.vector("time"))
-    output = np.real(session.vector("out"))
-    f3db = measure.f3db_from_step(time, output, step_at + 0.5e-9)
+
+def lpf_bench():
+    env = Environment()
+    code, gm_mid = trimmed_code(env)
+
+    # the register loads the code serially after its reset, the DAC and OUT settle, then the step
+    load = cosim.SerialLoad(code)
+    cosim.compile_register(env.folder)
+    time, output, pins = cosim_lowpass(env, cosim.sequence([load]), LPF_STEP_AT, 7e-6, "lpf_run")
+    if time[np.nonzero(time <= LPF_STEP_AT - 0.1e-6)[0][-1]] < load.done:
+        raise SimulationError("the step comes before the serial load is done")
+    loaded = code_at(time, pins, LPF_STEP_AT - 0.1e-6, env.vdd)
+    if loaded != code:
+        raise SimulationError(f"gm_trim holds code {loaded} before the step, not {code}")
+    f3db = measure.f3db_from_step(time, output, LPF_STEP_AT + 0.5e-9)
+    with open(env.folder / "step.csv", "w") as handle:
+        handle.write("time_s,out_v\n")
+        for instant, value in zip(time, output):
+            handle.write(f"{instant:.6g},{value:.6g}\n")
     figure("code", code)
+    figure("loaded_code", loaded)
     figure("gm_mid_us", gm_mid)
     figure("f3db_mhz", f3db * 1e-6)
-    session.save_log()
+
+
+def codestep_bench():
+    """The code moves by one step while the low-pass settles; OUT against the same run without the move."""
+    env = Environment()
+    code, _ = trimmed_code(env)
+    new_code = code + 1 if code < trim.LAST_CODE else code - 1
+    first = cosim.SerialLoad(code)
+    # the second word is shifted in before the step and updated one time constant (5 pF over 40 uS) after it
+    period = 50e-9
+    second = cosim.SerialLoad(new_code, period=period, start=LPF_STEP_AT + 125e-9 - (cosim.BITS + 3) * period,
+                              reset=False)
+    if abs(second.update_edge - LPF_STEP_AT - 125e-9) > 1e-12:
+        raise SimulationError("the update edge is not one time constant after the step")
+    stop = 8e-6
+    cosim.compile_register(env.folder)
+    time_ref, out_ref, _ = cosim_lowpass(env, cosim.sequence([first]), LPF_STEP_AT, stop, "steady_code")
+    time, output, pins = cosim_lowpass(env, cosim.sequence([first, second]), LPF_STEP_AT, stop, "moved_code")
+    if code_at(time, pins, second.start, env.vdd) != code or code_at(time, pins, stop, env.vdd) != new_code:
+        raise SimulationError("gm_trim did not move from the trimmed code to its neighbour")
+
+    difference = output - np.interp(time, time_ref, out_ref)
+    after = time >= second.update_edge
+    tail = time >= stop - 0.5e-6
+    figure("code", code)
+    figure("new_code", new_code)
+    figure("update_us", second.update_edge * 1e6)
+    figure("disturbance_mv", 1e3 * float(np.max(np.abs(difference[after]))))
+    figure("final_shift_mv", 1e3 * float(np.mean(difference[tail])))
+    with open(env.folder / "code_step.csv", "w") as handle:
+        handle.write("time_s,out_moved_v,out_steady_v\n")
+        for instant, value, reference in zip(time, output, np.interp(time, time_ref, out_ref)):
+            handle.write(f"{instant:.6g},{value:.6g},{reference:.6g}\n")
 
 
 def main(argv):
-    benches = {"trim": trim_bench, "lpf": lpf_bench}
+    benches = {"trim": trim_bench, "lpf": lpf_bench, "codestep": codestep_bench}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m gmcell.bench {'|'.join(benches)}", file=sys.stderr)
         return 2

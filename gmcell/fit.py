@@ -1,0 +1,334 @@
+"""Fit of the model's parameters at one corner from the transistors' sweeps."""
+
+import math
+
+import numpy as np
+
+from gmcell import model
+
+CODES = (0, 32, 63)
+
+# fitted by least squares; the positive ones are searched on a log scale, and the slope factors,
+# which are never below 1 in a MOS device, as the log of their excess over 1
+FITTED = ("i_b0", "k", "n_n", "n_p", "dn_n", "dn_p", "i_spec_n", "i_spec_p", "v_swn", "dv_swn", "v_swp",
+          "dv_swp", "w_n", "w_p", "v_hn", "v_hp", "w_h", "i_top")
+POSITIVE = {"i_b0", "k", "i_spec_n", "i_spec_p", "w_n", "w_p", "w_h", "i_top"}
+SLOPES = {"n_n", "n_p"}
+
+# taken from the gain and the follower directly
+DIRECT = ("g_out0", "g_out1", "f_p2", "c_in")
+
+# spread of each parameter about its start, on the scale it is searched on; the data override
+# these wherever they say something, and they hold a parameter that the data leave free
+PRIOR = {
+    "i_b0": 1.0, "k": 0.5, "n_n": 1.0, "n_p": 1.0, "dn_n": 0.5, "dn_p": 0.5, "i_spec_n": 2.0,
+    "i_spec_p": 2.0, "v_swn": 0.5, "dv_swn": 0.2, "v_swp": 0.5, "dv_swp": 0.2, "w_n": 1.0, "w_p": 1.0,
+    "v_hn": 0.1, "v_hp": 0.1, "w_h": 0.5, "i_top": 1.0,
+}
+
+# residual scales: Gm relative, the differential sweep relative to its largest current
+GM_SCALE = 0.003
+DIFFERENCE_SCALE = 0.01
+
+# switch thresholds to start from, the rest from the defaults or the data
+THRESHOLD_STARTS = [(v_swn, v_swp) for v_swn in (0.55, 0.7, 0.85) for v_swp in (0.4, 0.55, 0.7)]
+
+MAX_ITERATIONS = 200
+
+
+class FitError(ValueError):
+    pass
+
+
+# input checks
+
+def _curve(pair, name, minimum, span=None):
+    try:
+        x, y = (np.asarray(part, dtype=float) for part in pair)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{name}: not a pair of number arrays ({error})") from None
+    if x.ndim != 1 or y.ndim != 1 or x.size != y.size:
+        raise FitError(f"{name}: axis and values differ in shape")
+    if x.size < minimum:
+        raise FitError(f"{name}: {x.size} points, need at least {minimum}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError(f"{name}: holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise FitError(f"{name}: the sweep axis does not rise")
+    if span is not None and (x[0] > span[0] + 1e-6 or x[-1] < span[1] - 1e-6):
+        raise FitError(f"{name}: covers {x[0]:.3g} V to {x[-1]:.3g} V, not {span[0]:.3g} V to {span[1]:.3g} V")
+    return x, y
+
+
+def _number(value, name, positive=True):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{name}: {value!r} is not a number") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise FitError(f"{name}: {number} is not a positive finite number")
+    return number
+
+
+def _per_code(table, name):
+    if not isinstance(table, dict):
+        raise FitError(f"{name}: expected one entry for each of codes {CODES}")
+    missing = [code for code in CODES if code not in table]
+    if missing:
+        raise FitError(f"{name}: no data at code {', '.join(map(str, missing))}")
+    return table
+
+
+def check(data):
+    """The fit's inputs, checked; raises FitError on anything garbled or missing."""
+    if not isinstance(data, dict):
+        raise FitError("fit data must be a mapping")
+    for key in ("vdd", "temperature", "sweeps", "differences", "conductance", "loop", "load"):
+        if key not in data:
+            raise FitError(f"fit data lack {key}")
+    vdd = _number(data["vdd"], "vdd")
+    temperature = _number(data["temperature"], "temperature", positive=False)
+    span = (0.1, vdd - 0.1)
+    sweeps = {code: _curve(pair, f"Gm sweep at code {code}", 20, span)
+              for code, pair in _per_code(data["sweeps"], "Gm sweeps").items() if code in CODES}
+    for code, (_, gm) in sweeps.items():
+        if np.any(gm <= 0):
+            raise FitError(f"Gm sweep at code {code}: Gm is zero or negative")
+    differences = {}
+    for code, pair in _per_code(data["differences"], "differential sweeps").items():
+        if code not in CODES:
+            continue
+        vid, current = _curve(pair, f"differential sweep at code {code}", 20)
+        if vid[0] > -0.3 or vid[-1] < 0.3 or np.min(np.abs(vid)) > 1e-9:
+            raise FitError(f"differential sweep at code {code}: must run through 0 to beyond 0.3 V both ways")
+        if not (current[-1] > 0 > current[0]):
+            raise FitError(f"differential sweep at code {code}: the current does not follow the input's sign")
+        differences[code] = (vid, current)
+    conductance = {code: _number(value, f"output conductance at code {code}")
+                   for code, value in _per_code(data["conductance"], "output conductance").items() if code in CODES}
+    loop = {}
+    for code, pair in _per_code(data["loop"], "loop gain").items():
+        if code not in CODES:
+            continue
+        try:
+            crossing, excess = pair
+        except (TypeError, ValueError):
+            raise FitError(f"loop gain at code {code}: expected (crossing Hz, excess phase deg)") from None
+        loop[code] = (_number(crossing, f"crossing at code {code}"),
+                      _number(excess, f"excess phase at code {code}", positive=False))
+        if not -90 < loop[code][1] < 90:
+            raise FitError(f"excess phase at code {code} is {loop[code][1]} deg")
+    load = _number(data["load"], "load capacitance")
+    return {"vdd": vdd, "temperature": temperature, "sweeps": sweeps, "differences": differences,
+            "conductance": conductance, "loop": loop, "load": load}
+
+
+# closed-form parts
+
+def fit_output_conductance(conductance, ratio):
+    """g_out0 + g_out1 I_B/i_b0 through the three codes by least squares."""
+    codes = np.array(CODES, dtype=float)
+    share = ratio * (model.CODE_OFFSET + codes) / (model.CODE_OFFSET + model.NOMINAL_CODE)
+    matrix = np.column_stack([np.ones_like(share), share])
+    (g0, g1), *_ = np.linalg.lstsq(matrix, np.array([conductance[code] for code in CODES]), rcond=None)
+    if np.any(g0 + g1 * share <= 0):
+        raise FitError("the output conductance fit goes negative within the code range")
+    return {"g_out0": float(g0), "g_out1": float(g1)}
+
+
+def fit_pole(loop):
+    """The single pole whose phase best matches the follower's excess phase at each crossing."""
+    crossings = np.array([loop[code][0] for code in CODES])
+    excess = np.radians([loop[code][1] for code in CODES])
+    if not np.any(excess > 0):
+        raise FitError("the follower shows no excess phase to place the non-dominant pole")
+    usable = excess > 0
+    log_pole = float(np.mean(np.log(crossings[usable] / np.tan(excess[usable]))))
+    for _ in range(50):
+        normalized = crossings / math.exp(log_pole)
+        error = np.arctan(normalized) - excess
+        slope = -normalized / (1 + normalized ** 2)
+        step = float(np.sum(error * slope) / np.sum(slope ** 2))
+        log_pole -= max(min(step, 1.0), -1.0)
+        if abs(step) < 1e-12:
+            break
+    return {"f_p2": math.exp(log_pole)}
+
+
+def fit_input_capacitance(sweeps, loop, load, vdd, f_p2):
+    """The input capacitance that, with the load, sets the follower's crossing at each code.
+
+    In the follower INN sits on OUT, so the loop sees the load and INN's own capacitance.
+    """
+    shares = []
+    for code in CODES:
+        vcm, gm = sweeps[code]
+        crossing = loop[code][0]
+        total = float(np.interp(vdd / 2, vcm, gm)) / (2 * math.pi * crossing) / math.hypot(1, crossing / f_p2)
+        shares.append(total - load)
+    value = float(np.mean(shares))
+    if value < -0.05 * load:
+        raise FitError(f"the follower's crossing leaves {value:.3g} F for the input, less than nothing")
+    return {"c_in": max(value, 0.0)}
+
+
+# least squares on the sweeps
+
+def _to_search(name, value):
+    if name in SLOPES:
+        return math.log(value - 1)
+    return math.log(value) if name in POSITIVE else value
+
+
+def _from_search(name, value):
+    if name in SLOPES:
+        return 1 + math.exp(value)
+    return math.exp(value) if name in POSITIVE else value
+
+
+class Problem:
+    def __init__(self, data, fixed):
+        self.data = data
+        self.fixed = fixed
+        self.vdd = data["vdd"]
+        self.temperature = data["temperature"]
+
+    def parameters(self, vector):
+        values = dict(self.fixed)
+        values.update({name: _from_search(name, value) for name, value in zip(FITTED, vector)})
+        return values
+
+    def residuals(self, vector, start):
+        p = self.parameters(vector)
+        ratio = model.bench_ratio(p)
+        parts = []
+        for code in CODES:
+            vcm, gm = self.data["sweeps"][code]
+            simulated = model.transconductance(p, vcm, self.vdd, code, self.temperature, ratio)
+            parts.append((simulated - gm) / gm / GM_SCALE)
+        for code in CODES:
+            vid, current = self.data["differences"][code]
+            vinp, vinn = self.vdd / 2 + vid / 2, self.vdd / 2 - vid / 2
+            simulated = model.output_current(p, vinp, vinn, self.vdd, code, self.temperature, ratio)
+            parts.append((simulated - current) / np.max(np.abs(current)) / DIFFERENCE_SCALE)
+        parts.append((vector - start) / np.array([PRIOR[name] for name in FITTED]))
+        result = np.concatenate(parts)
+        if not np.all(np.isfinite(result)):
+            return None
+        return result
+
+
+def _jacobian(problem, vector, start, base):
+    columns = []
+    for index in range(vector.size):
+        step = 1e-6 * max(1.0, abs(vector[index]))
+        moved = vector.copy()
+        moved[index] += step
+        shifted = problem.residuals(moved, start)
+        if shifted is None:
+            moved[index] -= 2 * step
+            shifted = problem.residuals(moved, start)
+            if shifted is None:
+                raise FitError(f"the model is not finite near {FITTED[index]} = {vector[index]}")
+            step = -step
+        columns.append((shifted - base) / step)
+    return np.column_stack(columns)
+
+
+def levenberg_marquardt(problem, start):
+    """Damped Gauss-Newton from start; returns the vector and its sum of squares."""
+    vector = start.copy()
+    residual = problem.residuals(vector, start)
+    if residual is None:
+        raise FitError("the model is not finite at the starting point")
+    cost = float(residual @ residual)
+    damping = 1e-3
+    for _ in range(MAX_ITERATIONS):
+        jacobian = _jacobian(problem, vector, start, residual)
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        improved = False
+        while damping < 1e10:
+            matrix = normal + damping * np.diag(np.maximum(np.diag(normal), 1e-12))
+            try:
+                step = np.linalg.solve(matrix, -gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = vector + step
+            trial_residual = problem.residuals(trial, start)
+            if trial_residual is not None:
+                trial_cost = float(trial_residual @ trial_residual)
+                if trial_cost < cost:
+                    improved = True
+                    break
+            damping *= 10
+        if not improved:
+            break
+        gain = (cost - trial_cost) / max(cost, 1e-300)
+        vector, residual, cost = trial, trial_residual, trial_cost
+        damping = max(damping / 10, 1e-9)
+        if gain < 1e-10 or np.max(np.abs(step)) < 1e-10:
+            break
+    return vector, cost
+
+
+def _start_values(data, v_swn, v_swp):
+    """Starting point: defaults, the current scale from the differential sweeps, given thresholds."""
+    values = model.defaults()
+    scale = []
+    for code in (0, 32):
+        vid, current = data["differences"][code]
+        scale.append(-current[0] / 2 * (model.CODE_OFFSET + model.NOMINAL_CODE) / (model.CODE_OFFSET + code))
+    values["i_b0"] = float(np.mean(scale))
+    values["i_top"] = float(data["differences"][63][1][-1])
+    values["v_swn"], values["v_swp"] = v_swn, v_swp
+    return values
+
+
+def fit(data):
+    """Fitted parameters (all of the model's) and a summary of the fit's errors."""
+    data = check(data)
+    fixed = model.defaults()
+    fixed.update(fit_output_conductance(data["conductance"], model.bench_ratio(fixed)))
+    fixed.update(fit_pole(data["loop"]))
+    fixed.update(fit_input_capacitance(data["sweeps"], data["loop"], data["load"], data["vdd"], fixed["f_p2"]))
+    problem = Problem(data, fixed)
+
+    best = None
+    for v_swn, v_swp in THRESHOLD_STARTS:
+        values = _start_values(data, v_swn, v_swp)
+        start = np.array([_to_search(name, values[name]) for name in FITTED])
+        try:
+            vector, cost = levenberg_marquardt(problem, start)
+        except FitError:
+            continue
+        if best is None or cost < best[1]:
+            best = (vector, cost)
+    if best is None:
+        raise FitError("no starting point gave a finite model")
+    parameters = problem.parameters(best[0])
+    return parameters, errors(parameters, data)
+
+
+def errors(parameters, data):
+    """Largest and rms relative Gm error over the fitted sweeps, and the differential sweep's."""
+    ratio = model.bench_ratio(parameters)
+    gm_errors = []
+    for code in CODES:
+        vcm, gm = data["sweeps"][code]
+        simulated = model.transconductance(parameters, vcm, data["vdd"], code, data["temperature"], ratio)
+        gm_errors.append(simulated / gm - 1)
+    gm_errors = np.concatenate(gm_errors)
+    difference_errors = []
+    for code in CODES:
+        vid, current = data["differences"][code]
+        simulated = model.output_current(parameters, data["vdd"] / 2 + vid / 2, data["vdd"] / 2 - vid / 2,
+                                         data["vdd"], code, data["temperature"], ratio)
+        difference_errors.append((simulated - current) / np.max(np.abs(current)))
+    difference_errors = np.concatenate(difference_errors)
+    return {
+        "fit_gm_max_pct": float(100 * np.max(np.abs(gm_errors))),
+        "fit_gm_rms_pct": float(100 * np.sqrt(np.mean(gm_errors ** 2))),
+        "fit_difference_max_pct": float(100 * np.max(np.abs(difference_errors))),
+    }
