@@ -6,7 +6,8 @@ Configurations
 
 CI runs the four configurations side by side on the machine's 8 cores, and ``make signoff``
 prints the CPU and wall time of each from ``/usr/bin/time``. The figures below are from the CI
-run of e02d41d on a clean clone with an empty HOME.
+run of a2b0ddd on a clean clone with an empty HOME, the first with the whole specification
+built.
 
 .. list-table:: CPU and wall time of each configuration
    :header-rows: 1
@@ -16,33 +17,80 @@ run of e02d41d on a clean clone with an empty HOME.
      - Wall
      - What runs
    * - gm_inputs
-     - 684 s
-     - 493 s
+     - 505 s
+     - 402 s
      - DRC, LVS, extraction, trim at 5 corners, the layout fault
    * - gm_switch
-     - 968 s
-     - 559 s
+     - 714 s
+     - 423 s
      - DRC, LVS, extraction, trim at 5 corners
    * - gm_sum
-     - 59 s
-     - 51 s
+     - 67 s
+     - 61 s
      - DRC, LVS, extraction, follower at 5 corners
    * - hurdlefree_gm
-     - 3374 s
-     - 979 s
+     - 3883 s
+     - 1042 s
      - every bench at its rows' corners with the core extracted, 150 offset samples, the
-       switch-path fault at 5 corners
+       model bench and the co-simulated lpf at 5 corners, the register's benches and flow,
+       three planted faults (the spec stage took 834 s and the faults 207 s of wall time)
    * - whole CI run
-     - 5086 s (user 5028 s, system 58 s)
-     - 980 s
-     - pytest, the layout, the four configurations
+     - 5200 s (user 5128 s, system 72 s)
+     - 1071 s
+     - pytest, the layout, the model, the four configurations
 
-On average 5.2 cores were busy. An earlier run of the same configurations, before the trim
-session's iteration limits were raised (itl1 = 1000, itl2 = 500), took 361 s for gm_inputs,
-472 s for gm_switch and 2690 s for hurdlefree_gm, but failed to converge at ff_cold, so the
-raised limits cost about 1500 CPU-s. With itl2 = 100 the trim bench of signoff/gm_switch.toml
-failed again at ff_cold (``signoff sim signoff/gm_switch.toml trim --corner ff_cold``), so 500
-stays. Values between 100 and 500 were not tried.
+On average 4.9 cores were busy. The trim search no longer runs an operating point of its own
+before each .ac, which finds its own, so the configuration gm_switch fell from 1090 CPU-s in
+the 4f0ee47 run to 714 CPU-s with the same figures. The model fault of that run (one VREFP
+replica foot unit missing) was replaced afterwards (see the design failures), and the
+model_gm fault reruns the model bench at 5 corners.
+
+The benches that the whole specification added were timed one at a time by
+``/usr/bin/time`` around ``signoff sim signoff/hurdlefree_gm.toml BENCH --corner CORNER -j 1``
+on the tree of a2b0ddd, with the core extracted. The figures are CPU seconds, user plus
+system.
+
+.. list-table:: CPU seconds of the new benches
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Sum
+   * - model
+     - 55
+     - 45
+     - 46
+     - 95
+     - 79
+     - 320
+   * - lpf, with gm_trim in Icarus
+     - 28
+     - 30
+     - 27
+     - 42
+     - 38
+     - 165
+   * - logic, both Icarus benches
+     - 1.4
+     -
+     -
+     -
+     -
+     - 1.4
+   * - flow, stock OpenROAD flow on 2 cores
+     - 72 (57 s wall)
+     -
+     -
+     -
+     -
+     - 72
+
+The model fault reruns the model bench at the five corners, about 320 CPU-s more. The plan's
+estimate for the model bench was 12 to 16 CPU-minutes, so it takes about a third of that.
 
 First cut, by bench
 -------------------
@@ -141,8 +189,7 @@ bench takes 30% of it, most at ff, where its 20 us transients with a 20 ns step 
 times. The offset bench's 150 samples run in parallel, so its 644 CPU seconds took 116 s of
 wall time.
 
-The model and the logic and flow benches are not built yet, so their share of the plan's
-budget is not measured.
+The model, lpf, logic and flow benches as built are timed in the first section.
 
 Whole CI run
 ------------
@@ -171,6 +218,9 @@ Whole CI run
    * - .ci/run on a clean clone of 4f0ee47, with an empty HOME, core drawn
      - 5565 s (user 5505 s, system 60 s)
      - 1026 s
+   * - .ci/run on a clean clone of a2b0ddd, with an empty HOME, whole specification
+     - 5200 s (user 5128 s, system 72 s), failed
+     - 1071 s
 
 The signoff run inside the ccaa85f run took 270 s of wall time on 8 cores and ended SIGNOFF
 OPEN with 9 of 15 specification items passed and the 6 others in the pending list. Its
@@ -187,3 +237,8 @@ after its 10 minutes (see the design failures). With 30 minutes the 4f0ee47 run 
 gm_inputs at 787 CPU-s and 556 s of wall time, gm_switch at 1090 CPU-s and 608 s, gm_sum at
 70 CPU-s and 64 s, and hurdlefree_gm at 3616 CPU-s and 1025 s, and printed the same figures as
 the e02d41d run.
+
+The a2b0ddd run met all 15 specification items of hurdlefree_gm, with only the stretch rows
+unmet, and ended SIGNOFF PASS for gm_inputs, gm_switch and gm_sum. It failed because the
+planted model fault of that commit gave no value at ff_cold, so signoff did not count it as
+caught. The switch-path fault, the layout fault and the logic fault were caught.

@@ -7,7 +7,7 @@ drawn. DR10 to DR13 come from a second review of the plan's layout, model, regis
 configuration sections, made after the first circuit met its rows on the schematic. The last
 column names what covers the finding in the project as it stands, or says that nothing does
 yet.
-The figures in that column were printed by the CI run of commit e02d41d at the five corners,
+The figures in that column were printed by the CI run of commit a2b0ddd at the five corners,
 with gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says
 otherwise.
 
@@ -68,16 +68,17 @@ otherwise.
      - gm_trim loads a partial word on UPD during shifting, and after RST_N mid-load
      - breaks the glitch-free code guarantee
      - bit counter; UPD acts only while SEN is low after exactly six shifts
-     - nothing yet: gm_trim and its bench are not built, and the logic rows stand in the
-       pending list
+     - the logic bench: gm_trim's testbench loads a word normally, with UPD during shifting,
+       UPD on the last shift edge, five, seven and fourteen shifts, and RST_N during a load,
+       and the logic_bench row counts its failed checks (none). The planted fault
+       tests/faults/trim_update_without_count.patch, UPD without the count, fails the row
    * - DR8
      - CI time budget left out configurations, extractions and faults
      - breaks the CI time budget
      - a CPU table per configuration with every rerun counted
      - CPU and wall time of each configuration and of the whole CI run in the CPU time
-       record, with the extractions, the drawn blocks' configurations and two planted
-       faults counted. The model, the register and their faults are not built yet, so
-       their share is not measured.
+       record, with the extractions, the drawn blocks' configurations, the model bench,
+       the register's benches and flow, and the planted faults counted
    * - DR9
      - ss_hot, code 63: with the nominal point at code 27 the trim range stops short of
        44 uS
@@ -104,21 +105,30 @@ otherwise.
      - lpf rows fail at every corner
      - the co-simulated transient runs as its own ngspice -b process in the run folder,
        with the register linked under a lower-case name
-     - nothing yet: gm_trim is not built, and the lpf bench drives the code from sources
-       (pending list)
+     - the lpf bench compiles gm_trim into the run folder as gm_trim, writes the
+       co-simulated low-pass as a deck there and runs it with its own ``ngspice -b``
+       (gmcell/cosim.py). lpf_tt and lpf at every corner, with the loaded code read back
+       from D0..D5. One run from a checkout under /tmp/CapsTrial/HurdleFree at ss_cold
+       loaded code 18 and gave 1.118 MHz in 38 s (records outside CI)
    * - DR12
      - the model's EKV form leaves the current scale free, the switch thresholds ignore the
        code, and the current limit is the top sources' above code 46
      - model_gm may pass while the long records on the model are wrong
      - a large-signal differential sweep in the fit, thresholds linear in ln(32 + code),
        the switch loop's closed-loop share, the smaller of the two current limits
-     - nothing yet: the model is not built (pending list)
+     - the model bench at every corner fits the differential sweep to 0.4 V at codes 0,
+       32 and 63 together with the Gm sweeps, with thresholds linear in ln(32 + code), the
+       closed-loop share and the smaller of the two current limits (model_gm). The fit's
+       tests recover every parameter of a synthetic curve set within 1%, the current scale
+       too, from a start scaled by 1.3. The model's HD3 at 100 mVpp, -35.2 dBc, against the
+       hd3 bench's -36.2 dBc at tt (records outside CI)
    * - DR13
      - CI time: the configurations ran one after another and the model bench was
        undercounted
      - CI misses its 30-minute aim
      - the four configurations run side by side; long records are make targets
      - make signoff starts the four configurations together and prints the CPU and wall
-       time of each, recorded in the CPU time record. The CI run of e02d41d took 5086 CPU-s
-       in 980 s of wall time, with 5.2 cores busy on average
+       time of each, recorded in the CPU time record. The CI run of a2b0ddd, with the whole
+       specification built, took 5200 CPU-s in 1071 s of wall time, with 4.9 cores busy on
+       average
 

@@ -324,8 +324,16 @@ and from the fit's tests on synthetic curves.
      - A fresh operating point at each point of the differential sweep.
      - The differential sweep is one .dc from -0.4 V to 0.4 V.
    * - model fault
-     - One replica foot unit removed from VREFN (XRNT4) failed model_gm by a narrow margin
-       only (5.31% at ss_cold).
-     - The gap closes only partly with one of four foot units gone.
-     - The planted fault removes one of seven foot units of VREFP (XRPT7), which fails the
-       row with 11.99% at ss_cold.
+     - The first planted fault, one of seven foot units of the VREFP replica removed
+       (XRPT7), was not counted as caught in the CI run of a2b0ddd. It failed model_gm
+       at ss_cold (11.99%), but at ff_cold the model bench exited with an error.
+     - Without XRPT7 the foot cannot source the replica's current, VREFP falls by about
+       half a volt, and at ff_cold the follower's operating point fell back to a transient
+       one. signoff counts a fault as caught only where each corner gives a value and one
+       of them fails.
+     - The planted fault removes one of four foot units of the VREFN replica (XRNT4)
+       instead. Every corner then runs, and ss_cold fails with 5.31%
+       (``signoff sim signoff/hurdlefree_gm.toml model`` on a patched copy, all five
+       corners). The margin is small, but the runs are deterministic. Removing XRNT3 as
+       well gives 5.36%, and the other single units tried (XRNS7, XRPS3) stay below 1.5%
+       at every corner.

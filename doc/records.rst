@@ -1,8 +1,9 @@
 Records outside CI
 ==================
 
-These runs are too long for CI and were made once, by the make targets named below, on the
-schematic. Each section names the tree that it ran on.
+These runs are too long for CI and were made once, by the make targets named below. The
+crossings and the mismatch run simulated the schematic, and the later records the core
+extracted from its layout. Each section names the tree that it ran on.
 
 Crossings
 ---------
@@ -226,3 +227,104 @@ Every sample holds every row. Mismatch moves the switch thresholds by tens of mi
 the rail headroom of the tails spreads most, and the smallest VDD - V(SP) falls to 90 mV. The
 gap between the thresholds never falls below 395 mV at tt, so the switch loop stays far from
 latching. The spread of Gm before trim is 2.35% (one sigma), which the trim removes.
+
+Records on the model
+--------------------
+
+``make records-model`` fits the model at tt with the model bench (``make model-fit``, the
+core extracted) and runs the compiled model in ngspice. It ran on the tree of a2b0ddd. The
+fit picked code 22 and gave a largest Gm error of 1.26% at the trimmed code, as in the CI run.
+
+.. list-table:: HD3 and HD2 of the model's output current, tt, code 24, 10 kHz, OUT at VDD/2
+   :header-rows: 1
+
+   * - Amplitude
+     - HD3
+     - HD2
+   * - 20 mVpp
+     - -62.7 dBc
+     - -96.3 dBc
+   * - 50 mVpp
+     - -46.9 dBc
+     - -80.6 dBc
+   * - 100 mVpp
+     - -35.2 dBc
+     - -69.2 dBc
+   * - 150 mVpp
+     - -28.7 dBc
+     - -63.3 dBc
+   * - 200 mVpp
+     - -24.4 dBc
+     - -59.7 dBc
+   * - 300 mVpp
+     - -19.1 dBc
+     - -56.0 dBc
+   * - 400 mVpp
+     - -16.0 dBc
+     - -54.6 dBc
+
+At 100 mVpp the model gives -35.2 dBc against -36.2 dBc from the hd3 bench on the extracted
+core (CI run of a2b0ddd), so the model is 1 dB pessimistic there. Its tanh limit describes
+a pair in weak inversion, while the pairs run near an inversion coefficient of 0.2. HD2 was
+not compared with the transistors.
+
+Over the code-by-common-mode map (every code, 0.1 V to VDD-0.1 V in 20 mV steps) the model
+gives 25.64 uS at code 0 and 63.84 uS at code 63 at VDD/2, against 25.57 uS and 64.15 uS from
+the openloop bench. At the trimmed code 22 it gives 40.20 uS and a Gm ratio of 1.046, against
+40.06 uS and 1.053 from the trim bench. Its worst ratio over the map is 1.138, at code 0.
+
+The model's first-order low-pass on 5 pF runs from 0.791 MHz at code 0 to 2.061 MHz at code
+63. At code 22 it gives 1.263 MHz from the small-signal response and from a 20 mV step,
+against 1.268 MHz from the lpf bench.
+
+Code step while the low-pass settles
+------------------------------------
+
+``make code-step`` runs the lpf circuit twice at tt with gm_trim co-simulated, each run in
+its own ngspice process. In both runs gm_trim loads the trimmed code 22 after reset and a
+20 mV step comes at 3 us. In the second run gm_trim then shifts in code 23 and updates it
+one time constant (125 ns) after the step, at 3.125 us. The run was made on the tree of
+a2b0ddd. OUT differs from the first run by 0.073 mV at most, and by 0.0027 mV at the end of
+the record, so a one-step change of the code while the filter settles disturbs the output
+by less than 0.4% of the step.
+
+Checkout path with capitals
+---------------------------
+
+ngspice lowers the case of a path in a model's arguments, and Icarus hangs on a path that it
+cannot open. The lpf bench therefore compiles gm_trim into the run folder and names it there
+by a relative, lower-case name. A copy of the working tree at /tmp/CapsTrial/HurdleFree,
+before a2b0ddd was committed and with the lpf bench as committed there, ran ``signoff sim
+signoff/hurdlefree_gm.toml lpf --corner ss_cold``. gm_trim loaded code 18, and f_3dB was
+1.118 MHz, as in the CI run, in 38 s of wall time.
+
+Datasheet curves
+----------------
+
+``make curves`` runs the curve benches of benches/curves/curves.toml on the extracted core,
+each at the corners that its stretch row names, and ``make datasheet-plots`` draws the
+datasheet's plots from them and from the CI run. The curves ran on the tree of a2b0ddd.
+
+.. list-table:: curve benches, core extracted
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Figures
+   * - gm_code, Gm at VDD/2 at every code
+     - all five
+     - code 0: 22.78 to 29.36 uS, code 63: 57.98 to 75.62 uS. Largest step from one code
+       to the next 2.70% (tt) to 2.78% (ss_cold), at code 0, smallest 0.85% to 0.89%
+   * - gain_out, open-loop gain against output voltage, codes 32 and trimmed
+     - tt, ss_hot, ff_cold
+     - at VDD/2 69.8, 68.2 and 69.8 dB at code 32. At least 50 dB from 0.25 V to 1.25 V
+       (tt), 0.31 V to 1.06 V (ss_hot) and 0.24 V to 1.49 V (ff_cold), on a 50 mV grid
+   * - cin_cm, capacitance into INP against common mode, code 32
+     - tt
+     - 306 fF at VDD/2, 523 fF at most
+   * - drift_temp, Gm at code 32 from -40 C to 85 C
+     - tt
+     - 46.24 uS at 27 C, drift -20.0% (as the drift bench)
+
+The first code step is larger than the plan's budget of 2.5% of Gm at code 0. The failure
+notes give the cause and why it stands.

@@ -1,12 +1,13 @@
 Results by corner
 =================
 
-Every figure below was printed by the CI run of commit e02d41d, in which ``signoff run`` ran
-each configuration in signoff/ on a clean clone, and again, unchanged, by that of 4f0ee47. In signoff/hurdlefree_gm.toml gm_inputs,
-gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is
-its schematic with estimated wire loads. The last section gives the figures of the three
-configurations of kind analog, in which only the named block is extracted. The corners are
-those of the locked limits.
+Every figure below was printed by the CI run of commit a2b0ddd, in which ``signoff run`` ran
+each configuration in signoff/ on a clean clone with an empty HOME. The benches that this
+commit left unchanged printed the same figures as in the CI runs of e02d41d and 4f0ee47. In
+signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their
+layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last
+section gives the figures of the three configurations of kind analog, in which only the named
+block is extracted. The corners are those of the locked limits.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -226,6 +227,12 @@ Low-pass and start-up
      - 29
      - 13
      - 25
+   * - code loaded by gm_trim
+     - 22
+     - 18
+     - 29
+     - 13
+     - 25
    * - f3db_mhz
      - 1.268
      - 1.118
@@ -240,7 +247,67 @@ Low-pass and start-up
      - 0.0040
 
 f_3dB moves with the MIM capacitor's corner (high C at ss, low C at ff) while Gm stays
-trimmed.
+trimmed. In the lpf bench gm_trim, co-simulated in Icarus, is reset, loads the code that the
+trim search picked serially at 20 MHz, and drives D0..D5 through the bench's bridges. The
+step comes 3 us into the run, and the bench reads the loaded code back from the pins just
+before it.
+
+Model
+-----
+
+The model bench fits model/hurdlefree_gm.va at each corner from the Gm sweeps at codes 0, 32
+and 63, the differential sweeps to 0.4 V, the open-loop gain and the follower's loop gain,
+then runs the compiled model at the trimmed code, which the fit never sees, over the
+common-mode sweep from 0.1 V to VDD-0.1 V.
+
+.. list-table:: model, against the extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - trimmed code
+     - 22
+     - 18
+     - 29
+     - 13
+     - 25
+   * - gm_error_pct, largest
+     - 1.26
+     - 0.85
+     - 1.10
+     - 0.90
+     - 1.76
+   * - Gm error of the fit itself, rms (%)
+     - 0.41
+     - 0.31
+     - 0.38
+     - 0.50
+     - 0.60
+
+Trim register
+-------------
+
+.. list-table:: logic and flow
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures, gm_trim_tb in Icarus
+     - 0
+   * - unknown_outputs after RST_N, gm_trim_reset_tb in Icarus
+     - 0
+   * - violations (routing DRC, antenna nets, slew, capacitance, fanout, KLayout DRC)
+     - 0
+   * - setup slack, slow and fast corner, 20 ns clock, 5% derate
+     - 13.61 ns and 15.32 ns
+   * - hold slack, slow and fast corner
+     - 0.991 ns and 0.302 ns
+   * - cell area, utilisation
+     - 821 um^2, 34% of a 60 um by 60 um block
 
 Typical only
 ------------
@@ -273,7 +340,7 @@ Typical only
 The offset rose from 2.44, 2.26 and 2.61 mV on the first cut's schematic, mostly from the lvt
 bottom mirror that the noise attempt brought in (doc/failures.rst). The noise bench groups
 its contributors by model and block, because each extracted finger is a device of its own. The drift row was printed by ``signoff sim
-signoff/hurdlefree_gm.toml drift --corner tt`` on the same tree, since no row runs that bench
+signoff/hurdlefree_gm.toml drift --corner tt`` on the tree of a2b0ddd, since no row runs that bench
 in CI.
 
 Gm at a fixed code falls with temperature because the reference current is fixed and the

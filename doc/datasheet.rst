@@ -1,0 +1,486 @@
+hurdlefree_gm datasheet
+=======================
+
+hurdlefree_gm is a rail-to-rail tunable transconductor for SKY130 and the gm cell of the
+chip's gm-C filters. It delivers 40 uS, trimmed to within 3% by a 6-bit code held in its
+serial trim register gm_trim, and keeps Gm flat from 0.1 V to VDD-0.1 V input common mode. It
+runs from 1.62 V to 1.98 V over -40 C to 85 C, takes a 10 uA reference current, and drives a
+5 pF cap_mim_m3_1 integrating capacitor, which places its unity-gain frequency near
+1.27 MHz.
+
+Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs cover the input range. Two constant-gm
+current switches, set by replica references VREFN and VREFP, steer each pair's tail into a
+1:5/4 mirror that feeds the other pair's tail as the first pair cuts off. Gm therefore neither
+doubles where both pairs conduct nor collapses near a rail. A cascoded PMOS current DAC scales
+both tails by the code, and a folded-cascode summing stage gives the single-ended current
+output.
+
+Block diagram
+-------------
+
+::
+
+     IBIAS        CLK RST_N SEN SDI UPD
+       |                  |
+       |          +-------v--------+
+       |          | gm_trim        |---> SDO
+       |          | shift, count,  |
+       |          | code register  |
+       |          +-------+--------+
+       |                  | D5..D0
+    +--v------------------v--+   NBIAS, PBIAS: tails, scaled by the code
+    | gm_dac                 |-----------------+--------------------+
+    | bias, 6-bit IDAC       |                 |                    |
+    +-------+----------------+        +--------v-------+   +--------v--------+
+            |                         | gm_inputs      |SN | gm_switch       |
+    INP, INN ------------------------>| N pair, tail   |<->| VREFN, VREFP    |
+            |                         | P pair, tail   |SP | switches, 1:5/4 |
+            | VBP VBPC VBNC           +----------------+   | mirrors         |
+            |                          DN1 DN2 DP1 DP2     +-----------------+
+            |                               |
+          +-v-------------------------------v-+
+          | gm_sum                            |---> OUT, Gm (V(INP) - V(INN))
+          | folded cascode, bottom mirror     |
+          +-----------------------------------+
+
+Pins
+----
+
+.. list-table:: Analog cell hurdlefree_gm
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V, 0 V
+   * - INP, INN
+     - input
+     - differential input, 0.1 V to VDD-0.1 V common mode
+   * - OUT
+     - output
+     - current Gm (V(INP) - V(INN)) into the integrating capacitor
+   * - IBIAS
+     - input
+     - 10 uA reference current sourced by the chip into an NMOS diode
+   * - D5..D0
+     - input
+     - trim code, D5 the MSB, CMOS levels, from gm_trim
+
+.. list-table:: Trim register gm_trim
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - serial clock, 50 MHz at most
+   * - RST_N
+     - input
+     - asynchronous reset, active low, sets the code to 32 and clears the bit counter
+   * - SEN
+     - input
+     - shift enable
+   * - SDI
+     - input
+     - serial data, MSB first, sampled on the rising edge of CLK while SEN is high
+   * - UPD
+     - input
+     - update strobe, sampled on the rising edge of CLK
+   * - SDO
+     - output
+     - last bit of the shift register, for readback and chaining
+   * - D[5:0]
+     - output
+     - trim code to gm_dac
+
+Trim
+----
+
+The trim procedure (gmcell/trim.py) measures Gm at VDD/2 common mode with OUT held at VDD/2,
+and picks the code whose Gm lies nearest 40 uS by a successive-approximation search followed
+by a check of both neighbours, which also covers a non-monotonic carry. A target outside the
+DAC's range is reported as an error with the end code. Trim is made at the part's own
+temperature and supply. After reset gm_trim holds code 32, which gives 46.2 uS at typical
+before trim.
+
+A code is loaded by shifting its six bits MSB first into SDI while SEN is high, one bit on
+each rising edge of CLK. SEN is then taken low, and a rising edge of CLK that sees UPD high
+copies the word into the code register that drives D5..D0. The bit counter counts the shifts
+since SEN rose and stops at seven, and UPD acts only where it shows exactly six, so a short,
+long or interrupted word never reaches the DAC. UPD sampled on the edge that shifts in the
+sixth bit is ignored, because SEN is still high. RST_N sets both registers to 32 and clears
+the counter, also in the middle of a load. SDO shows the shift register's MSB for readback and
+for chaining cells.
+
+::
+
+    CLK edge      1    2    3    4    5    6    7    8
+    SEN       __/-----------------------------\__________
+    SDI       ___< D5 >< D4 >< D3 >< D2 >< D1 >< D0 >_______
+    UPD       _________________________________/----\___
+    D5..D0    ====== held code ====================X== new code
+
+SDI, SEN and UPD change on the falling edge of CLK. The word loads at edge 8, the first edge
+after the sixth shift that sees SEN low and UPD high.
+
+.. list-table:: Register timing
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - CLK period
+     - 20 ns at least (50 MHz)
+   * - SDI, SEN and UPD, launched after a rising edge of CLK
+     - 4 ns, with 13.6 ns of setup slack left at the slow corner
+   * - hold slack of the same inputs at the fast corner
+     - 0.30 ns
+   * - RST_N
+     - asynchronous, low active, released while CLK is idle
+
+The flow closes timing with the inputs launched 4 ns after a rising edge of CLK by the
+chip's logic and the outputs captured 4 ns before the next, both with a 5% derate, at its
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. gm_trim holds 821 um^2
+of sky130_fd_sc_hd cells in a 60 um by 60 um block (34% utilisation), routed with no
+violation.
+
+Electrical characteristics
+--------------------------
+
+The figures below hold from 1.62 V to 1.98 V and -40 C to 85 C with a 10 uA reference current,
+a 5 pF cap_mim_m3_1 load and the code picked by the trim procedure at each corner, unless the
+conditions say otherwise. Min and max are taken over the five corners of the specification
+(tt at 1.80 V and 27 C, ss at 1.62 V and -40 C or 85 C, ff at 1.98 V and -40 C or 85 C, with
+the kit's R and C corners), and the tt column is typical. gm_inputs, gm_switch and gm_sum are
+simulated as netlists extracted from their layouts and gm_dac as its schematic with wire
+loads. The run column names what printed each figure: CI is the CI run of commit a2b0ddd,
+curves is ``make curves`` on the same tree (benches/curves, outside CI), and model is the
+model bench in that CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - tt
+     - Max
+     - Unit
+     - Run
+   * - Gm after trim
+     - VDD/2 common mode, OUT at VDD/2
+     - 39.70
+     - 40.06
+     - 40.28
+     - uS
+     - CI, trim
+   * - trimmed code
+     -
+     - 13
+     - 22
+     - 29
+     -
+     - CI, trim
+   * - Gm at code 0
+     - VDD/2 common mode
+     - 22.78
+     - 25.57
+     - 29.36
+     - uS
+     - CI, openloop
+   * - Gm at code 32 (after reset)
+     - VDD/2 common mode
+     - 41.54
+     - 46.24
+     - 54.00
+     - uS
+     - CI, openloop
+   * - Gm at code 63
+     - VDD/2 common mode
+     - 57.98
+     - 64.15
+     - 75.62
+     - uS
+     - CI, openloop
+   * - Gm step from one code to the next
+     - codes 0 to 63
+     - 0.85
+     -
+     - 2.78
+     - %
+     - curves, gm_code
+   * - Gm over common mode
+     - 0.1 V to VDD-0.1 V, trimmed code
+     - 38.00
+     -
+     - 45.84
+     - uS
+     - CI, trim
+   * - Gm ratio, max over min
+     - 0.1 V to VDD-0.1 V, trimmed code
+     -
+     - 1.053
+     - 1.172
+     -
+     - CI, trim
+   * - open-loop DC gain
+     - VDD/2, worst of codes 0, 32, 63
+     - 63.1
+     - 64.5
+     -
+     - dB
+     - CI, openloop
+   * - output resistance
+     - codes 0, 32, 63
+     - 55
+     - 66
+     - 71
+     - MOhm
+     - CI, openloop
+   * - output range with 50 dB gain
+     - code 32, input at VDD/2, 50 mV grid, at tt, ss_hot and ff_cold
+     - 0.31 to 1.06 (ss_hot)
+     - 0.25 to 1.25
+     -
+     - V
+     - curves, gain_out
+   * - unity-gain frequency
+     - follower on 5 pF, code 32
+     - 1.10
+     - 1.37
+     - 1.79
+     - MHz
+     - CI, follower
+   * - phase margin
+     - follower on 5 pF, worst of codes 0, 32, 63
+     - 83.2
+     - 84.5
+     -
+     - deg
+     - CI, follower
+   * - excess phase at 1.273 MHz
+     - follower loop gain, codes 0, 32, 63
+     - 2.7
+     - 3.7
+     - 4.6
+     - deg
+     - CI, follower
+   * - f_3dB of the first-order gm-C low-pass
+     - INN on OUT, 5 pF, code loaded by gm_trim
+     - 1.118
+     - 1.268
+     - 1.425
+     - MHz
+     - CI, lpf
+   * - input offset, sigma
+     - untrimmed, 50 samples, worst of 0.3 V, 0.9 V, 1.5 V
+     -
+     - 3.67
+     -
+     - mV
+     - CI, offset
+   * - supply current into VDD
+     - code 32, over the common mode, without IBIAS
+     -
+     - 38.0 to 43.5
+     -
+     - uA
+     - CI, power
+   * - power, IBIAS counted at VDD
+     - code 32, worst common mode
+     -
+     - 96.2
+     -
+     - uW
+     - CI, power
+   * - start-up supply current error
+     - 10 us supply ramp, codes 32 and 63
+     -
+     - 0.0040
+     - 0.031
+     - %
+     - CI, startup
+   * - input capacitance at INP
+     - 1 kHz, INN at AC ground, code 32, at tt, VDD/2 and worst common mode
+     -
+     - 306
+     - 523
+     - fF
+     - curves, cin_cm
+   * - HD3 of the output current
+     - 100 mVpp differential, 10 kHz, code 24
+     -
+     - -36.2
+     -
+     - dBc
+     - CI, hd3
+   * - input noise
+     - 100 kHz, follower, code 24
+     -
+     - 71.3
+     -
+     - nV/rtHz
+     - CI, noise
+   * - Gm drift
+     - code 32, -40 C to 85 C, against 27 C
+     -
+     - -20.0
+     -
+     - %
+     - curves, drift_temp
+   * - model's Gm against the transistors
+     - 0.1 V to VDD-0.1 V, trimmed code
+     - 0.85
+     - 1.26
+     - 1.76
+     - %
+     - model
+
+The specification's rows hold at every corner (README.md, doc/results.rst). HD3 and noise
+miss their stretch limits of -40 dBc and 60 nV/rtHz. Gm at a fixed code falls with
+temperature because the reference current is fixed, and trim at the part's own temperature
+takes this out. The open-loop gain stays above 50 dB only over part of the output range
+(0.31 V to 1.06 V at ss_hot), so the cell is meant to drive filter nodes that sit near VDD/2.
+
+Typical curves
+--------------
+
+Each plot is drawn by gmcell/plots.py (``make datasheet-plots``) from the run folders of the
+CI run of commit a2b0ddd (Gm against common mode, loop gain, low-pass step) and of ``make
+curves`` on the same tree (the others). The core is extracted in every run, and each PNG's
+metadata names its generator and its input folder.
+
+.. figure:: plots/gm_cm.png
+
+   Gm against input common mode at the trimmed code of each corner, OUT held at VDD/2,
+   up and down .dc sweeps (trim bench).
+
+.. figure:: plots/gm_code.png
+
+   Gm at VDD/2 against code at each corner (gm_code curve bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain of the unity-gain follower on 5 pF at tt, codes 0, 32 and 63 (follower bench).
+
+.. figure:: plots/lpf_step.png
+
+   First-order gm-C low-pass on 5 pF at each corner. gm_trim is reset at 20 ns, loads the
+   trimmed code by 0.6 us, and a 20 mV step comes at 3 us (lpf bench).
+
+.. figure:: plots/gain_out.png
+
+   Open-loop DC gain against output voltage at code 32 and at the trimmed code, input at
+   VDD/2 (gain_out curve bench).
+
+.. figure:: plots/cin_cm.png
+
+   Capacitance into INP against common mode at code 32 and tt (cin_cm curve bench).
+
+.. figure:: plots/drift_temp.png
+
+   Gm at VDD/2 and code 32 against temperature at tt (drift_temp curve bench).
+
+Layout
+------
+
+gm_inputs, gm_switch and gm_sum are drawn by layout/draw_core.py and pass DRC (the kit's
+KLayout deck and Magic's rules) and LVS (Magic and netgen) in their own configurations.
+gm_dac is not drawn, so the core's area below leaves out the DAC and the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Wiring capacitance
+   * - gm_inputs
+     - 1629 um^2
+     - 245.7 fF
+   * - gm_switch
+     - 3863 um^2
+     - 565.8 fF
+   * - gm_sum
+     - 1869 um^2
+     - 215.2 fF
+   * - gm_trim (stock flow, sky130hd)
+     - 3600 um^2 block, 821 um^2 of cells
+     -
+
+.. figure:: plots/gm_inputs.png
+
+   gm_inputs: the N pair (A B B A) and the P pair (A B B A A B B A) with dummies, and the
+   tails.
+
+.. figure:: plots/gm_switch.png
+
+   gm_switch: the switches with their replica devices between their halves, the mirrors
+   and the replica tails.
+
+.. figure:: plots/gm_sum.png
+
+   gm_sum: the top sources, cascodes and bottom mirror as matched pairs on the block's axis.
+
+Model
+-----
+
+model/hurdlefree_gm.va is the cell's Verilog-A model for system simulation, compiled by
+OpenVAF (``make model``), with the cell's pins. The code pins read as logic levels against
+VDD/2, and IBIAS is a 65 kOhm load whose current scales the tails. The tail current is
+I_B0 (32 + code)/56. The switch shares follow logistic functions of the common mode about
+thresholds linear in ln(32 + code), and the mirror factor k returns each steered current to
+the other pair through the switch loop's closed-loop share. Each pair's Gm is the EKV
+relation of one device at half its tail current, with a slope factor that moves with the
+common mode and a roll-off at the far rail. The output current is Gm V_id limited by a tanh
+against the steered current and the top sources' current, and it reaches OUT through one
+pole f_p2, with an output conductance that follows the tail current. The inputs carry c_in
+each.
+
+gmcell/fit.py fits the parameters at each corner in the model bench. The figures below are
+the fit at tt on the extracted core (``make model-fit`` on the tree of a2b0ddd).
+
+.. list-table:: Fitted parameters at tt
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Parameter
+     - Value
+   * - i_b0
+     - 2.224 uA
+     - k
+     - 1.111
+   * - n_n, dn_n
+     - 1.362, -0.377 /V
+     - n_p, dn_p
+     - 1.912, 0.118 /V
+   * - i_spec_n
+     - 1.389 uA
+     - i_spec_p
+     - 10.70 uA
+   * - v_swn, dv_swn
+     - 0.756 V, -0.013 V
+     - v_swp, dv_swp
+     - 0.460 V, 0.086 V
+   * - w_n
+     - 60.4 mV
+     - w_p
+     - 53.1 mV
+   * - v_hn, v_hp, w_h
+     - -0.303 V, -0.632 V, 0.156 V
+     - i_top
+     - 6.81 uA
+   * - g_out0, g_out1
+     - 15.46 nS, -0.375 nS
+     - f_p2, c_in
+     - 19.4 MHz, 0.361 pF
+
+At the trimmed code the model's Gm stays within 1.76% of the transistors' over the whole
+common-mode range at every corner (model_gm). Its HD3 at 100 mVpp is -35.2 dBc at tt against
+-36.2 dBc from the transistors, and its low-pass f_3dB at code 22 is 1.263 MHz against 1.268
+MHz (doc/records.rst). Its large-signal current follows the differential sweeps to 0.4 V
+within 6.2% to 7.3% over the corners (CI run of a2b0ddd), because a tanh describes a pair in
+weak inversion, so slew and distortion at amplitudes beyond 100 mVpp are estimates.
