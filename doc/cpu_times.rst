@@ -221,6 +221,9 @@ Whole CI run
    * - .ci/run on a clean clone of a2b0ddd, with an empty HOME, whole specification
      - 5200 s (user 5128 s, system 72 s), failed
      - 1071 s
+   * - .ci/run on a clean clone of 6e6b8fe, with an empty HOME, whole specification
+     - 4911 s (user 4842 s, system 69 s)
+     - 992 s
 
 The signoff run inside the ccaa85f run took 270 s of wall time on 8 cores and ended SIGNOFF
 OPEN with 9 of 15 specification items passed and the 6 others in the pending list. Its
@@ -242,3 +245,11 @@ The a2b0ddd run met all 15 specification items of hurdlefree_gm, with only the s
 unmet, and ended SIGNOFF PASS for gm_inputs, gm_switch and gm_sum. It failed because the
 planted model fault of that commit gave no value at ff_cold, so signoff did not count it as
 caught. The switch-path fault, the layout fault and the logic fault were caught.
+
+The 6e6b8fe run, with the model fault replaced, ended SIGNOFF PASS for all four
+configurations and caught the four planted faults: gm_ratio 2.34 at ff_cold for the
+switch-path fault, model_gm 5.31% at ss_cold for the replica foot unit, 11 failed checks for
+the register fault, and LVS for the layout fault. It printed the same figures as the a2b0ddd
+run at every corner. Its configurations took 484 CPU-s and 363 s of wall time (gm_inputs),
+669 CPU-s and 382 s (gm_switch), 60 CPU-s and 53 s (gm_sum), and 3668 CPU-s and 963 s
+(hurdlefree_gm).

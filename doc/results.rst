@@ -2,7 +2,8 @@ Results by corner
 =================
 
 Every figure below was printed by the CI run of commit a2b0ddd, in which ``signoff run`` ran
-each configuration in signoff/ on a clean clone with an empty HOME. The benches that this
+each configuration in signoff/ on a clean clone with an empty HOME, and again, unchanged, by
+that of 6e6b8fe. The benches that this
 commit left unchanged printed the same figures as in the CI runs of e02d41d and 4f0ee47. In
 signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their
 layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last

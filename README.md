@@ -37,7 +37,7 @@ The code is held by the serial trim register gm_trim (logic/gm_trim.sv: CLK, RST
 
 ## Results
 
-Every row below was printed by the CI run of commit a2b0ddd (`make test` on a clean clone with an empty HOME, in which `signoff run` runs each configuration in signoff/). In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner. The datasheet (doc/datasheet.rst) gives the cell's characteristics and curves.
+Every row below was printed by the CI run of commit a2b0ddd (`make test` on a clean clone with an empty HOME, in which `signoff run` runs each configuration in signoff/), and again, unchanged, by that of 6e6b8fe. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner. The datasheet (doc/datasheet.rst) gives the cell's characteristics and curves.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Four faults are planted as patches in tests/faults, each a slip that a designer 
     make crossings mismatch code-step curves records-model   # records outside CI (doc/records.rst)
     make datasheet-plots   # the datasheet's curves from build/signoff/hurdlefree_gm and build/curves
 
-`make test` is what CI runs (.ci/run installs the rest). It needs ngspice 45 with libngspice and its XSPICE code models, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout with its Python module, the sky130A kit under $PDK_ROOT, NumPy, matplotlib, and `signoff`, the sign-off tool that this project depends on. The four configurations run side by side, and each prints its CPU and wall time. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off.
+`make test` is what CI runs (.ci/run installs the rest). It needs ngspice 45 with libngspice and its XSPICE code models, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout with its Python module, the sky130A kit under $PDK_ROOT, NumPy, matplotlib, and `signoff`, the sign-off tool that this project depends on. The four configurations run side by side, and each prints its CPU and wall time. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. In the CI run of 6e6b8fe all four configurations ended SIGNOFF PASS, with the two stretch rows printed as unmet, and every planted fault was caught.
 
 ## Repository
 
