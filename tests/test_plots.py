@@ -93,21 +93,8 @@ def test_corner_runs_order(tmp_path):
         plots.corner_runs(tmp_path, "trim")
 
 
-def _write_follower(folder, g=40e-6, c_out=5e-12):
-    frequency = np.logspace(2, 8, 121)
-    s = 2j * np.pi * frequency
-    y_driver, y_load = 1e-8 + s * c_out, s * 1e-15
-    v_load = y_driver / (y_driver + g + y_load)
-    v_driver = v_load - 1
-    i_probe = -y_load / (g + y_driver + y_load)
-    for code in plots.FOLLOWER_CODES:
-        rows = np.column_stack([frequency, v_driver.real, v_driver.imag, frequency, v_load.real, v_load.imag])
-        np.savetxt(folder / f"loop_voltage_code{code}.txt", rows)
-        np.savetxt(folder / f"loop_current_code{code}.txt", np.column_stack([frequency, i_probe.real, i_probe.imag]))
-
-
-def test_loop_response_integrator(tmp_path):
-    _write_follower(tmp_path)
+def test_loop_response_integrator(tmp_path, write_follower):
+    write_follower(tmp_path)
     frequency, gain = plots.loop_response(tmp_path, 32)
     unity = 40e-6 / (2 * np.pi * 5e-12)
     at = np.argmin(np.abs(frequency - 1e6))

@@ -34,21 +34,8 @@ def test_columns_garbled(tmp_path):
         post.read_columns(tmp_path / "b.txt", 2)
 
 
-def _write_follower(folder, g=40e-6, c_out=5e-12):
-    frequency = np.logspace(2, 8, 121)
-    s = 2j * np.pi * frequency
-    y_driver, y_load = 1e-8 + s * c_out, s * 1e-15
-    v_load = y_driver / (y_driver + g + y_load)
-    v_driver = v_load - 1
-    i_probe = -y_load / (g + y_driver + y_load)
-    for code in post.CODES:
-        rows = np.column_stack([frequency, v_driver.real, v_driver.imag, frequency, v_load.real, v_load.imag])
-        np.savetxt(folder / f"loop_voltage_code{code}.txt", rows)
-        np.savetxt(folder / f"loop_current_code{code}.txt", np.column_stack([frequency, i_probe.real, i_probe.imag]))
-
-
-def test_follower_files(tmp_path, capsys):
-    _write_follower(tmp_path)
+def test_follower_files(tmp_path, capsys, write_follower):
+    write_follower(tmp_path)
     post.follower(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     margins = [float(line.split("=")[1]) for line in lines if line.startswith("pm_deg")]
@@ -57,8 +44,8 @@ def test_follower_files(tmp_path, capsys):
     assert unity[0] == pytest.approx(40e-6 / (2 * np.pi * 5e-12) * 1e-6, rel=0.01)
 
 
-def test_follower_missing_code(tmp_path):
-    _write_follower(tmp_path)
+def test_follower_missing_code(tmp_path, write_follower):
+    write_follower(tmp_path)
     (tmp_path / "loop_current_code63.txt").unlink()
     with pytest.raises(MeasurementError, match="code63"):
         post.follower(tmp_path)
@@ -95,8 +82,8 @@ def test_noise_file_missing(tmp_path):
         post.noise(tmp_path)
 
 
-def test_follower_excess_phase(tmp_path, capsys):
-    _write_follower(tmp_path)
+def test_follower_excess_phase(tmp_path, capsys, write_follower):
+    write_follower(tmp_path)
     post.follower(tmp_path)
     excess = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("excess")]
     assert len(excess) == 3
