@@ -104,7 +104,7 @@ and picks the code whose Gm lies nearest 40 uS by a successive-approximation sea
 by a check of both neighbours, which also covers a non-monotonic carry. A target outside the
 DAC's range is reported as an error with the end code. Trim is made at the part's own
 temperature and supply. After reset gm_trim holds code 32, which gives 46.2 uS at typical
-before trim.
+before trim (extracted core, openloop bench in the CI run of a2b0ddd).
 
 A code is loaded by shifting its six bits MSB first into SDI while SEN is high, one bit on
 each rising edge of CLK. SEN is then taken low, and a rising edge of CLK that sees UPD high
@@ -142,9 +142,10 @@ after the sixth shift that sees SEN low and UPD high.
 
 The flow closes timing with the inputs launched 4 ns after a rising edge of CLK by the
 chip's logic and the outputs captured 4 ns before the next, both with a 5% derate, at its
-slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. gm_trim holds 821 um^2
-of sky130_fd_sc_hd cells in a 60 um by 60 um block (34% utilisation), routed with no
-violation.
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. In the flow bench of
+the CI run of a2b0ddd gm_trim holds 821 um^2 of sky130_fd_sc_hd cells in a 60 um by 60 um
+block (34% utilisation), routed with no violation, and the slacks above come from the same
+run.
 
 Electrical characteristics
 --------------------------
@@ -389,7 +390,8 @@ Layout
 
 gm_inputs, gm_switch and gm_sum are drawn by layout/draw_core.py and pass DRC (the kit's
 KLayout deck and Magic's rules) and LVS (Magic and netgen) in their own configurations.
-gm_dac is not drawn, so the core's area below leaves out the DAC and the bias.
+gm_dac is not drawn, so the core's area below leaves out the DAC and the bias. The areas
+and the wiring capacitance extracted by Magic come from the CI run of a2b0ddd.
 
 .. list-table::
    :header-rows: 1
