@@ -22,8 +22,11 @@ XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 p
 * bottom mirror
 * vdsat near 0.09 v at 10 uA, 48 um^2 for the offset share
 * lvt, whose flicker noise power at 100 khz is under 2% of nfet_01v8's at this size
-XMB1 DP1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * matched to XMB1
-XMB2 DP2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* degeneration, 60 mV at 10.4 uA
+XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.9
+XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.9
 
 .ends gm_sum
