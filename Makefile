@@ -1,17 +1,14 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CORNER ?= tt
-TEMP ?= 27
-VDD ?= 1.8
-KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step block-%
+.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step
 
 all: lpf
 
 # trimmed gm-C low-pass at typical: picked code, Gm at VDD/2, f_3dB
-lpf:
+# every sign-off simulation extracts the drawn blocks, so it needs their GDS first
+lpf: layout
 	signoff sim signoff/hurdlefree_gm.toml lpf --corner tt
 
 test: pytest layout model signoff
@@ -45,27 +42,27 @@ plots: layout
 # records outside CI: shortest benches at the crossings, hand-over under mismatch
 CROSSINGS := sf_cold,fs_cold,ff_hot_low,ss_cold_lowrc,ff_cold_highrc,ss_cold_high
 
-crossings:
+crossings: layout
 	signoff sim benches/crossings/crossings.toml trim follower startup --corner $(CROSSINGS) --out build/crossings
 
-mismatch:
+mismatch: layout
 	signoff sim benches/mismatch/mismatch.toml trim startup --corner tt --samples 30 --out build/mismatch
 
 # gm_trim moves the code by one step while the low-pass settles
-code-step:
+code-step: layout
 	signoff sim benches/codestep/codestep.toml codestep --corner tt -j 1 --out build/codestep
-
-block-%: benches/block/%.sp
-	mkdir -p build/block/$*-$(CORNER)-$(TEMP)
-	sed -e 's|@KITLIB@|$(KITLIB)|' -e 's|@CORNER@|$(CORNER)|' -e 's|@TEMP@|$(TEMP)|' \
-	    -e 's|@VDD@|$(VDD)|' -e 's|@ROOT@|$(CURDIR)|' $< > build/block/$*-$(CORNER)-$(TEMP)/deck.sp
-	cd build/block/$*-$(CORNER)-$(TEMP) && ngspice -b deck.sp
 
 # datasheet curves outside CI, extracted, each bench at its row's corners (benches/curves/curves.toml)
 .PHONY: curves datasheet-plots
 
-curves:
+curves: layout
 	signoff sim benches/curves/curves.toml gm_code gain_out cin_cm drift_temp -j 2 --out build/curves
+
+# bottom mirror's current transfer at code 63, tt and ff_cold, extracted
+.PHONY: mirror
+
+mirror: layout
+	signoff sim benches/curves/curves.toml mirror --corner tt,ff_cold --out build/mirror
 
 # plots of the datasheet from the last signoff run of hurdlefree_gm and from the curves
 datasheet-plots:
@@ -82,7 +79,7 @@ build/model/hurdlefree_gm.osdi: model/hurdlefree_gm.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-model-fit:
+model-fit: layout
 	signoff sim signoff/hurdlefree_gm.toml model --corner tt --out build/model_tt
 
 $(MODEL_RUN)/params.json:

@@ -8,22 +8,27 @@ from gmcell import model
 
 CODES = (0, 32, 63)
 
+# the differential sweep is repeated this far below VDD at the ends of the code range, where the
+# N pair alone can empty a top source, so that the top sources' line I_top = a I_DAC + b is fixed
+TOP_CODES = (0, 63)
+TOP_BELOW_VDD = 0.2
+
 # fitted by least squares; the positive ones are searched on a log scale, and the slope factors,
 # which are never below 1 in a MOS device, as the log of their excess over 1
 FITTED = ("i_b0", "k", "n_n", "n_p", "dn_n", "dn_p", "i_spec_n", "i_spec_p", "v_swn", "dv_swn", "v_swp",
-          "dv_swp", "w_n", "w_p", "v_hn", "v_hp", "w_h", "i_top")
-POSITIVE = {"i_b0", "k", "i_spec_n", "i_spec_p", "w_n", "w_p", "w_h", "i_top"}
+          "dv_swp", "w_n", "w_p", "v_hn", "v_hp", "w_h", "top_ratio", "top_offset")
+POSITIVE = {"i_b0", "k", "i_spec_n", "i_spec_p", "w_n", "w_p", "w_h", "top_ratio", "top_offset"}
 SLOPES = {"n_n", "n_p"}
 
-# taken from the gain and the follower directly
-DIRECT = ("g_out0", "g_out1", "f_p2", "c_in")
+# taken from the gain, the follower and the source resistors directly
+DIRECT = ("g_out0", "g_out1", "f_p2", "c_in", "r_n", "r_p")
 
 # spread of each parameter about its start, on the scale it is searched on; the data override
 # these wherever they say something, and they hold a parameter that the data leave free
 PRIOR = {
     "i_b0": 1.0, "k": 0.5, "n_n": 1.0, "n_p": 1.0, "dn_n": 0.5, "dn_p": 0.5, "i_spec_n": 2.0,
     "i_spec_p": 2.0, "v_swn": 0.5, "dv_swn": 0.2, "v_swp": 0.5, "dv_swp": 0.2, "w_n": 1.0, "w_p": 1.0,
-    "v_hn": 0.1, "v_hp": 0.1, "w_h": 0.5, "i_top": 1.0,
+    "v_hn": 0.1, "v_hp": 0.1, "w_h": 0.5, "top_ratio": 1.0, "top_offset": 2.0,
 }
 
 # residual scales: Gm relative, the differential sweep relative to its largest current
@@ -70,46 +75,49 @@ def _number(value, name, positive=True):
     return number
 
 
-def _per_code(table, name):
+def _per_code(table, name, codes=CODES):
     if not isinstance(table, dict):
-        raise FitError(f"{name}: expected one entry for each of codes {CODES}")
-    missing = [code for code in CODES if code not in table]
+        raise FitError(f"{name}: expected one entry for each of codes {codes}")
+    missing = [code for code in codes if code not in table]
     if missing:
         raise FitError(f"{name}: no data at code {', '.join(map(str, missing))}")
-    return table
+    return {code: table[code] for code in codes}
+
+
+def _differences(table, name, codes):
+    checked = {}
+    for code, pair in _per_code(table, name, codes).items():
+        vid, current = _curve(pair, f"{name} at code {code}", 20)
+        if vid[0] > -0.3 or vid[-1] < 0.3 or np.min(np.abs(vid)) > 1e-9:
+            raise FitError(f"{name} at code {code}: must run through 0 to beyond 0.3 V both ways")
+        if not (current[-1] > 0 > current[0]):
+            raise FitError(f"{name} at code {code}: the current does not follow the input's sign")
+        checked[code] = (vid, current)
+    return checked
 
 
 def check(data):
     """The fit's inputs, checked; raises FitError on anything garbled or missing."""
     if not isinstance(data, dict):
         raise FitError("fit data must be a mapping")
-    for key in ("vdd", "temperature", "sweeps", "differences", "conductance", "loop", "load"):
+    for key in ("vdd", "temperature", "sweeps", "differences", "top_differences", "conductance", "loop", "load",
+                "source_resistance"):
         if key not in data:
             raise FitError(f"fit data lack {key}")
     vdd = _number(data["vdd"], "vdd")
     temperature = _number(data["temperature"], "temperature", positive=False)
     span = (0.1, vdd - 0.1)
     sweeps = {code: _curve(pair, f"Gm sweep at code {code}", 20, span)
-              for code, pair in _per_code(data["sweeps"], "Gm sweeps").items() if code in CODES}
+              for code, pair in _per_code(data["sweeps"], "Gm sweeps").items()}
     for code, (_, gm) in sweeps.items():
         if np.any(gm <= 0):
             raise FitError(f"Gm sweep at code {code}: Gm is zero or negative")
-    differences = {}
-    for code, pair in _per_code(data["differences"], "differential sweeps").items():
-        if code not in CODES:
-            continue
-        vid, current = _curve(pair, f"differential sweep at code {code}", 20)
-        if vid[0] > -0.3 or vid[-1] < 0.3 or np.min(np.abs(vid)) > 1e-9:
-            raise FitError(f"differential sweep at code {code}: must run through 0 to beyond 0.3 V both ways")
-        if not (current[-1] > 0 > current[0]):
-            raise FitError(f"differential sweep at code {code}: the current does not follow the input's sign")
-        differences[code] = (vid, current)
+    differences = _differences(data["differences"], "differential sweep", CODES)
+    top_differences = _differences(data["top_differences"], "differential sweep near VDD", TOP_CODES)
     conductance = {code: _number(value, f"output conductance at code {code}")
-                   for code, value in _per_code(data["conductance"], "output conductance").items() if code in CODES}
+                   for code, value in _per_code(data["conductance"], "output conductance").items()}
     loop = {}
     for code, pair in _per_code(data["loop"], "loop gain").items():
-        if code not in CODES:
-            continue
         try:
             crossing, excess = pair
         except (TypeError, ValueError):
@@ -119,8 +127,21 @@ def check(data):
         if not -90 < loop[code][1] < 90:
             raise FitError(f"excess phase at code {code} is {loop[code][1]} deg")
     load = _number(data["load"], "load capacitance")
+    resistance = data["source_resistance"]
+    if not isinstance(resistance, dict) or set(resistance) != {"n", "p"}:
+        raise FitError("source resistance: expected one value for the N pair (n) and one for the P pair (p)")
+    resistance = {side: _number(value, f"source resistance of the {side} pair") for side, value in resistance.items()}
     return {"vdd": vdd, "temperature": temperature, "sweeps": sweeps, "differences": differences,
-            "conductance": conductance, "loop": loop, "load": load}
+            "top_differences": top_differences, "conductance": conductance, "loop": loop, "load": load,
+            "source_resistance": resistance}
+
+
+def difference_sets(data):
+    """(common mode, code, vid, current) of every differential sweep: VDD/2, then near VDD."""
+    vdd = data["vdd"]
+    sets = [(vdd / 2, code, *data["differences"][code]) for code in CODES]
+    sets += [(vdd - TOP_BELOW_VDD, code, *data["top_differences"][code]) for code in TOP_CODES]
+    return sets
 
 
 # closed-form parts
@@ -206,10 +227,8 @@ class Problem:
             vcm, gm = self.data["sweeps"][code]
             simulated = model.transconductance(p, vcm, self.vdd, code, self.temperature, ratio)
             parts.append((simulated - gm) / gm / GM_SCALE)
-        for code in CODES:
-            vid, current = self.data["differences"][code]
-            vinp, vinn = self.vdd / 2 + vid / 2, self.vdd / 2 - vid / 2
-            simulated = model.output_current(p, vinp, vinn, self.vdd, code, self.temperature, ratio)
+        for vcm, code, vid, current in difference_sets(self.data):
+            simulated = model.output_current(p, vcm + vid / 2, vcm - vid / 2, self.vdd, code, self.temperature, ratio)
             parts.append((simulated - current) / np.max(np.abs(current)) / DIFFERENCE_SCALE)
         parts.append((vector - start) / np.array([PRIOR[name] for name in FITTED]))
         result = np.concatenate(parts)
@@ -274,14 +293,23 @@ def levenberg_marquardt(problem, start):
 
 
 def _start_values(data, v_swn, v_swp):
-    """Starting point: defaults, the current scale from the differential sweeps, given thresholds."""
+    """Starting point: defaults, the current scales from the differential sweeps, given thresholds.
+
+    Near VDD the sourced current at the sweep's end is taken as the top source's, which gives the
+    line I_top = a I_DAC + b through codes 0 and 63.
+    """
     values = model.defaults()
     scale = []
     for code in (0, 32):
         vid, current = data["differences"][code]
         scale.append(-current[0] / 2 * (model.CODE_OFFSET + model.NOMINAL_CODE) / (model.CODE_OFFSET + code))
     values["i_b0"] = float(np.mean(scale))
-    values["i_top"] = float(data["differences"][63][1][-1])
+    dac = {code: 2 * float(model.tail_current(values, code)) for code in TOP_CODES}
+    top = {code: float(data["top_differences"][code][1][-1]) for code in TOP_CODES}
+    low, high = TOP_CODES
+    slope = (top[high] - top[low]) / (dac[high] - dac[low])
+    values["top_ratio"] = max(slope, 0.05)
+    values["top_offset"] = max(top[low] - values["top_ratio"] * dac[low], 1e-8)
     values["v_swn"], values["v_swp"] = v_swn, v_swp
     return values
 
@@ -290,6 +318,7 @@ def fit(data):
     """Fitted parameters (all of the model's) and a summary of the fit's errors."""
     data = check(data)
     fixed = model.defaults()
+    fixed.update(r_n=data["source_resistance"]["n"], r_p=data["source_resistance"]["p"])
     fixed.update(fit_output_conductance(data["conductance"], model.bench_ratio(fixed)))
     fixed.update(fit_pole(data["loop"]))
     fixed.update(fit_input_capacitance(data["sweeps"], data["loop"], data["load"], data["vdd"], fixed["f_p2"]))
@@ -321,10 +350,9 @@ def errors(parameters, data):
         gm_errors.append(simulated / gm - 1)
     gm_errors = np.concatenate(gm_errors)
     difference_errors = []
-    for code in CODES:
-        vid, current = data["differences"][code]
-        simulated = model.output_current(parameters, data["vdd"] / 2 + vid / 2, data["vdd"] / 2 - vid / 2,
-                                         data["vdd"], code, data["temperature"], ratio)
+    for vcm, code, vid, current in difference_sets(data):
+        simulated = model.output_current(parameters, vcm + vid / 2, vcm - vid / 2, data["vdd"], code,
+                                         data["temperature"], ratio)
         difference_errors.append((simulated - current) / np.max(np.abs(current)))
     difference_errors = np.concatenate(difference_errors)
     return {

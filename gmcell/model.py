@@ -24,6 +24,8 @@ PARAMETERS = {
     "dn_p": (0.0, "1/V", "change of n_p per volt of common mode"),
     "i_spec_n": (3.0e-6, "A", "specific current of each N pair device"),
     "i_spec_p": (5.0e-6, "A", "specific current of each P pair device"),
+    "r_n": (8.0e3, "Ohm", "source resistance of each N pair device"),
+    "r_p": (8.0e3, "Ohm", "source resistance of each P pair device"),
     "v_swn": (0.65, "V", "N switch threshold above VSS at code 24"),
     "dv_swn": (0.05, "V", "change of v_swn per unit of ln((32 + code)/56)"),
     "v_swp": (0.55, "V", "P switch threshold below VDD at code 24"),
@@ -33,7 +35,8 @@ PARAMETERS = {
     "v_hn": (-0.1, "V", "common mode below VDD where the N pair's headroom halves its gm"),
     "v_hp": (-0.1, "V", "common mode above VSS where the P pair's headroom halves its gm"),
     "w_h": (0.02, "V", "width of the headroom roll-off"),
-    "i_top": (6.0e-6, "A", "top-source current of the summing stage"),
+    "top_ratio": (0.8, "", "top-source current of the summing stage per unit of the DAC current 2 I_B"),
+    "top_offset": (0.5e-6, "A", "top-source current of the summing stage at zero DAC current"),
     "g_out0": (1.0e-9, "S", "output conductance at zero tail current"),
     "g_out1": (1.0e-9, "S", "output conductance per unit of I_B/i_b0"),
     "f_p2": (30e6, "Hz", "non-dominant pole"),
@@ -110,9 +113,10 @@ def ekv_gm(current, slope, specific, ut):
     return current / (slope * ut) * 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * current / specific))
 
 
-def pair_transconductance(current, slope, specific, ut):
-    """Differential transconductance of a pair whose tail carries current: that of one device at half."""
-    return ekv_gm(0.5 * current, slope, specific, ut)
+def pair_transconductance(current, slope, specific, ut, resistance):
+    """Differential transconductance of a pair whose tail carries current: one device at half, degenerated."""
+    gm = ekv_gm(0.5 * current, slope, specific, ut)
+    return gm / (1.0 + gm * resistance)
 
 
 def slope_factors(p, vcm, vdd):
@@ -130,8 +134,8 @@ def pair_gm(p, vcm, vdd, code, temperature, ratio=1.0):
     i_n, i_p = pair_currents(p, vcm, vdd, code, ratio)
     n_n, n_p = slope_factors(p, vcm, vdd)
     h_n, h_p = headroom(p, vcm, vdd)
-    return (h_n * pair_transconductance(i_n, n_n, p["i_spec_n"], ut),
-            h_p * pair_transconductance(i_p, n_p, p["i_spec_p"], ut))
+    return (h_n * pair_transconductance(i_n, n_n, p["i_spec_n"], ut, p["r_n"]),
+            h_p * pair_transconductance(i_p, n_p, p["i_spec_p"], ut, p["r_p"]))
 
 
 def transconductance(p, vcm, vdd, code, temperature, ratio=1.0):
@@ -144,6 +148,11 @@ def smooth_min(a, b, sharpness=TOP_SHARPNESS):
     return (a ** -sharpness + b ** -sharpness) ** (-1.0 / sharpness)
 
 
+def top_current(p, code, ratio=1.0):
+    """Top-source current, which follows the DAC current I_DAC = 2 I_B."""
+    return p["top_ratio"] * 2.0 * tail_current(p, code, ratio) + p["top_offset"]
+
+
 def current_limits(p, vcm, vdd, code, ratio=1.0):
     """Largest output current sourced and sunk.
 
@@ -152,7 +161,8 @@ def current_limits(p, vcm, vdd, code, ratio=1.0):
     """
     i_n, i_p = pair_currents(p, vcm, vdd, code, ratio)
     steered = np.maximum(i_n + i_p, 1e-18)
-    return smooth_min(steered, p["i_top"]), smooth_min(steered, p["i_top"] + i_p)
+    i_top = top_current(p, code, ratio)
+    return smooth_min(steered, i_top), smooth_min(steered, i_top + i_p)
 
 
 def output_current(p, vinp, vinn, vdd, code, temperature, ratio=1.0):

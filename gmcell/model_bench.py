@@ -78,6 +78,45 @@ def model_circuit(parameters, body):
     return lines + [f".model gm_model hurdlefree_gm {card}"]
 
 
+# the pair devices' source resistors, read from the schematic of gm_inputs
+SOURCE_RESISTORS = {"n": "xrn1", "p": "xrp1"}
+RESISTOR_PROBE = 0.01
+
+
+def source_resistors(path=ROOT / "cells" / "gm_inputs.spice"):
+    """Model name and parameters of each pair's first source resistor."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in SOURCE_RESISTORS.values():
+            side = next(key for key, name in SOURCE_RESISTORS.items() if name == fields[0].lower())
+            found[side] = (fields[4], [field for field in fields[5:] if "=" in field])
+    missing = set(SOURCE_RESISTORS) - set(found)
+    if missing:
+        raise BenchError(f"{path}: no source resistor {', '.join(SOURCE_RESISTORS[side] for side in sorted(missing))}")
+    return found
+
+
+def resistor_probes():
+    """Each source resistor alone, held at a small voltage, so that the session gives its resistance."""
+    lines = []
+    for side, (name, parameters) in source_resistors().items():
+        lines += [f"vres_{side} res_{side} 0 dc {RESISTOR_PROBE}",
+                  f"xres_{side} res_{side} 0 0 {name} {' '.join(parameters)}"]
+    return lines
+
+
+def source_resistance(session):
+    session.command("op")
+    values = {}
+    for side in SOURCE_RESISTORS:
+        current = -float(np.real(session.vector(f"vres_{side}#branch"))[0])
+        if not current > 0:
+            raise BenchError(f"source resistor of the {side} pair draws {current} A")
+        values[side] = RESISTOR_PROBE / current
+    return values
+
+
 # transistor runs
 
 class Clock:
@@ -176,11 +215,13 @@ def load_capacitance(session):
 
 def transistor_runs(env):
     vdd = env.vdd
-    data = {"vdd": vdd, "temperature": env.temperature, "sweeps": {}, "differences": {}, "conductance": {},
-            "retries": []}
+    data = {"vdd": vdd, "temperature": env.temperature, "sweeps": {}, "differences": {}, "top_differences": {},
+            "conductance": {}, "retries": []}
     clock = Clock()
-    session = Session(env.lines("model fit: transistors with OUT held", held_circuit() + [SESSION_OPTIONS]),
+    session = Session(env.lines("model fit: transistors with OUT held",
+                                held_circuit() + resistor_probes() + [SESSION_OPTIONS]),
                       env.folder / "ngspice_transistors.log")
+    data["source_resistance"] = source_resistance(session)
     data["trim_code"], data["trim_gm_us"] = bench.run_trim(session, vdd)
     clock.lap("trim")
 
@@ -189,6 +230,11 @@ def transistor_runs(env):
         data["sweeps"][code] = gm_sweep(session, vdd, FIT_STEP, data["retries"])
         data["conductance"][code] = output_conductance(session)
         data["differences"][code] = difference_sweep(session, data["retries"])
+    session.command(f"alter vcm dc={vdd - fit.TOP_BELOW_VDD}")
+    for code in fit.TOP_CODES:
+        bench.set_code(session, code, vdd)
+        data["top_differences"][code] = difference_sweep(session, data["retries"])
+    session.command(f"alter vcm dc={vdd / 2}")
     clock.lap("fit_sweeps")
 
     bench.set_code(session, data["trim_code"], vdd)
@@ -268,14 +314,12 @@ def write_curves(folder, data, comparison):
             for row in zip(vcm, 1e6 * gm, 1e6 * fitted):
                 handle.write(f"{code}," + ",".join(f"{value:.6g}" for value in row) + "\n")
     with open(folder / "fit_differences.csv", "w") as handle:
-        handle.write("code,vid,iout_transistors_ua,iout_fit_ua\n")
-        vdd = data["vdd"]
-        for code in FIT_CODES:
-            vid, current = data["differences"][code]
-            fitted = model.output_current(data["parameters"], vdd / 2 + vid / 2, vdd / 2 - vid / 2, vdd, code,
+        handle.write("vcm,code,vid,iout_transistors_ua,iout_fit_ua\n")
+        for vcm, code, vid, current in fit.difference_sets(data):
+            fitted = model.output_current(data["parameters"], vcm + vid / 2, vcm - vid / 2, data["vdd"], code,
                                           data["temperature"], ratio)
             for row in zip(vid, 1e6 * current, 1e6 * fitted):
-                handle.write(f"{code}," + ",".join(f"{value:.6g}" for value in row) + "\n")
+                handle.write(f"{vcm:.6g},{code}," + ",".join(f"{value:.6g}" for value in row) + "\n")
     with open(folder / "trimmed_sweep.csv", "w") as handle:
         handle.write("vcm,gm_transistors_us,gm_model_us,error_pct\n")
         for row in zip(*comparison):

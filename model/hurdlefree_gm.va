@@ -26,12 +26,15 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
     parameter real dn_p = 0.0;
     parameter real i_spec_n = 3.0e-6 from (0:inf);
     parameter real i_spec_p = 5.0e-6 from (0:inf);
+    parameter real r_n = 8.0e3 from [0:inf);
+    parameter real r_p = 8.0e3 from [0:inf);
     parameter real v_hn = -0.1;
     parameter real v_hp = -0.1;
     parameter real w_h = 0.02 from (0:inf);
 
     // summing stage and output
-    parameter real i_top = 6.0e-6 from (0:inf);
+    parameter real top_ratio = 0.8 from (0:inf);
+    parameter real top_offset = 0.5e-6 from (0:inf);
     parameter real g_out0 = 1.0e-9 from [0:inf);
     parameter real g_out1 = 1.0e-9;
     parameter real f_p2 = 30e6 from (0:inf);
@@ -50,7 +53,7 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
     real vdd, vcm, vid, ut, ratio, code, level, i_b;
     real v_sw_n, v_sw_p, s_n, s_p, loop, denominator, total_n, total_p, i_n, i_p;
     real slope_n, slope_p, h_n, h_p, gm_n, gm_p, gm;
-    real steered, source, sink, limit, core;
+    real steered, i_top, source, sink, limit, core;
 
     analog function real logistic;
         input x;
@@ -110,17 +113,20 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
         i_n = (1.0 - s_n) * total_n;
         i_p = (1.0 - s_p) * total_p;
 
-        // pair transconductance, each device at half of its tail
+        // pair transconductance, each device at half of its tail and degenerated
         slope_n = n_n + dn_n * (vcm - 0.5 * vdd);
         slope_p = n_p + dn_p * (vcm - 0.5 * vdd);
         h_n = logistic((vdd - v_hn - vcm) / w_h);
         h_p = logistic((vcm - v_hp) / w_h);
-        gm_n = h_n * ekv_gm(0.5 * i_n, slope_n, i_spec_n, ut);
-        gm_p = h_p * ekv_gm(0.5 * i_p, slope_p, i_spec_p, ut);
+        gm_n = ekv_gm(0.5 * i_n, slope_n, i_spec_n, ut);
+        gm_p = ekv_gm(0.5 * i_p, slope_p, i_spec_p, ut);
+        gm_n = h_n * gm_n / (1.0 + gm_n * r_n);
+        gm_p = h_p * gm_p / (1.0 + gm_p * r_p);
         gm = gm_n + gm_p;
 
         // large-signal limit, sourcing bound by the top source, sinking by it and the P pair
         steered = max(i_n + i_p, 1.0e-18);
+        i_top = top_ratio * 2.0 * i_b + top_offset;
         source = smooth_min(steered, i_top, top_sharpness);
         sink = smooth_min(steered, i_top + i_p, top_sharpness);
         if (vid >= 0.0)

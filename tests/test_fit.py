@@ -23,8 +23,9 @@ def truth():
 def synthetic(parameters, vdd, temperature):
     """The model bench's fit inputs, made from the model's own equations."""
     ratio = model.bench_ratio(parameters)
-    data = {"vdd": vdd, "temperature": temperature, "sweeps": {}, "differences": {}, "conductance": {}, "loop": {},
-            "load": LOAD}
+    data = {"vdd": vdd, "temperature": temperature, "sweeps": {}, "differences": {}, "top_differences": {},
+            "conductance": {}, "loop": {}, "load": LOAD,
+            "source_resistance": {"n": parameters["r_n"], "p": parameters["r_p"]}}
     vcm = np.linspace(0.1, vdd - 0.1, int(round((vdd - 0.2) / 0.02)) + 1)
     vid = np.linspace(-0.4, 0.4, 81)
     for code in fit.CODES:
@@ -37,6 +38,10 @@ def synthetic(parameters, vdd, temperature):
         for _ in range(50):
             crossing = gm / (2 * math.pi * (LOAD + parameters["c_in"])) / math.hypot(1, crossing / parameters["f_p2"])
         data["loop"][code] = (crossing, math.degrees(math.atan(crossing / parameters["f_p2"])))
+    top = vdd - fit.TOP_BELOW_VDD
+    for code in fit.TOP_CODES:
+        current = model.output_current(parameters, top + vid / 2, top - vid / 2, vdd, code, temperature, ratio)
+        data["top_differences"][code] = (vid, current)
     return data
 
 
@@ -57,7 +62,8 @@ def test_synthetic_set_comes_back(recovered):
 def test_current_scale_comes_back(recovered):
     parameters, fitted, _ = recovered
     assert fitted["i_b0"] == pytest.approx(parameters["i_b0"], rel=1e-3)
-    assert fitted["i_top"] == pytest.approx(parameters["i_top"], rel=1e-3)
+    assert fitted["top_ratio"] == pytest.approx(parameters["top_ratio"], rel=1e-3)
+    assert fitted["top_offset"] == pytest.approx(parameters["top_offset"], rel=1e-2)
 
 
 def test_fit_is_deterministic(recovered):
@@ -101,12 +107,18 @@ def replace_sweep(table, code, transform):
     (lambda d: d.pop("differences"), "lack differences"),
     (lambda d: replace_sweep(d["differences"], 0, lambda x, y: (x, -y)), "sign"),
     (lambda d: replace_sweep(d["differences"], 0, lambda x, y: (x[x > -0.1], y[x > -0.1])), "both ways"),
+    (lambda d: d.pop("top_differences"), "lack top_differences"),
+    (lambda d: d["top_differences"].pop(63), "near VDD: no data at code 63"),
+    (lambda d: replace_sweep(d["top_differences"], 0, lambda x, y: (x, -y)), "near VDD at code 0: the current"),
     (lambda d: d["conductance"].update({32: float("nan")}), "output conductance at code 32"),
     (lambda d: d["loop"].update({0: (1e6,)}), "crossing Hz"),
     (lambda d: d["loop"].update({63: (1e6, 95.0)}), "excess phase"),
     (lambda d: d.update(vdd="1.8 V"), "vdd"),
     (lambda d: d.update(load=0.0), "load capacitance"),
     (lambda d: d.update(load=8e-12), "less than nothing"),
+    (lambda d: d.pop("source_resistance"), "lack source_resistance"),
+    (lambda d: d["source_resistance"].pop("p"), "one value for the N pair"),
+    (lambda d: d["source_resistance"].update(n=-8e3), "source resistance of the n pair"),
 ])
 def test_garbled_or_missing_input_raises(change, message):
     with pytest.raises(fit.FitError, match=message):

@@ -36,7 +36,13 @@ def test_ekv_strong_inversion_limit():
 
 
 def test_pair_in_weak_inversion_gives_i_over_2nut():
-    assert model.pair_transconductance(2e-9, 1.5, 1e-5, UT27) == pytest.approx(2e-9 / (2 * 1.5 * UT27), rel=1e-3)
+    assert model.pair_transconductance(2e-9, 1.5, 1e-5, UT27, 0.0) == pytest.approx(2e-9 / (2 * 1.5 * UT27), rel=1e-3)
+
+
+def test_source_resistance_degenerates_the_pair():
+    gm = model.pair_transconductance(2e-6, 1.4, 3e-6, UT27, 0.0)
+    assert model.pair_transconductance(2e-6, 1.4, 3e-6, UT27, 8e3) == pytest.approx(gm / (1 + 8e3 * gm), rel=1e-9)
+    assert model.pair_transconductance(2e-6, 1.4, 3e-6, UT27, 1e12) == pytest.approx(1e-12, rel=1e-3)
 
 
 def test_tail_current_follows_the_code():
@@ -92,7 +98,8 @@ def test_closed_switch_loop_matches_its_fixed_point():
 def test_small_signal_gm_leaves_the_current_scale_free():
     p = truth()
     scaled = dict(p, i_b0=1.3 * p["i_b0"], n_n=1.3 * p["n_n"], n_p=1.3 * p["n_p"], dn_n=1.3 * p["dn_n"],
-                  dn_p=1.3 * p["dn_p"], i_spec_n=1.3 * p["i_spec_n"], i_spec_p=1.3 * p["i_spec_p"])
+                  dn_p=1.3 * p["dn_p"], i_spec_n=1.3 * p["i_spec_n"], i_spec_p=1.3 * p["i_spec_p"],
+                  top_offset=1.3 * p["top_offset"])
     vcm = np.linspace(0.1, 1.7, 33)
     np.testing.assert_allclose(model.transconductance(scaled, vcm, 1.8, 40, 27),
                                model.transconductance(p, vcm, 1.8, 40, 27), rtol=1e-12)
@@ -105,7 +112,7 @@ def test_output_current_sign_slope_and_limits():
     gm = model.transconductance(p, 0.9, 1.8, 63, 27)
     assert model.output_current(p, 0.9 + 5e-5, 0.9 - 5e-5, 1.8, 63, 27) == pytest.approx(gm * 1e-4, rel=1e-4)
     source, sink = model.current_limits(p, 0.9, 1.8, 63)
-    assert source < p["i_top"] < sink
+    assert source < model.top_current(p, 63) < sink
     assert model.output_current(p, 1.3, 0.5, 1.8, 63, 27) == pytest.approx(source, rel=1e-3)
     assert model.output_current(p, 0.5, 1.3, 1.8, 63, 27) == pytest.approx(-sink, rel=1e-3)
 
