@@ -188,32 +188,47 @@ def excess_phase(frequency, gain, at):
     return float(-90.0 - np.interp(math.log10(at), np.log10(frequency), phase))
 
 
+RESISTOR_PARTS = ("_thermal", "_1overf")
+
+
 def noise_shares(entries):
     """Each noise source's share of the output noise power, largest first.
 
-    entries maps ngspice's noise1 names (onoise.<kind>.<instance>[.<part>]) to output noise
-    densities in V/rtHz. A name that extends another by one field is a part of it (.id,
-    .1overf, ...); the others are whole sources. Returns (source, share, flicker share) tuples,
-    where the flicker share is the source's own .1overf power over its whole power.
+    entries maps ngspice's noise1 names to output noise densities in V/rtHz. Devices appear as
+    onoise.<kind>.<instance>[.<part>], where a name that extends another by one field is a part of
+    it (.id, .1overf, ...). The kit's poly resistors are subcircuits whose inner resistors appear
+    as onoise_r.<instance path>.<resistor>[_thermal|_1overf]. The bench's own elements
+    (onoise_<name>) are left out. Returns (source, share, flicker share) tuples, where the flicker
+    share is the source's own 1/f power over its whole power.
     """
     if not entries:
         raise MeasurementError("no noise entries")
     densities = {}
     for name, value in entries.items():
-        if not name.startswith("onoise.") or name == "onoise_spectrum":
+        if name.startswith("onoise."):
+            key = name[len("onoise."):]
+        elif name.startswith("onoise_r."):
+            key = "r." + name[len("onoise_r."):]
+        else:
             continue
         if value is None or not math.isfinite(value) or value < 0:
             raise MeasurementError(f"noise entry {name} is {value}")
-        densities[name] = value
-    sources = [name for name in densities if name.rsplit(".", 1)[0] not in densities]
-    total = sum(densities[name] ** 2 for name in sources)
+        densities[key] = value
+
+    def is_part(key):
+        if key.rsplit(".", 1)[0] in densities:
+            return True
+        return any(key.endswith(suffix) and key[:-len(suffix)] in densities for suffix in RESISTOR_PARTS)
+
+    sources = [key for key in densities if not is_part(key)]
+    total = sum(densities[key] ** 2 for key in sources)
     if not sources or total <= 0:
         raise MeasurementError("no noise source with a density above zero")
     shares = []
-    for name in sources:
-        power = densities[name] ** 2
-        flicker = densities.get(name + ".1overf", 0.0) ** 2
-        shares.append((name[len("onoise."):], power / total, flicker / power if power > 0 else 0.0))
+    for key in sources:
+        power = densities[key] ** 2
+        flicker = max(densities.get(key + ".1overf", 0.0), densities.get(key + "_1overf", 0.0)) ** 2
+        shares.append((key, power / total, flicker / power if power > 0 else 0.0))
     return sorted(shares, key=lambda item: -item[1])
 
 
@@ -233,6 +248,9 @@ def noise_groups(shares):
             raise MeasurementError(f"noise source {source} has no instance path")
         if fields[-1].startswith("msky130"):
             key = f"{'.'.join(fields[1:-2])} {fields[-1][1:]}"
+        elif fields[0] == "r" and len(fields) >= 5:
+            # kit poly resistor: instance, then the model's own inner instance and resistor
+            key = f"{'.'.join(fields[1:-3])} poly resistors"
         else:
             key = f"{'.'.join(fields[1:-1])} {fields[0]}"
         total, flickering = groups.get(key, (0.0, 0.0))

@@ -192,8 +192,27 @@ def test_noise_shares_known_split_both_orders():
     assert [name for name, _, _ in measure.noise_shares(swapped)] == ["m.x1.a.msky", "m.x1.b.msky"]
 
 
+def test_noise_shares_count_kit_resistors_both_orders():
+    entries = {
+        "onoise.m.x1.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt": 3e-8,
+        "onoise.m.x1.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt.id": 3e-8,
+        "onoise_r.x1.xsum.xrb1.x0.rbody": 4e-8, "onoise_r.x1.xsum.xrb1.x0.rbody_thermal": 4e-8,
+        "onoise_r.x1.xsum.xrb1.x0.rbody_1overf": 0.0,
+        "onoise_rinp": 9e-8, "onoise_spectrum": 5e-8,
+    }
+    ranked = measure.noise_shares(entries)
+    assert [name for name, _, _ in ranked] == ["r.x1.xsum.xrb1.x0.rbody", "m.x1.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt"]
+    assert ranked[0][1] == pytest.approx(16 / 25)
+    swapped = dict(entries, **{"onoise_r.x1.xsum.xrb1.x0.rbody": 2e-8})
+    ranked = measure.noise_shares(swapped)
+    assert ranked[0][0].startswith("m.") and ranked[0][1] == pytest.approx(9 / 13)
+    grouped = measure.noise_groups(measure.noise_shares(entries))
+    assert grouped[0][0] == "x1.xsum poly resistors"
+
+
 @pytest.mark.parametrize("entries", [{}, {"onoise_spectrum": 1e-8}, {"onoise.r.r1": float("nan")},
-                                     {"onoise.r.r1": -1e-9}, {"onoise.r.r1": 0.0}])
+                                     {"onoise.r.r1": -1e-9}, {"onoise.r.r1": 0.0},
+                                     {"onoise_r.x1.xin.xrn1.x0.rbody": float("nan")}])
 def test_noise_shares_bad_input(entries):
     with pytest.raises(MeasurementError):
         measure.noise_shares(entries)

@@ -81,7 +81,7 @@ Four faults are planted as patches in tests/faults, each a slip that a designer 
 | Fault | Part | Caught by |
 |---|---|---|
 | switch_mirror_on_own_tail | the N switch's PMOS mirror returns its output into its own tail, in the schematic and the drawing | gm_ratio, signoff/hurdlefree_gm.toml |
-| switch_vrefn_foot_unit_missing | one of the four foot units of the VREFN replica is missing, in the schematic and the drawing | model_gm at ss_cold, signoff/hurdlefree_gm.toml | model_gm, signoff/hurdlefree_gm.toml |
+| switch_vrefn_foot_unit_missing | one of the four foot units of the VREFN replica is missing, in the schematic and the drawing | model_gm at ss_cold, signoff/hurdlefree_gm.toml |
 | inputs_pair_well_on_vdd | the P pair's n-well ring is tied to VDD instead of SP | LVS, signoff/gm_inputs.toml |
 | trim_update_without_count | UPD loads the code register without the six-shift check | logic_bench, signoff/hurdlefree_gm.toml |
 
@@ -105,7 +105,7 @@ Four faults are planted as patches in tests/faults, each a slip that a designer 
 | layout/ | the drawing script of the core, its device rows and rings, the picture script |
 | model/ | the Verilog-A model of the cell |
 | logic/ | gm_trim, its testbench and reset test, the OpenROAD flow's configuration |
-| benches/ | decks, block decks under block/ (`make block-NAME CORNER=ss TEMP=-40 VDD=1.62`), the configurations of the records outside CI |
+| benches/ | decks (the start-up decks are typed out by startup_gen.py), the configurations of the records outside CI |
 | gmcell/ | trim procedure, measurements, command benches, model fit, co-simulation, post scripts, plots |
 | signoff/ | configurations, locked limits copies, pending list |
 | doc/ | datasheet, design review table, failures, results per corner, records outside CI, CPU times, plots |
