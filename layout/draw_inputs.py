@@ -1,183 +1,153 @@
 """Layout of gm_inputs."""
 
-import parts
-from parts import TAP, Canvas, Row, chain, devices, ring, snap
+from parts import (SPACE, TAP, WELL, Canvas, Plan, ResistorPlan, Risers, Slot, devices, finish, group, join, kind_of,
+                   matched, snap, tie, unit_plan)
 
-# clearances inside and between the tap rings
-MARGIN_X = 0.6
-MARGIN_Y = 0.3
-SPACE = 0.3
-ISLAND_GAP = 0.5
+# input verticals either side of the axis, clear of the crossings there
+INPUT_OFFSET = 4.0
+# source verticals between the resistors and their pair
+SOURCE_OFFSET = 1.6
 
-# n-well beyond the tap ring, as ring() draws it
-WELL = 0.18
-
-# input verticals on metal 3, either side of the axis
-INPUT_OFFSET = 0.6
-
-
-class Plan:
-    """The islands of one row, with the size it will take before it is drawn."""
-
-    def __init__(self, kind, width, length, islands, lvt):
-        self.kind = kind
-        self.width = width
-        self.length = length
-        self.islands = islands
-        self.lvt = lvt
-
-    def span(self):
-        return parts.span(self.islands, self.length, ISLAND_GAP)
-
-    def below(self):
-        return parts.below(self.islands)
-
-    def draw(self, canvas, x, y):
-        return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt, gap=ISLAND_GAP)
-
-
-def kind_of(device):
-    return "n" if device.model.startswith("nfet") else "p"
+# common centroid in units of two fingers (A A B B B B A A for the n pair)
+N_PATTERN = "ABBA"
+P_PATTERN = "ABBAABBA"
 
 
 def pair_plan(first, second, pattern):
-    """A common-source pair in fingers after the pattern (A is first), with a dummy island at each end."""
-    by_letter = {"A": first, "B": second}
-    if (first.model, first.width, first.length) != (second.model, second.width, second.length):
-        raise ValueError(f"{first.name} and {second.name} differ")
-    if first.nets[2:] != second.nets[2:]:
-        raise ValueError(f"{first.name} and {second.name} share no source and body")
-    fingers = pattern.count("A")
-    if pattern.count("B") != fingers:
-        raise ValueError(f"pattern {pattern} is not balanced")
-
-    strips, gates = chain(first.nets[0], pattern, by_letter)
-
-    # the end strips are drains, so the dummies stand on their own diffusion
-    body = first.nets[3]
-    dummy = ([body, body], [body])
-    return Plan(kind_of(first), snap(first.width / fingers), first.length, [dummy, (strips, gates), dummy],
-                first.model.endswith("_lvt"))
+    """A pair in two-finger units after the pattern (A is first), with a dummy island at each end on the body."""
+    matched(first, second)
+    drain_a, gate_a, source_a, _ = first.nets
+    drain_b, gate_b, source_b, _ = second.nets
+    return unit_plan(pattern, {"A": first, "B": second},
+                     order=[source_a, source_b, drain_a, drain_b, gate_a, gate_b],
+                     swap=[(source_a, source_b), (drain_a, drain_b), (gate_a, gate_b)])
 
 
-def tail_plan(units):
+def finger(found, name, pattern):
+    """Finger width of a pair device drawn after the pattern."""
+    return found[name].width / (2 * pattern.count("A"))
+
+
+def resistor_plan(first, second, body, up=True):
+    """The pair's source resistors side by side between two dummies, device ends up or down."""
+    matched(first, second)
+    ends = [first.nets[:2], second.nets[:2]]
+    if not up:
+        ends = [end[::-1] for end in ends]
+    columns = [(body, body)] + [tuple(end) for end in ends] + [(body, body)]
+    return ResistorPlan(first, columns, order=[(first.nets[0], second.nets[0]), first.nets[1], body], local=[body])
+
+
+def tail_plan(members):
     """Unit devices in parallel, one finger each, with a dummy at each end on the shared source."""
-    first = units[0]
-    drain, gate, source, body = first.nets
-    for unit in units:
-        if (unit.nets, unit.model, unit.width, unit.length) != (first.nets, first.model, first.width, first.length):
-            raise ValueError(f"{unit.name} is not a unit like {first.name}")
-    if source != body or len(units) % 2:
-        raise ValueError(f"tail of {first.name} needs an even count and its source on the body")
-
+    drain, gate, source, body = members[0].nets
+    if source != body or len(members) % 2:
+        raise ValueError(f"tail of {members[0].name} needs an even count and its source on the body")
     strips = [body, source]
     gates = [body]
-    for index in range(len(units)):
+    for index in range(len(members)):
         gates.append(gate)
         strips.append(drain if index % 2 == 0 else source)
     gates.append(body)
     strips.append(body)
-    return Plan(kind_of(first), first.width, first.length, [(strips, gates)], first.model.endswith("_lvt"))
-
-
-def ringed(canvas, row):
-    return ring(canvas, row.kind, row.x0 - MARGIN_X, row.bottom - MARGIN_Y, row.x1 + MARGIN_X, row.top + MARGIN_Y)
-
-
-def extend(canvas, row, net, x, gate=False):
-    """Carries a net's metal 2 track on to x."""
-    left, right = row.extent(net, gate)
-    canvas.hwire("met2", min(left, x - 0.19), max(right, x + 0.19), row.track(net, gate))
-
-
-def tie(canvas, row, net, outer):
-    """Drops a net's gate and diffusion tracks onto both sides of the row's own tap ring."""
-    for gate, tracks in ((True, row.gate_track), (False, row.sd_track)):
-        if net not in tracks:
-            continue
-        for x in (outer[0] + TAP / 2, outer[2] - TAP / 2):
-            extend(canvas, row, net, x, gate)
-            canvas.via1(x, tracks[net])
-
-
-def middle(row, net, gate):
-    left, right = row.extent(net, gate)
-    return (left + right) / 2
+    return Plan(kind_of(members[0]), members[0].width, members[0].length, [(strips, gates)], members[0].lvt,
+                order=[body, drain, gate])
 
 
 def draw(layout, netlist):
     found = devices(netlist, "gm_inputs")
-    n_tail = [found[name] for name in sorted(found) if name.startswith("XTN")]
-    p_tail = [found[name] for name in sorted(found) if name.startswith("XTP")]
-    n_pair = pair_plan(found["XN1"], found["XN2"], "ABBA")
-    p_pair = pair_plan(found["XP1"], found["XP2"], "ABBAABBA")
-    n_tail = tail_plan(n_tail)
-    p_tail = tail_plan(p_tail)
-    vss = found["XN1"].nets[3]
-    vdd = found["XTP1"].nets[3]
-    sp = found["XP1"].nets[2]
-    sn = found["XN1"].nets[2]
+    n1, n2, p1, p2 = found["XN1"], found["XN2"], found["XP1"], found["XP2"]
+    vss, sp = n1.nets[3], p1.nets[3]
+    sn = found["XRN1"].nets[1]
+    inp, inn = n1.nets[1], n2.nets[1]
+    n_tail, p_tail = group(found, "XTN"), group(found, "XTP")
+    vdd = p_tail[0].nets[3]
+    if {p_tail[0].nets[0], found["XRP1"].nets[1], found["XRP2"].nets[1]} != {sp}:
+        raise ValueError("the p tail and the p resistors must meet on the p pair's body")
 
     canvas = Canvas(layout, "gm_inputs")
+    riser = Risers(canvas)
 
-    # p pair on the axis, in the well of its own source
-    bottom = WELL + TAP + MARGIN_Y + p_pair.below()
-    p_row = p_pair.draw(canvas, -p_pair.span() / 2, bottom)
-    p_box = ringed(canvas, p_row)
+    # p resistors over the substrate, under the p pair's well
+    p_res = Slot(resistor_plan(found["XRP1"], found["XRP2"], vss, up=False))
+    p_res.place(canvas, -p_res.w / 2, 0)
 
-    # n pair above it, on the same axis
-    bottom = p_box[3] + WELL + SPACE + TAP + MARGIN_Y + n_pair.below()
-    n_row = n_pair.draw(canvas, -n_pair.span() / 2, bottom)
-    n_box = ringed(canvas, n_row)
+    # p pair on the axis, in the well of its own body
+    p_pair = Slot(pair_plan(p1, p2, P_PATTERN))
+    p_pair.place(canvas, -p_pair.w / 2, p_res.outer[3] + SPACE + WELL)
+
+    # n pair over its resistors in one ring
+    n_pair = Slot([resistor_plan(found["XRN1"], found["XRN2"], vss), pair_plan(n1, n2, N_PATTERN)])
+    n_pair.place(canvas, -n_pair.w / 2, p_pair.outer[3] + WELL + SPACE)
 
     # tails side by side on top, p tail left in its well on VDD, n tail right
-    base = n_box[3] + SPACE
-    left = p_box[0] - WELL
-    right = p_box[2] + WELL
-    pt_row = p_tail.draw(canvas, left + WELL + TAP + MARGIN_X, base + WELL + TAP + MARGIN_Y + p_tail.below())
-    pt_box = ringed(canvas, pt_row)
-    nt_left = max(pt_box[2] + WELL + SPACE, right - n_tail.span() - 2 * (TAP + MARGIN_X))
-    nt_row = n_tail.draw(canvas, nt_left + TAP + MARGIN_X, base + TAP + MARGIN_Y + n_tail.below())
-    nt_box = ringed(canvas, nt_row)
+    pt = Slot(tail_plan(p_tail))
+    nt = Slot(tail_plan(n_tail))
+    base = n_pair.outer[3] + SPACE
+    left = min(p_pair.outer[0], n_pair.outer[0])
+    right = max(p_pair.outer[2], n_pair.outer[2])
+    pt.place(canvas, left, base + WELL)
+    nt.place(canvas, max(pt.outer[2] + WELL + SPACE, right - nt.w), base)
 
-    # dummies and tail sources onto the rings
-    for row, box, net in ((p_row, p_box, sp), (n_row, n_box, vss), (pt_row, pt_box, vdd), (nt_row, nt_box, vss)):
-        tie(canvas, row, net, box)
+    # bodies and dummies onto the rings
+    for slot, net in ((p_res, vss), (p_pair, sp), (n_pair, vss), (pt, vdd), (nt, vss)):
+        tie(canvas, slot, net)
+    join(canvas, n_pair, nt, "psdm")
 
-    # the two VSS rings joined on metal 1, with their implants merged to avoid psdm.1 across the gap
-    canvas.box("met1", nt_box[0] + 0.5, n_box[3] - TAP, nt_box[0] + 1.5, nt_box[1] + TAP)
-    canvas.box("psdm", nt_box[0] - 0.125, n_box[3], min(n_box[2], nt_box[2]) + 0.125, nt_box[1])
+    # resistors up to the pairs' sources
+    for res_slot, pair_slot, resistors, up in ((p_res, p_pair, ("XRP1", "XRP2"), False),
+                                               (n_pair, n_pair, ("XRN1", "XRN2"), True)):
+        res_row, pair_row = res_slot.rows[0], pair_slot.rows[-1]
+        for name, side in zip(resistors, (-1, 1)):
+            net = found[name].nets[0]
+            x = res_row.axis + side * SOURCE_OFFSET
+            riser(net, x, [res_row.reach(net, x, up), pair_row.reach(net, x, False)])
 
-    # inputs down from the n pair to the p pair
-    for name, x in (("XN1", -INPUT_OFFSET), ("XN2", INPUT_OFFSET)):
-        net = found[name].nets[1]
-        canvas.via2(x, n_row.track(net, True))
-        canvas.via2(x, p_row.track(net, True))
-        canvas.vwire("met3", x, p_row.track(net, True) - 0.2, n_row.track(net, True) + 0.2)
+    # SP from the p resistors up onto the p pair's ring on the axis, VSS of their ring past it
+    res_row = p_res.rows[0]
+    x, y = res_row.axis, p_pair.outer[1] + TAP / 2
+    canvas.vwire("met2", x, res_row.track(sp, True), y)
+    canvas.via1(x, y)
+    for x in (p_res.outer[0] + TAP / 2, p_res.outer[2] - TAP / 2):
+        canvas.stack(x, p_res.outer[3] - TAP / 2)
+        canvas.stack(x, n_pair.outer[1] + TAP / 2)
+        riser(vss, x, [p_res.outer[3] - TAP / 2, n_pair.outer[1] + TAP / 2])
 
-    # p pair's well ring strapped to the p tail's drains, left of the n ring
-    x_sp = snap((p_box[0] + n_box[0]) / 2)
-    extend(canvas, pt_row, sp, x_sp)
-    canvas.via2(x_sp, pt_row.track(sp, False))
-    canvas.stack(x_sp, p_box[3] - TAP / 2)
-    canvas.vwire("met3", x_sp, p_box[3] - TAP / 2 - 0.2, pt_row.track(sp, False) + 0.2)
+    # inputs down from the n pair to the p pair, each on its own side of the axis
+    n_row, p_row = n_pair.rows[-1], p_pair.rows[0]
+    for net, side in ((inp, -1), (inn, 1)):
+        x = n_row.axis + side * INPUT_OFFSET
+        riser(net, x, [n_row.reach(net, x, True), p_row.reach(net, x, True)])
 
-    # SN from the n tail down to the n pair, right of the n ring
-    x_sn = snap((p_box[2] + n_box[2]) / 2)
-    extend(canvas, nt_row, sn, x_sn)
-    extend(canvas, n_row, sn, x_sn)
-    canvas.via2(x_sn, nt_row.track(sn, False))
-    canvas.via2(x_sn, n_row.track(sn, False))
-    canvas.vwire("met3", x_sn, n_row.track(sn, False) - 0.2, nt_row.track(sn, False) + 0.2)
+    # p tail's drains down onto the p pair's ring, left of the n pair
+    x = snap(p_pair.outer[0] + TAP / 2 + 0.5)
+    if x > n_pair.outer[0] - 0.5:
+        x = snap(pt.inner[0] + 0.5)
+    canvas.stack(x, p_pair.outer[3] - TAP / 2)
+    riser(sp, x, [p_pair.outer[3] - TAP / 2, pt.rows[0].reach(sp, x, False)])
 
-    # ports
-    canvas.label("met1", (pt_box[0] + pt_box[2]) / 2, pt_box[3] - TAP / 2, vdd)
-    canvas.label("met1", 0, n_box[1] + TAP / 2, vss)
-    for row, nets, gate in ((n_row, ("INP", "INN"), True), (n_row, ("SN", "DN1", "DN2"), False),
-                            (p_row, ("SP", "DP1", "DP2"), False), (nt_row, ("NBIAS",), True),
-                            (pt_row, ("PBIAS",), True)):
-        for net in nets:
-            canvas.label("met2", middle(row, net, gate), row.track(net, gate), net)
+    # SN from the n resistors up to the n tail, right of the n pair's devices
+    x = snap(min(n_pair.inner[2], nt.inner[2]) - 0.5)
+    riser(sn, x, [n_pair.rows[0].reach(sn, x, False), nt.rows[0].reach(sn, x, False)])
 
-    outline = canvas.cell.dbbox()
-    canvas.box("boundary", outline.left, outline.bottom, outline.right, outline.top)
+    # ports, and the inner nets that are matched or probed
+    pt_row, nt_row = pt.rows[0], nt.rows[0]
+    canvas.label("met1", (pt.outer[0] + pt.outer[2]) / 2, pt.outer[3] - TAP / 2, vdd)
+    canvas.label("met1", n_pair.centre, n_pair.outer[1] + TAP / 2, vss)
+    canvas.label("met2", nt_row.middle(found["XTN1"].nets[1]), nt_row.track(found["XTN1"].nets[1]),
+                 found["XTN1"].nets[1])
+    canvas.label("met2", pt_row.middle(p_tail[0].nets[1]), pt_row.track(p_tail[0].nets[1]), p_tail[0].nets[1])
+    canvas.label("met2", nt_row.middle(sn, False), nt_row.track(sn, False), sn)
+    canvas.label("met2", pt_row.middle(sp, False), pt_row.track(sp, False), sp)
+    for row, pairs in ((n_row, [(inp, inn, True), (n1.nets[0], n2.nets[0], False)]),
+                       (p_row, [(p1.nets[0], p2.nets[0], False)])):
+        for first, second, gate in pairs:
+            left, right = row.extent(first, gate)
+            canvas.label("met2", left + 0.3, row.track(first, gate, left), first)
+            canvas.label("met2", right - 0.3, row.track(second, gate, right), second)
+    for row, first, second in ((n_row, n1.nets[2], n2.nets[2]), (p_row, p1.nets[2], p2.nets[2])):
+        left, right = row.extent(first, False)
+        canvas.name("met2", left + 0.3, row.track(first, False, left), first)
+        canvas.name("met2", right - 0.3, row.track(second, False, right), second)
+
+    finish(canvas)

@@ -1,30 +1,28 @@
-"""Layout of gm_switch: the two current switches, their mirrors and the VREFN and VREFP replicas."""
+"""Layout of gm_switch: the two current switches with their replicas, their resistors, the mirrors and the replica feet."""
 
-import klayout.db as db
+from pathlib import Path
 
-import parts
-from parts import LABELS, PITCH, TAP, TRACK, Canvas, Row, devices, ring, snap
+import draw_inputs
+from parts import (PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, ResistorPlan, Risers, Slot, devices,
+                   finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
 
-MARGIN = 0.4
-SPACE = 0.3
-WELL_SPACE = 1.27
-WELL_WIDTH = 0.84
-WELL_EDGE = 0.18
+# from the n band's rings to the first bus line, and from the last one to the switch row's wells
+BUS_START = 0.05
+BUS_CLEAR = 0.6
 TAP_TO_WELL = 0.5
-ISLAND_GAP = 0.5
-SWITCH_FINGERS = 8
+
+
+def mirror_island(body, inputs, outputs, diode, output, gate):
+    """Units of two fingers around their own drain, sharing sources, inputs spread among the
+    outputs, with a dummy at each end."""
+    strips = [body, body]
+    for place in spread(inputs, outputs):
+        strips += [diode if place == "in" else output, body]
+    return strips + [body], [body] + [gate] * (2 * (inputs + outputs)) + [body]
 
 
 def alternate(first, second, count):
     return [first if index % 2 == 0 else second for index in range(count)]
-
-
-def mirror_island(body, source, units, gate):
-    """Units of two fingers around their own drain, sharing sources, with a dummy at each end."""
-    strips = [body, source]
-    for drain in units:
-        strips += [drain, source]
-    return strips + [body], [body] + [gate] * (2 * len(units)) + [body]
 
 
 def units_left(body, drain, count, gate):
@@ -37,251 +35,208 @@ def units_right(body, drain, count, gate):
     return strips[::-1], gates[::-1]
 
 
-def group(found, prefix):
-    """The devices named prefix1, prefix2, ..., which must share one size."""
-    members = [found[name] for name in sorted(found) if name.rstrip("0123456789") == prefix]
-    if not members:
-        raise ValueError(f"no device {prefix}* in gm_switch")
-    sizes = {(device.model, device.width, device.length) for device in members}
-    if len(sizes) != 1:
-        raise ValueError(f"{prefix}* differ in size: {sorted(sizes)}")
-    return members
+def feet(sources, foot):
+    """Replica source units and foot units of one kind in one row, two islands."""
+    body = sources[0].nets[3]
+    if foot[0].nets[3] != body or (sources[0].width, sources[0].length) != (foot[0].width, foot[0].length):
+        raise ValueError(f"{sources[0].name} and {foot[0].name} must be units of one size")
+    gate = sources[0].nets[1]
+    return Plan(kind_of(sources[0]), sources[0].width, sources[0].length,
+                [units_left(body, sources[0].nets[0], len(sources), gate),
+                 units_right(body, foot[0].nets[0], len(foot), gate)], order=[body])
 
 
-class Slot:
-    """A row with its tap ring, sized before it is placed."""
-
-    def __init__(self, kind, width, length, islands, lvt=False):
-        self.kind, self.width, self.length, self.islands, self.lvt = kind, snap(width), length, islands, lvt
-        self.below = parts.below(islands)
-        self.above = parts.above(islands)
-        self.w = snap(parts.span(islands, length, ISLAND_GAP) + 2 * (MARGIN + TAP))
-        self.h = snap(self.width + self.below + self.above + 2 * (MARGIN + TAP))
-
-    def place(self, canvas, x, y):
-        """Draws the row with the ring's outer corner at (x, y)."""
-        inset = TAP + MARGIN
-        self.row = Row(canvas, x + inset, y + inset + self.below, self.kind, self.width, self.length,
-                       self.islands, lvt=self.lvt, gap=ISLAND_GAP)
-        row = self.row
-        self.inner = (row.x0 - MARGIN, row.y0 - self.below - MARGIN, row.x1 + MARGIN, row.y1 + self.above + MARGIN)
-        self.outer = ring(canvas, self.kind, *self.inner)
-        return self
-
-
-class Router:
-    """Metal 2 track extensions and metal 3 risers, with a check that risers of two nets never meet."""
-
-    def __init__(self, canvas):
-        self.canvas = canvas
-        self.risers = []
-
-    def reach(self, slot, net, x, gate=False):
-        """Extends a row's track of net along its own height to x."""
-        row = slot.row
-        y = slot.row.track(net, gate)
-        if gate:
-            xs = [(left + right) / 2 for left, right, name in row.gates if name == net]
-        else:
-            xs = row.xs(net)
-        left, right = min(xs + [x]) - 0.19, max(xs + [x]) + 0.19
-        if left < slot.inner[0] or right > slot.inner[2]:
-            raise ValueError(f"{net} track leaves its ring at x {x}")
-        self.canvas.hwire("met2", left, right, y)
-        return y
-
-    def riser(self, net, x, ys):
-        bottom, top = min(ys) - 0.2, max(ys) + 0.2
-        for other, ox, obottom, otop in self.risers:
-            if other != net and abs(ox - x) < 0.8 and bottom < otop + 0.3 and obottom < top + 0.3:
-                raise ValueError(f"riser of {net} at x {x} meets {other} at x {ox}")
-        self.risers.append((net, x, bottom, top))
-        self.canvas.vwire("met3", x, bottom, top)
-        for y in ys:
-            self.canvas.via2(x, y)
-
-    def tie(self, slot, net, gate=False):
-        """Straps a track to both sides of the row's ring."""
-        y = slot.row.track(net, gate)
-        x0, _, x1, _ = slot.inner
-        self.canvas.hwire("met2", x0 - TAP / 2 - 0.16, x1 + TAP / 2 + 0.16, y)
-        self.canvas.via1(x0 - TAP / 2, y)
-        self.canvas.via1(x1 + TAP / 2, y)
-
-
-def join(canvas, left, right, implant):
-    """Fills the gap between two neighbouring rings of one kind with implant and metal 1."""
-    x0, x1 = left.outer[2], right.outer[0]
-    y0, y1 = max(left.outer[1], right.outer[1]), min(left.outer[3], right.outer[3])
-    canvas.box(implant, x0, y0 - 0.125, x1, y1 + 0.125)
-    canvas.box("met1", x0, y0, x1, y1)
-
-
-def name(canvas, metal, x, y, text):
-    """Text alone on a metal's label layer, for an inner net that a testbench probes."""
-    canvas.cell.shapes(canvas.layout.layer(*LABELS[metal])).insert(
-        db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+def mirror(inputs, outputs):
+    diode, gate, body, _ = inputs[0].nets
+    if inputs[0].nets[1:] != outputs[0].nets[1:] or diode != gate:
+        raise ValueError(f"{inputs[0].name} and {outputs[0].name} are no mirror")
+    if (inputs[0].width, inputs[0].length) != (outputs[0].width, outputs[0].length):
+        raise ValueError(f"{inputs[0].name} and {outputs[0].name} differ in size")
+    return Plan(kind_of(inputs[0]), inputs[0].width / 2, inputs[0].length,
+                [mirror_island(body, len(inputs), len(outputs), diode, outputs[0].nets[0], gate)], order=[body])
 
 
 def draw(layout, netlist):
     found = devices(netlist, "gm_switch")
+    pair = devices(Path(netlist).parent / "gm_inputs.spice", "gm_inputs")
     c = Canvas(layout, "gm_switch")
+    riser = Risers(c)
 
-    n_switch = group(found, "XSN")
-    p_switch = group(found, "XSP")
-    n_replica = found["XRN"]
-    p_replica = found["XRP"]
+    n_switch = group(found, "XSN", same_nets=False)
+    p_switch = group(found, "XSP", same_nets=False)
+    n_replica, p_replica = found["XRN"], found["XRP"]
     n_in, n_out = group(found, "XMND"), group(found, "XMNO")
     p_in, p_out = group(found, "XMPD"), group(found, "XMPO")
-    n_source, n_foot = group(found, "XRPS"), group(found, "XRNT")
-    p_source, p_foot = group(found, "XRNS"), group(found, "XRPT")
-    if len(n_out) != len(n_in) + 1 or len(p_out) != len(p_in) + 1:
-        raise ValueError("the mirrors interleave one more output unit than input units")
+    vrefn_source, vrefn_foot = group(found, "XRNS"), group(found, "XRNT")
+    vrefp_source, vrefp_foot = group(found, "XRPS"), group(found, "XRPT")
+    n_halves = [found["XSN1"], found["XSN2"]]
+    p_halves = [found["XSP1"], found["XSP2"]]
+    matched(*n_halves)
+    matched(*p_halves)
+    n_res = [found["XDSN1"], found["XDRN"], found["XDSN2"]]
+    p_res = [found["XDSP1"], found["XDRP"], found["XDSP2"]]
+    for first, second in ((n_res[0], n_res[1]), (n_res[0], n_res[2]), (p_res[0], p_res[1]), (p_res[0], p_res[2])):
+        matched(first, second)
+    if len(n_switch) != 2 or len(p_switch) != 2:
+        raise ValueError("each switch has two halves")
 
-    # device rows
-    switch_half = ["SP", "SP"] + alternate("NMIRROR", "SP", SWITCH_FINGERS) + ["SP"]
-    p_switches = [
-        Slot("p", p_switch[0].width / SWITCH_FINGERS, p_switch[0].length,
-             [(switch_half, ["SP"] + ["VREFP"] * SWITCH_FINGERS + ["SP"])], lvt=True)
-        for _ in p_switch]
-    p_reference = Slot("p", p_replica.width / SWITCH_FINGERS, p_replica.length,
-                       [(["PFOOT", "PFOOT"] + alternate("VREFP", "PFOOT", SWITCH_FINGERS) + ["PFOOT"],
-                         ["PFOOT"] + ["VREFP"] * SWITCH_FINGERS + ["PFOOT"])], lvt=True)
-    if {(d.width, d.length) for d in p_switch} != {(p_replica.width, p_replica.length)}:
-        raise ValueError("XRP must match the p switch devices")
+    vss, vdd = n_in[0].nets[2], p_in[0].nets[2]
+    pmirror, vrefn, vrefp = n_halves[0].nets[0], n_halves[0].nets[1], p_halves[0].nets[1]
+    nmirror, sp, sn = p_halves[0].nets[0], p_halves[0].nets[3], n_res[0].nets[1]
+    nfoot, pfoot = n_res[1].nets[1], p_replica.nets[3]
+    swn = [device.nets[2] for device in n_halves]
+    swp = [device.nets[2] for device in p_halves]
+    rns, rps = n_replica.nets[2], p_replica.nets[2]
 
-    dummy = (["VSS", "VSS"], ["VSS"])
-    n_core = Slot("n", n_replica.width, n_replica.length,
-                  [dummy, (["SN", "PMIRROR"], ["VREFN"]), (["NFOOT", "VREFN"], ["VREFN"]),
-                   (["PMIRROR", "SN"], ["VREFN"]), dummy], lvt=True)
-    if {(d.width, d.length) for d in n_switch} != {(n_replica.width, n_replica.length)}:
-        raise ValueError("XRN must match the n switch devices")
+    # the switches and replicas at the finger width of the pair devices they stand for
+    n_finger = draw_inputs.finger(pair, "XN1", draw_inputs.N_PATTERN)
+    p_finger = draw_inputs.finger(pair, "XP1", draw_inputs.P_PATTERN)
+    n_units = [finger_count(device, n_finger) // 2 for device in (n_halves[0], n_replica, n_halves[1])]
+    p_units = [finger_count(device, p_finger) // 2 for device in (p_halves[0], p_replica, p_halves[1])]
 
-    order = alternate("SN", "NMIRROR", len(n_out) + len(n_in))
-    n_mirror = Slot("n", n_in[0].width / 2, n_in[0].length, [mirror_island("VSS", "VSS", order, "NMIRROR")])
-    order = alternate("SP", "PMIRROR", len(p_out) + len(p_in))
-    p_mirror = Slot("p", p_in[0].width / 2, p_in[0].length, [mirror_island("VDD", "VDD", order, "PMIRROR")])
-
-    n_tails = Slot("n", n_foot[0].width, n_foot[0].length,
-                   [units_left("VSS", "VREFP", len(n_source), "NBIAS"),
-                    units_right("VSS", "NFOOT", len(n_foot), "NBIAS")])
-    p_tails = Slot("p", p_foot[0].width, p_foot[0].length,
-                   [units_left("VDD", "VREFN", len(p_source), "PBIAS"),
-                    units_right("VDD", "PFOOT", len(p_foot), "PBIAS")])
+    # device rows: the n switch halves either side of their replica (A R A) over the resistors,
+    # the p switch halves each in a well on SP, their replica between them in its own well on PFOOT
+    n_core = Slot([
+        ResistorPlan(n_res[0], [(vss, vss)] + [tuple(device.nets[:2]) for device in n_res] + [(vss, vss)],
+                     order=[tuple(swn[:1] + [rns] + swn[1:]), sn, nfoot, vss], local=[vss]),
+        unit_plan("A" * n_units[0] + "R" * n_units[1] + "B" * n_units[2],
+                  {"A": n_halves[0], "R": n_replica, "B": n_halves[1]},
+                  order=[(swn[0], rns, swn[1]), pmirror, vrefn])])
+    p_slots = [Slot(unit_plan("A" * units, {"A": device}, order=[device.nets[2], device.nets[0], vrefp]))
+               for units, device in zip(p_units, (p_halves[0], p_replica, p_halves[1]))]
+    p_resistors = Slot(ResistorPlan(p_res[0], [(vss, vss)] + [tuple(device.nets[:2]) for device in p_res]
+                                    + [(vss, vss)], order=[tuple(swp[:1] + [rps] + swp[1:]), sp, pfoot, vss],
+                                    local=[vss]))
+    n_mirror = Slot(mirror(n_in, n_out))
+    p_mirror = Slot(mirror(p_in, p_out))
+    n_feet = Slot(feet(vrefp_source, vrefn_foot))
+    p_feet = Slot(feet(vrefn_source, vrefp_foot))
 
     # placement: nmos band under the bus, each pmos row as high as the nmos rows above it allow
-    n_band = [n_mirror, n_core, n_tails]
-    p_band = [p_tails, p_mirror]
+    n_band = [n_mirror, n_core, p_resistors, n_feet]
+    p_band = [p_feet, p_mirror]
     n_x = [0]
     for slot in n_band[:-1]:
         n_x.append(n_x[-1] + slot.w + SPACE)
     n_width = n_x[-1] + n_band[-1].w
-    p_x = [n_width - p_mirror.w - SPACE - p_tails.w, n_width - p_mirror.w]
+    p_x = [n_width - p_mirror.w - SPACE - p_feet.w, n_width - p_mirror.w]
 
     def depth(x, slot):
-        above = [other.h for other, ox in zip(n_band, n_x) if ox < x + slot.w and x < ox + other.w]
-        return max(above) + TAP_TO_WELL + WELL_EDGE
+        over = [other.h for other, ox in zip(n_band, n_x) if ox < x + slot.w and x < ox + other.w]
+        return max(over) + TAP_TO_WELL + WELL
 
     p_depth = [depth(x, slot) for x, slot in zip(p_x, p_band)]
-    n_top = max(d + slot.h for d, slot in zip(p_depth, p_band)) + WELL_EDGE
+    n_top = max(d + slot.h for d, slot in zip(p_depth, p_band)) + WELL
     for slot, x in zip(n_band, n_x):
         slot.place(c, x, n_top - slot.h)
     for slot, x, d in zip(p_band, p_x, p_depth):
         slot.place(c, x, n_top - d - slot.h)
 
-    bus = ["VREFN", "NFOOT", "SN", "VREFP", "NMIRROR", "SP"]
-    bus_y = {net: snap(n_top + 0.05 + PITCH * index) for index, net in enumerate(bus)}
-    switch_bottom = snap(max(n_top + TAP_TO_WELL + WELL_WIDTH + WELL_SPACE + WELL_EDGE,
-                             bus_y["SP"] + PITCH - TAP - MARGIN - TRACK / 2))
-    span = sum(slot.w for slot in p_switches) + p_reference.w + 2 * (WELL_SPACE + 2 * WELL_EDGE)
-    x = snap((n_width - span) / 2)
-    switch_row = [p_switches[0], p_reference, p_switches[1]]
-    for slot in switch_row:
+    bus = [vrefn, nfoot, sn, pmirror, vrefp, nmirror, sp, pfoot, swp[0]]
+    bus_y = {net: snap(n_top + BUS_START + PITCH * index) for index, net in enumerate(bus)}
+    bus_y[swp[1]] = bus_y[swp[0]]
+    switch_bottom = snap(bus_y[bus[-1]] + TRACK / 2 + BUS_CLEAR + WELL)
+    span = sum(slot.w for slot in p_slots) + 2 * (WELL_SPACE + 2 * WELL)
+    x = snap(p_resistors.centre - span / 2)
+    for slot in p_slots:
         slot.place(c, x, switch_bottom)
-        x = slot.outer[2] + WELL_SPACE + 2 * WELL_EDGE
+        x = slot.outer[2] + WELL_SPACE + 2 * WELL
 
     for left, right in zip(n_band, n_band[1:]):
         join(c, left, right, "psdm")
     join(c, p_band[0], p_band[1], "nsdm")
 
-    # the switch halves share one n-well, bridged under the replica's own well
-    left, right = p_switches[0].outer, p_switches[1].outer
-    well_bottom = switch_bottom - WELL_EDGE - WELL_SPACE - WELL_WIDTH
-    c.box("nwell", left[0] - WELL_EDGE, well_bottom, right[2] + WELL_EDGE, well_bottom + WELL_WIDTH)
-    c.box("nwell", left[0] - WELL_EDGE, well_bottom, left[2] + WELL_EDGE, switch_bottom)
-    c.box("nwell", right[0] - WELL_EDGE, well_bottom, right[2] + WELL_EDGE, switch_bottom)
-
     # bodies, dummies and rings
-    r = Router(c)
     for slot in n_band:
-        r.tie(slot, "VSS")
-        r.tie(slot, "VSS", gate=True)
+        tie(c, slot, vss)
     for slot in p_band:
-        r.tie(slot, "VDD")
-        r.tie(slot, "VDD", gate=True)
-    for slot in p_switches:
-        r.tie(slot, "SP")
-        r.tie(slot, "SP", gate=True)
-    r.tie(p_reference, "PFOOT")
-    r.tie(p_reference, "PFOOT", gate=True)
+        tie(c, slot, vdd)
+    for slot, device in zip(p_slots, (p_halves[0], p_replica, p_halves[1])):
+        tie(c, slot, device.nets[3])
 
     # VREFP runs along the top of the switch row through all three wells
-    y = p_reference.row.gate_track["VREFP"]
-    c.hwire("met2", p_switches[0].row.x0, p_switches[1].row.x1, y)
+    rows = [slot.rows[0] for slot in p_slots]
+    c.hwire("met2", rows[0].extent(vrefp, True)[0], rows[2].extent(vrefp, True)[1], rows[1].track(vrefp, True))
 
-    landings = {net: [] for net in bus}
+    landings = {net: [] for net in bus + [swp[1]]}
 
-    def to_bus(net, slot, x, diode=False):
-        ys = [r.reach(slot, net, x)] + ([r.reach(slot, net, x, gate=True)] if diode else [])
-        r.riser(net, x, ys + [bus_y[net]])
+    def to_bus(net, row, x, diode=False, slot=None):
+        ys = [row.track(net, False)] + ([row.track(net, True)] if diode else [])
+        if slot:
+            x = riser.free(net, x, ys + [bus_y[net]], slot.inner[0] + 0.3, slot.inner[2] - 0.3)
+        ys = [row.reach(net, x, False)] + ([row.reach(net, x, True)] if diode else [])
+        riser(net, x, ys + [bus_y[net]])
         landings[net].append(x)
 
-    # switch row down to the bus
-    for slot, side in ((p_switches[0], 1), (p_switches[1], -1)):
-        row = slot.row
-        edge = row.x1 if side > 0 else row.x0
-        to_bus("SP", slot, edge - side * 1.0)
-        to_bus("NMIRROR", slot, edge - side * 2.0)
-    reference = p_reference.row
-    to_bus("VREFP", p_reference, snap((reference.x0 + reference.x1) / 2), diode=True)
+    def ring_to_bus(net, slot, x):
+        y = slot.outer[1] + TAP / 2 if slot.outer[1] > n_top else slot.outer[3] - TAP / 2
+        x = riser.free(net, x, [y, bus_y[net]], slot.inner[0] + 0.3, slot.inner[2] - 0.3)
+        c.stack(x, y)
+        riser(net, x, [y, bus_y[net]])
+        landings[net].append(x)
 
-    # nmos band up to the bus
-    row = n_mirror.row
-    centre = snap((row.x0 + row.x1) / 2)
-    to_bus("NMIRROR", n_mirror, centre - 1.0, diode=True)
-    to_bus("SN", n_mirror, centre + 1.0)
-    core = n_core.row
-    to_bus("SN", n_core, core.xs("SN")[-1])
-    to_bus("NFOOT", n_core, core.xs("NFOOT")[0])
-    to_bus("VREFN", n_core, core.xs("VREFN")[0], diode=True)
-    tails = n_tails.row
-    to_bus("VREFP", n_tails, tails.xs("VREFP")[-1])
-    to_bus("NFOOT", n_tails, tails.xs("NFOOT")[0])
+    # switch row down to the bus, mirrored about the replica
+    for slot, side, net in ((p_slots[0], 1, swp[0]), (p_slots[2], -1, swp[1])):
+        row = slot.rows[0]
+        edge = slot.inner[2] if side > 0 else slot.inner[0]
+        to_bus(net, row, snap(edge - side * 1.0))
+        to_bus(nmirror, row, snap(edge - side * 2.0))
+        ring_to_bus(sp, slot, snap(edge - side * 3.0))
+    reference = p_slots[1]
+    to_bus(vrefp, reference.rows[0], snap(reference.centre - 3.2), diode=True)
+    ring_to_bus(pfoot, reference, snap(reference.centre + 3.2))
 
-    # pmos band up to the bus, through the nmos rings
-    to_bus("SP", p_mirror, tails.x0 + 0.5)
-    to_bus("VREFN", p_tails, p_tails.row.xs("VREFN")[0])
+    # p resistors: RPS straight down from the replica, the others up to the bus
+    res_row = p_resistors.rows[0]
+    centre = res_row.axis
+    riser(rps, centre, [reference.rows[0].reach(rps, centre, False), res_row.reach(rps, centre, True)])
+    for net, side in ((swp[0], -1), (swp[1], 1)):
+        x = snap(centre + side * 1.6)
+        riser(net, x, [res_row.reach(net, x, True), bus_y[net]])
+        landings[net].append(x)
+    to_bus(sp, res_row, snap(centre - 2.4))
+    to_bus(pfoot, res_row, snap(centre + 2.4))
 
-    for net in bus:
-        xs = landings[net]
+    # n switch row: resistors up to the sources, then to the bus
+    res_row, row = n_core.rows
+    for net, x in ((swn[0], max(row.xs(swn[0]))), (rns, row.axis), (swn[1], min(row.xs(swn[1])))):
+        riser(net, x, [res_row.reach(net, x, True), row.reach(net, x, False)])
+    to_bus(sn, res_row, snap(n_core.inner[0] + 0.5), slot=n_core)
+    to_bus(nfoot, res_row, snap(n_core.inner[2] - 0.5), slot=n_core)
+    to_bus(vrefn, row, snap(row.axis + 1.0), diode=True, slot=n_core)
+    to_bus(pmirror, row, snap(row.axis - 2.0), slot=n_core)
+
+    # mirrors and feet
+    row = n_mirror.rows[0]
+    to_bus(nmirror, row, snap(row.axis - 1.0), diode=True, slot=n_mirror)
+    to_bus(sn, row, snap(row.axis + 1.0), slot=n_mirror)
+    row = n_feet.rows[0]
+    to_bus(vrefp, row, row.xs(vrefp)[-1], slot=n_feet)
+    to_bus(nfoot, row, row.xs(nfoot)[0], slot=n_feet)
+    row = p_mirror.rows[0]
+    to_bus(pmirror, row, snap(row.axis - 1.0), diode=True, slot=p_mirror)
+    to_bus(sp, row, snap(row.axis + 1.0), slot=p_mirror)
+    row = p_feet.rows[0]
+    to_bus(vrefn, row, row.xs(vrefn)[0], slot=p_feet)
+    to_bus(pfoot, row, row.xs(pfoot)[-1], slot=p_feet)
+
+    for net, xs in landings.items():
         c.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
 
-    # PMIRROR straight down into the pmos mirror
-    x = core.xs("PMIRROR")[0]
-    r.riser("PMIRROR", x, [r.reach(n_core, "PMIRROR", x), r.reach(p_mirror, "PMIRROR", x),
-                           r.reach(p_mirror, "PMIRROR", x, True)])
-
-    # PFOOT from the p replica down past the nmos mirror into its tail units
-    x = snap(reference.x0 + 1.0)
-    r.riser("PFOOT", x, [r.reach(p_reference, "PFOOT", x), r.reach(p_tails, "PFOOT", x)])
-
     # ports and probed nets
-    c.label("met2", landings["SP"][0], bus_y["SP"], "SP")
-    c.label("met2", landings["SN"][0], bus_y["SN"], "SN")
-    c.label("met2", tails.extent("NBIAS")[0] + 0.2, tails.track("NBIAS"), "NBIAS")
-    c.label("met2", p_tails.row.extent("PBIAS")[0] + 0.2, p_tails.row.track("PBIAS"), "PBIAS")
-    c.label("met1", n_mirror.outer[0] + TAP / 2, (n_mirror.outer[1] + n_mirror.outer[3]) / 2, "VSS")
-    c.label("met1", p_tails.outer[0] + TAP / 2, (p_tails.outer[1] + p_tails.outer[3]) / 2, "VDD")
-    name(c, "met2", landings["VREFP"][0], bus_y["VREFP"], "VREFP")
-    name(c, "met2", landings["VREFN"][0], bus_y["VREFN"], "VREFN")
-    return c.cell
+    nbias, pbias = vrefp_source[0].nets[1], vrefn_source[0].nets[1]
+    c.label("met2", landings[sp][0], bus_y[sp], sp)
+    c.label("met2", landings[sn][0], bus_y[sn], sn)
+    row = n_feet.rows[0]
+    c.label("met2", row.extent(nbias)[0] + 0.2, row.track(nbias), nbias)
+    row = p_feet.rows[0]
+    c.label("met2", row.extent(pbias)[0] + 0.2, row.track(pbias), pbias)
+    c.label("met1", n_mirror.outer[0] + TAP / 2, (n_mirror.outer[1] + n_mirror.outer[3]) / 2, vss)
+    c.label("met1", p_feet.outer[0] + TAP / 2, (p_feet.outer[1] + p_feet.outer[3]) / 2, vdd)
+    for net in (vrefp, vrefn, pfoot, nfoot, swp[0], swp[1]):
+        c.name("met2", landings[net][0], bus_y[net], net)
+    row = n_core.rows[1]
+    for net in swn:
+        c.name("met2", row.middle(net, False), row.track(net, False), net)
+
+    finish(c)

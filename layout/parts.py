@@ -1,4 +1,4 @@
-"""Device rows, tap rings, vias and labels for the core's drawing, in klayout.db on sky130A."""
+"""Device rows, resistor rows, tap rings, tracks, vias and labels for the core's drawing, in klayout.db on sky130A."""
 
 import klayout.db as db
 
@@ -9,8 +9,10 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
     "licon": (66, 44),
     "npc": (95, 20),
+    "rpm": (86, 20),
     "li": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
@@ -38,6 +40,26 @@ BELOW = 0.6
 ABOVE = 0.55
 TAP = 0.34
 MET3 = 0.40
+
+# clearances inside the tap rings
+MARGIN_X = 0.6
+MARGIN_Y = 0.3
+ISLAND_GAP = 0.5
+ROW_GAP = 0.4
+
+# n-well beyond a tap ring, and the space from it to a p-tap ring
+WELL = 0.18
+SPACE = 0.3
+WELL_SPACE = 1.27
+
+# poly resistors: contact heads, column pitch, first track beyond a head, room to the ring
+RES_HEAD = 2.08
+RES_PITCH = 0.8
+RES_TRACK = 0.55
+RES_MARGIN = 1.0
+
+# half width of a swapped pair's crossing at the axis
+CROSS = 0.6
 
 
 def snap(value):
@@ -78,11 +100,15 @@ class Canvas:
                 y = bottom + row * (size + space)
                 self.box(name, x, y, x + size, y + size)
 
+    def name(self, metal, x, y, text):
+        """Text alone on a metal's label layer, for an inner net that a testbench probes."""
+        self.cell.shapes(self.layer(LABELS[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
     def label(self, metal, x, y, text):
         """A port: text on the metal's label layer and a small pin shape, both inside the metal."""
-        self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        self.name(metal, x, y, text)
         half = 0.07
-        self.cell.shapes(self.layout.layer(*PINS[metal])).insert(
+        self.cell.shapes(self.layer(PINS[metal])).insert(
             db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
 
     # vias, each with its landing pads
@@ -109,7 +135,158 @@ class Canvas:
         self.box(metal, x - width / 2, y0, x + width / 2, y1)
 
 
-class Row:
+def _levels(nets, order):
+    """Track levels, nearest first: the order's entries that are present (a tuple shares one level),
+    then the other nets as they first appear."""
+    levels = []
+    placed = set()
+    for item in order:
+        members = [item] if isinstance(item, str) else list(item)
+        present = [net for net in members if net in nets and net not in placed]
+        if present:
+            levels.append(present)
+            placed.update(present)
+    return levels + [[net] for net in nets if net not in placed]
+
+
+def _ordered(names):
+    seen = []
+    for name in names:
+        if name not in seen:
+            seen.append(name)
+    return seen
+
+
+class Tracked:
+    """Metal 2 tracks of a row: the diffusion side (gate=False) under it and the gate side over it.
+
+    A subclass sets canvas, x0, x1, y0, y1, strips [(x, net)] and gates [(left, right, net)], then
+    calls _tracks. Nets in local get a track piece for each run of their own contacts (dummies at
+    the ends), and each pair in swap trades levels at the axis, so that both see the same neighbours.
+    """
+
+    def _tracks(self, first_below, first_above, order, swap, local, axis):
+        self.axis = snap((self.x0 + self.x1) / 2 if axis is None else axis)
+        self.local = set(local)
+        self.swap = [tuple(pair) for pair in swap]
+        self.pieces = {}
+        self.levels = {}
+        for gate, first, sign in ((False, first_below, -1), (True, first_above, 1)):
+            points = self._points(gate)
+            levels = _levels(_ordered(net for _, net in points), order)
+            for index, level in enumerate(levels):
+                for net in level:
+                    self.levels[(net, gate)] = snap(first + sign * PITCH * index)
+            for net in _ordered(net for _, net in points):
+                if any(net in pair for pair in self.swap):
+                    continue
+                y = self.levels[(net, gate)]
+                if net in self.local:
+                    runs, run = [], []
+                    for x, name in points:
+                        if name == net:
+                            run.append(x)
+                        elif run:
+                            runs.append(run)
+                            run = []
+                    runs += [run] if run else []
+                else:
+                    runs = [[x for x, name in points if name == net]]
+                self.pieces[(net, gate)] = [[min(run) - 0.16, max(run) + 0.16, y] for run in runs]
+            turn = 0
+            for first_net, second_net in self.swap:
+                if (first_net, gate) in self.levels and (second_net, gate) in self.levels:
+                    self._cross(first_net, second_net, gate, points, turn)
+                    turn += 1
+        ys = [y for pieces in self.pieces.values() for _, _, y in pieces]
+        self.bottom = min(ys + [self.y0]) - TRACK / 2
+        self.top = max(ys + [self.y1]) + TRACK / 2
+
+    def _points(self, gate):
+        if gate:
+            return sorted(((left + right) / 2, net) for left, right, net in self.gates)
+        return sorted(self.strips)
+
+    def _cross(self, first, second, gate, points, turn):
+        """first keeps its level left of the axis and takes second's on the right, on metal 2;
+        second takes first's level right of the axis over a metal 3 bridge. Successive crossings
+        turn their bridges opposite ways, so that bridges on neighbouring levels keep apart."""
+        c = self.canvas
+        ya, yb = self.levels[(first, gate)], self.levels[(second, gate)]
+        cx = self.axis
+        xs = [x for x, name in points if name in (first, second)]
+        if not xs:
+            return
+        near = [x for x in xs if abs(x - cx) < 0.45]
+        if near:
+            raise ValueError(f"{first} and {second} have a contact on the axis at x {near[0]}")
+        left, right = min(xs + [cx - CROSS]) - 0.19, max(xs + [cx + CROSS]) + 0.19
+        own = [x for x, name in points if name == second]
+        inner_left = max([x + 0.16 for x in own if x < cx] + [cx - CROSS + 0.19])
+        inner_right = min([x - 0.16 for x in own if x > cx] + [cx + CROSS - 0.19])
+        self.pieces[(first, gate)] = [[left, cx + TRACK / 2, ya], [cx - TRACK / 2, right, yb]]
+        self.pieces[(second, gate)] = [[left, inner_left, yb], [inner_right, right, ya]]
+        c.vwire("met2", cx, min(ya, yb) - TRACK / 2, max(ya, yb) + TRACK / 2)
+        c.via2(cx - CROSS, yb)
+        c.via2(cx + CROSS, ya)
+        upright, level = (cx - CROSS, ya) if turn % 2 == 0 else (cx + CROSS, yb)
+        c.vwire("met3", upright, min(ya, yb) - 0.2, max(ya, yb) + 0.2)
+        c.hwire("met3", cx - CROSS - 0.2, cx + CROSS + 0.2, level, MET3)
+
+    def _draw_tracks(self):
+        for pieces in self.pieces.values():
+            for left, right, y in pieces:
+                self.canvas.hwire("met2", left, right, y)
+
+    def _piece(self, net, gate, x):
+        if (net, gate) not in self.pieces:
+            raise ValueError(f"no {'gate' if gate else 'diffusion'} track of {net}")
+        pieces = self.pieces[(net, gate)]
+        if (net, gate) in self.levels and any(net in pair for pair in self.swap):
+            return pieces[0] if x < self.axis else pieces[1]
+        return min(pieces, key=lambda piece: 0 if piece[0] <= x <= piece[1] else min(abs(x - piece[0]), abs(x - piece[1])))
+
+    def _is_gate(self, net, gate):
+        # a dummy's net has both tracks, so it must say which one it means
+        if gate is None:
+            both = (net, True) in self.pieces and (net, False) in self.pieces
+            if both:
+                raise ValueError(f"{net} has a diffusion and a gate track; give gate=True or False")
+            return (net, False) not in self.pieces
+        return gate
+
+    def track(self, net, gate=None, x=None):
+        """y of a net's track, on the side of x where the track is split."""
+        gate = self._is_gate(net, gate)
+        if x is None:
+            if len(self.pieces[(net, gate)]) > 1:
+                raise ValueError(f"{net} has more than one track piece; give x")
+            x = self.pieces[(net, gate)][0][0]
+        return self._piece(net, gate, x)[2]
+
+    def xs(self, net, gate=False):
+        """x of every contact of a net on one side."""
+        return [x for x, name in self._points(gate) if name == net]
+
+    def extent(self, net, gate=None):
+        """x range of a net's track, all pieces together."""
+        pieces = self.pieces[(net, self._is_gate(net, gate))]
+        return min(piece[0] for piece in pieces), max(piece[1] for piece in pieces)
+
+    def middle(self, net, gate=None):
+        left, right = self.extent(net, gate)
+        return (left + right) / 2
+
+    def reach(self, net, x, gate=None):
+        """Carries a net's track on to x and returns its y there."""
+        gate = self._is_gate(net, gate)
+        piece = self._piece(net, gate, x)
+        left, right = min(piece[0], x - 0.19), max(piece[1], x + 0.19)
+        self.canvas.hwire("met2", left, right, piece[2])
+        return piece[2]
+
+
+class Row(Tracked):
     """A row of MOS fingers of one width and length, in islands of shared diffusion.
 
     islands is a list of (diffusion nets, gate nets), each island with one more diffusion
@@ -117,7 +294,8 @@ class Row:
     net below the row, and each gate up to a metal 2 track of its net above it.
     """
 
-    def __init__(self, canvas, x, y, kind, width, length, islands, lvt=False, gap=0.5):
+    def __init__(self, canvas, x, y, kind, width, length, islands, lvt=False, gap=ISLAND_GAP,
+                 order=(), swap=(), local=(), axis=None):
         if kind not in ("n", "p"):
             raise ValueError("kind is n or p")
         self.canvas = canvas
@@ -136,10 +314,10 @@ class Row:
                 raise ValueError(f"island {number}: {len(diffs)} diffusions for {len(gates)} gates")
             start = cursor
             for index, net in enumerate(diffs):
-                self.strips.append((cursor + SD / 2, net))
+                self.strips.append((snap(cursor + SD / 2), net))
                 cursor += SD
                 if index < len(gates):
-                    self.gates.append((cursor, cursor + length, gates[index]))
+                    self.gates.append((snap(cursor), snap(cursor + length), gates[index]))
                     cursor += length
             canvas.box("diff", start, self.y0, cursor, self.y1)
             cursor += gap
@@ -150,32 +328,20 @@ class Row:
         if lvt:
             canvas.box("lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + HEAD + 0.05)
 
-        self.sd_nets = _ordered(net for _, net in self.strips)
-        self.gate_nets = _ordered(net for _, _, net in self.gates)
-        self.sd_track = {net: snap(self.y0 - BELOW - PITCH * i) for i, net in enumerate(self.sd_nets)}
-        self.gate_track = {net: snap(self.y1 + HEAD + ABOVE + PITCH * i) for i, net in enumerate(self.gate_nets)}
-        self.bottom = min(self.sd_track.values()) - TRACK / 2
-        self.top = max(self.gate_track.values()) + TRACK / 2
-
+        self._tracks(self.y0 - BELOW, self.y1 + HEAD + ABOVE, order, swap, local, axis)
         for centre, net in self.strips:
             self._strip(centre, net)
         for left, right, net in self.gates:
             self._gate(left, right, net)
         canvas.box("npc", self.gates[0][0] - 0.1, self.y1 + 0.2, self.gates[-1][1] + 0.1, self.y1 + HEAD + 0.02)
-
-        for net, y in self.sd_track.items():
-            xs = [centre for centre, name in self.strips if name == net]
-            canvas.hwire("met2", min(xs) - 0.16, max(xs) + 0.16, y)
-        for net, y in self.gate_track.items():
-            xs = [(left + right) / 2 for left, right, name in self.gates if name == net]
-            canvas.hwire("met2", min(xs) - 0.16, max(xs) + 0.16, y)
+        self._draw_tracks()
 
     def _strip(self, centre, net):
         c = self.canvas
         c.cuts("licon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.17)
         c.box("li", centre - 0.165, self.y0 - 0.02, centre + 0.165, self.y1 + 0.02)
         c.cuts("mcon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.19)
-        track = self.sd_track[net]
+        track = self.track(net, False, centre)
         c.box("met1", centre - STRIP / 2, track - 0.16, centre + STRIP / 2, self.y1)
         c.box("via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
 
@@ -184,59 +350,150 @@ class Row:
         c.box("poly", left, self.y0 - 0.13, right, self.y1 + HEAD)
         head = self.y1 + 0.3
         c.cuts("licon", left + 0.1, head, right - 0.1, head + 0.17, 0.17, 0.17)
-        c.box("li", left + 0.0, head - 0.08, right - 0.0, head + 0.25)
-        c.cuts("mcon", left + 0.09, head - 0.0, right - 0.09, head + 0.17, 0.17, 0.19)
-        track = self.gate_track[net]
-        c.box("met1", left + 0.03, head - 0.06, right - 0.03, track + 0.16)
+        c.box("li", left, head - 0.08, right, head + 0.25)
+        c.cuts("mcon", left + 0.09, head, right - 0.09, head + 0.17, 0.17, 0.19)
         middle = (left + right) / 2
+        track = self.track(net, True, middle)
+        c.box("met1", left + 0.03, head - 0.06, right - 0.03, track + 0.16)
         c.box("via1", middle - 0.075, track - 0.075, middle + 0.075, track + 0.075)
 
-    def xs(self, net):
-        """x of every diffusion strip of a net."""
-        return [centre for centre, name in self.strips if name == net]
 
-    def _is_gate(self, net, gate):
-        # a dummy's net has both tracks, so it must say which one it means
-        if gate is None:
-            if net in self.sd_track and net in self.gate_track:
-                raise ValueError(f"{net} has a diffusion and a gate track; give gate=True or False")
-            return net not in self.sd_track
-        return gate
+class Resistors(Tracked):
+    """A row of res_high_po columns of one width and body length, at RES_PITCH.
 
-    def extent(self, net, gate=None):
-        """x range of a net's metal 2 track."""
-        if self._is_gate(net, gate):
-            xs = [(left + right) / 2 for left, right, name in self.gates if name == net]
-        else:
-            xs = self.xs(net)
-        return min(xs) - 0.16, max(xs) + 0.16
+    columns is a list of (top net, bottom net). The top heads are strapped up to metal 2 tracks
+    over the row (the gate side of a Row) and the bottom heads down to tracks under it. The body
+    runs from y to y + length, so Magic's l equals length.
+    """
 
-    def track(self, net, gate=None):
-        if self._is_gate(net, gate):
-            return self.gate_track[net]
-        return self.sd_track[net]
+    def __init__(self, canvas, x, y, width, length, columns, order=(), swap=(), local=(), axis=None):
+        self.canvas = canvas
+        self.width = width
+        self.length = length
+        self.y0 = snap(y)
+        self.y1 = snap(y + length)
+        self.centres = [snap(x + width / 2 + RES_PITCH * index) for index in range(len(columns))]
+        self.x0 = snap(x)
+        self.x1 = snap(self.centres[-1] + width / 2)
+        self.strips = [(centre, bottom) for centre, (_, bottom) in zip(self.centres, columns)]
+        self.gates = [(centre - width / 2, centre + width / 2, top) for centre, (top, _) in zip(self.centres, columns)]
 
+        c = canvas
+        low, high = self.y0 - RES_HEAD, self.y1 + RES_HEAD
+        c.box("npc", self.x0 - 0.095, low - 0.095, self.x1 + 0.095, high + 0.095)
+        c.box("psdm", self.x0 - 0.11, low - 0.11, self.x1 + 0.11, high + 0.11)
+        c.box("rpm", self.x0 - 0.46, low - 0.2, self.x1 + 0.46, high + 0.2)
 
-def span(islands, length, gap=0.5):
-    """Width of a row's diffusion, before the row is drawn."""
-    strips = sum(len(diffs) for diffs, _ in islands)
-    gates = sum(len(gates) for _, gates in islands)
-    return strips * SD + gates * length + (len(islands) - 1) * gap
-
-
-def below(islands):
-    """Depth of a row's diffusion tracks under its diffusion, to the last track's edge."""
-    nets = _ordered(net for diffs, _ in islands for net in diffs)
-    return BELOW + PITCH * (len(nets) - 1) + TRACK / 2
-
-
-def above(islands):
-    """Height of a row's gate heads and gate tracks over its diffusion, to the last track's edge."""
-    nets = _ordered(net for _, gates in islands for net in gates)
-    return HEAD + ABOVE + PITCH * (len(nets) - 1) + TRACK / 2
+        self._tracks(low - RES_TRACK, high + RES_TRACK, order, swap, local, axis)
+        for centre, (top, bottom) in zip(self.centres, columns):
+            c.box("poly", centre - width / 2, low, centre + width / 2, high)
+            c.box("polyres", centre - width / 2, self.y0, centre + width / 2, self.y1)
+            for start, end, net, gate in ((self.y0 - 2.0, self.y0, bottom, False), (self.y1, self.y1 + 2.0, top, True)):
+                c.box("licon", centre - 0.095, start, centre + 0.095, end)
+                c.box("li", centre - width / 2, start - 0.08, centre + width / 2, end + 0.08)
+                c.cuts("mcon", centre - 0.085, start, centre + 0.085, end, 0.17, 0.19)
+                track = self.track(net, gate, centre)
+                c.box("met1", centre - STRIP / 2, min(start - 0.05, track - 0.16), centre + STRIP / 2,
+                      max(end + 0.05, track + 0.16))
+                c.box("via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
+        self._draw_tracks()
 
 
-def ring(canvas, kind, x0, y0, x1, y1, well=False):
+class Plan:
+    """The islands of one row, with the size it will take before it is drawn."""
+
+    margin = MARGIN_X
+
+    def __init__(self, kind, width, length, islands, lvt=False, order=(), swap=(), local=()):
+        self.kind = kind
+        self.width = snap(width)
+        self.height = self.width
+        self.length = length
+        self.islands = islands
+        self.lvt = lvt
+        self.order, self.swap, self.local = order, swap, local
+
+    def span(self):
+        strips = sum(len(diffs) for diffs, _ in self.islands)
+        gates = sum(len(gates) for _, gates in self.islands)
+        return snap(strips * SD + gates * self.length + (len(self.islands) - 1) * ISLAND_GAP)
+
+    def _count(self, part):
+        nets = _ordered(net for island in self.islands for net in island[part])
+        return len(_levels(nets, self.order))
+
+    def below(self):
+        """Depth of the diffusion tracks under the diffusion, to the last track's edge."""
+        return BELOW + PITCH * (self._count(0) - 1) + TRACK / 2
+
+    def above(self):
+        """Height of the gate heads and gate tracks over the diffusion, to the last track's edge."""
+        return HEAD + ABOVE + PITCH * (self._count(1) - 1) + TRACK / 2
+
+    def draw(self, canvas, x, y, axis=None):
+        return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt,
+                   order=self.order, swap=self.swap, local=self.local, axis=axis)
+
+
+class ResistorPlan:
+    """A resistor row before it is drawn; columns as for Resistors."""
+
+    kind = "n"
+    margin = RES_MARGIN
+
+    def __init__(self, resistor, columns, order=(), swap=(), local=()):
+        self.width = resistor.width
+        self.length = resistor.length
+        self.height = resistor.length
+        self.columns = columns
+        self.order, self.swap, self.local = order, swap, local
+
+    def span(self):
+        return snap(RES_PITCH * (len(self.columns) - 1) + self.width)
+
+    def _count(self, side):
+        nets = _ordered(column[side] for column in self.columns)
+        return len(_levels(nets, self.order))
+
+    def below(self):
+        return RES_HEAD + RES_TRACK + PITCH * (self._count(1) - 1) + TRACK / 2
+
+    def above(self):
+        return RES_HEAD + RES_TRACK + PITCH * (self._count(0) - 1) + TRACK / 2
+
+    def draw(self, canvas, x, y, axis=None):
+        return Resistors(canvas, x, y, self.width, self.length, self.columns, order=self.order,
+                         swap=self.swap, local=self.local, axis=axis)
+
+
+class Slot:
+    """Plans stacked bottom to top in one tap ring, each centred, sized before it is placed."""
+
+    def __init__(self, plans, kind=None):
+        self.plans = plans if isinstance(plans, list) else [plans]
+        self.kind = kind or self.plans[0].kind
+        self.inner_w = snap(max(plan.span() + 2 * plan.margin for plan in self.plans))
+        heights = [plan.below() + plan.height + plan.above() for plan in self.plans]
+        self.inner_h = snap(sum(heights) + ROW_GAP * (len(self.plans) - 1) + 2 * MARGIN_Y)
+        self.w = snap(self.inner_w + 2 * TAP)
+        self.h = snap(self.inner_h + 2 * TAP)
+
+    def place(self, canvas, x, y):
+        """Draws the rows and the ring with the ring's outer lower left corner at (x, y)."""
+        self.inner = (snap(x + TAP), snap(y + TAP), snap(x + TAP + self.inner_w), snap(y + TAP + self.inner_h))
+        self.centre = snap((self.inner[0] + self.inner[2]) / 2)
+        self.rows = []
+        cursor = self.inner[1] + MARGIN_Y
+        for plan in self.plans:
+            left = snap(self.centre - plan.span() / 2)
+            self.rows.append(plan.draw(canvas, left, cursor + plan.below(), axis=self.centre))
+            cursor += plan.below() + plan.height + plan.above() + ROW_GAP
+        self.outer = ring(canvas, self.kind, *self.inner)
+        self.row = self.rows[0]
+        return self
+
+
+def ring(canvas, kind, x0, y0, x1, y1):
     """A tap ring whose inside is the box; ptap (kind n rows) or ntap in an n-well (kind p).
 
     Returns the outer box. Its metal 1 is a closed ring of width TAP.
@@ -250,8 +507,8 @@ def ring(canvas, kind, x0, y0, x1, y1, well=False):
         c.box("li", *side)
         c.box("met1", *side)
     for sx0, sy0, sx1, sy1 in sides[:2]:
-        c.cuts("licon", sx0 + 0.3, sy0 + 0.0, sx1 - 0.3, sy1, 0.17, 0.17)
-        c.cuts("mcon", sx0 + 0.3, sy0 + 0.0, sx1 - 0.3, sy1, 0.17, 0.19)
+        c.cuts("licon", sx0 + 0.3, sy0, sx1 - 0.3, sy1, 0.17, 0.17)
+        c.cuts("mcon", sx0 + 0.3, sy0, sx1 - 0.3, sy1, 0.17, 0.19)
     for sx0, sy0, sx1, sy1 in sides[2:]:
         c.cuts("licon", sx0, sy0 + 0.3, sx1, sy1 - 0.3, 0.17, 0.17)
         c.cuts("mcon", sx0, sy0 + 0.3, sx1, sy1 - 0.3, 0.17, 0.19)
@@ -261,8 +518,72 @@ def ring(canvas, kind, x0, y0, x1, y1, well=False):
     c.box(implant, outer[0] - 0.125, y0, x0 + 0.125, y1)
     c.box(implant, x1 - 0.125, y0, outer[2] + 0.125, y1)
     if kind == "p":
-        c.box("nwell", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+        c.box("nwell", outer[0] - WELL, outer[1] - WELL, outer[2] + WELL, outer[3] + WELL)
     return outer
+
+
+def tie(canvas, slot, net, row=None):
+    """Drops a net's gate and diffusion tracks onto the slot's ring; a local piece goes to its nearer side."""
+    left, right = slot.outer[0] + TAP / 2, slot.outer[2] - TAP / 2
+    for row in [row] if row else slot.rows:
+        for gate in (True, False):
+            if (net, gate) not in row.pieces:
+                continue
+            for piece in row.pieces[(net, gate)]:
+                sides = [left, right]
+                if net in row.local:
+                    sides = [left if (piece[0] + piece[1]) / 2 < row.axis else right]
+                for x in sides:
+                    row.reach(net, x, gate)
+                    canvas.via1(x, piece[2])
+
+
+def join(canvas, lower, upper, implant):
+    """Fills the gap between two neighbouring rings of one kind with implant and metal 1,
+    side by side or one over the other."""
+    a, b = lower.outer, upper.outer
+    if a[2] <= b[0] or b[2] <= a[0]:
+        left, right = (a, b) if a[2] <= b[0] else (b, a)
+        y0, y1 = max(left[1], right[1]), min(left[3], right[3])
+        canvas.box(implant, left[2], y0 - 0.125, right[0], y1 + 0.125)
+        canvas.box("met1", left[2], y0, right[0], y1)
+    else:
+        x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+        canvas.box(implant, x0 - 0.125, a[3], x1 + 0.125, b[1])
+        canvas.box("met1", x0, a[3] - TAP, x1, b[1] + TAP)
+
+
+class Risers:
+    """Metal 3 verticals with a via onto metal 2 at each height, and a check that two nets' verticals never meet."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.drawn = []
+
+    def _meets(self, net, x, bottom, top):
+        for other, ox, obottom, otop in self.drawn:
+            if other != net and abs(ox - x) < 0.8 - 1e-6 and bottom < otop + 0.3 and obottom < top + 0.3:
+                return other, ox
+        return None
+
+    def free(self, net, x, ys, low, high):
+        """The x nearest to x, between low and high, where a riser of net over ys meets no other."""
+        for step in range(int((high - low) / 0.1) + 1):
+            for candidate in (x - 0.1 * step, x + 0.1 * step):
+                candidate = snap(candidate)
+                if low <= candidate <= high and not self._meets(net, candidate, min(ys) - 0.2, max(ys) + 0.2):
+                    return candidate
+        raise ValueError(f"no room for a riser of {net} near x {x}")
+
+    def __call__(self, net, x, ys):
+        bottom, top = min(ys) - 0.2, max(ys) + 0.2
+        meets = self._meets(net, x, bottom, top)
+        if meets:
+            raise ValueError(f"riser of {net} at x {x} meets {meets[0]} at x {meets[1]}")
+        self.drawn.append((net, x, bottom, top))
+        self.canvas.vwire("met3", x, bottom, top)
+        for y in ys:
+            self.canvas.via2(x, y)
 
 
 def chain(start, letters, by_letter):
@@ -284,12 +605,59 @@ def chain(start, letters, by_letter):
     return strips, gates
 
 
-def _ordered(names):
-    seen = []
-    for name in names:
-        if name not in seen:
-            seen.append(name)
-    return seen
+def units(pattern, by_letter):
+    """Islands of two-finger units, one a letter, each a source, drain, source strip with its own diffusion."""
+    islands = []
+    for letter in pattern:
+        drain, gate, source = by_letter[letter].nets[:3]
+        islands.append(([source, drain, source], [gate, gate]))
+    return islands
+
+
+def dummy(body):
+    return [body, body], [body]
+
+
+def unit_plan(pattern, by_letter, order=(), swap=()):
+    """Devices in two-finger units after the pattern, each unit on its own diffusion, with a
+    dummy island at each end on the body. Every device gets two fingers for each of its letters."""
+    widths, bodies = set(), set()
+    for letter in set(pattern):
+        device = by_letter[letter]
+        widths.add(snap(device.width / (2 * pattern.count(letter))))
+        bodies.add(device.nets[3])
+    sizes = {(device.model, device.length) for device in by_letter.values()}
+    if len(widths) != 1 or len(bodies) != 1 or len(sizes) != 1:
+        raise ValueError(f"pattern {pattern} gives unequal fingers, bodies or sizes")
+    body = bodies.pop()
+    first = by_letter[pattern[0]]
+    islands = [dummy(body)] + units(pattern, by_letter) + [dummy(body)]
+    return Plan(kind_of(first), widths.pop(), first.length, islands, first.lvt, order=[body] + list(order),
+                swap=swap, local=[body])
+
+
+def finger_count(device, finger):
+    """Fingers of a device drawn at a given finger width; they must come out even and exact."""
+    count = round(device.width / finger)
+    if count < 2 or count % 2 or abs(count * finger - device.width) > 1e-6:
+        raise ValueError(f"{device.name} (W {device.width}) is no even number of {finger} um fingers")
+    return count
+
+
+def spread(inputs, outputs):
+    """Order of a mirror's units, inputs spread evenly among the outputs and symmetric where they can be."""
+    total = inputs + outputs
+    places = {(2 * index + 1) * total // (2 * inputs) for index in range(inputs)}
+    return ["in" if place in places else "out" for place in range(total)]
+
+
+def matched(first, second):
+    if (first.model, first.width, first.length) != (second.model, second.width, second.length):
+        raise ValueError(f"{first.name} and {second.name} differ")
+
+
+def kind_of(device):
+    return "n" if device.model.startswith("nfet") else "p"
 
 
 class Device:
@@ -300,9 +668,16 @@ class Device:
         self.width = width
         self.length = length
 
+    @property
+    def lvt(self):
+        return self.model.endswith("_lvt")
+
 
 def devices(path, subckt):
-    """The MOS instances of one subcircuit of a SPICE file, by instance name, with W and L in um."""
+    """The kit devices of one subcircuit of a SPICE file, by instance name, sizes in um.
+
+    A res_high_po takes its width from the model's name (0p35 is 0.35 um).
+    """
     found = {}
     inside = False
     for line in open(path):
@@ -322,8 +697,35 @@ def devices(path, subckt):
         plain = [word for word in words[1:] if "=" not in word]
         if not plain[-1].startswith("sky130_fd_pr__"):
             continue
-        found[words[0]] = Device(words[0], plain[:-1], plain[-1].replace("sky130_fd_pr__", ""),
-                                 float(params["w"]), float(params["l"]))
+        model = plain[-1].replace("sky130_fd_pr__", "")
+        if model.startswith("res_high_po_"):
+            width = float(model.rsplit("_", 1)[1].replace("p", "."))
+        else:
+            width = float(params["w"])
+        found[words[0]] = Device(words[0], plain[:-1], model, width, float(params["l"]))
     if not found:
         raise ValueError(f"no devices of {subckt} in {path}")
     return found
+
+
+def group(found, prefix, same_nets=True):
+    """The devices named prefix1, prefix2, ..., which must share one size (and nets, unless told)."""
+    members = [found[name] for name in sorted(found) if name.rstrip("0123456789") == prefix]
+    if not members:
+        raise ValueError(f"no device {prefix}*")
+    sizes = {(device.model, device.width, device.length) + (tuple(device.nets) if same_nets else ())
+             for device in members}
+    if len(sizes) != 1:
+        raise ValueError(f"{prefix}* differ: {sorted(sizes)}")
+    return members
+
+
+def finish(canvas, halo=1.3):
+    """Moves the cell's origin to the lower left of a boundary drawn halo outside everything, on a 0.01 um grid."""
+    box = canvas.cell.dbbox()
+    left = round((box.left - halo) / 0.01 - 0.5) * 0.01
+    bottom = round((box.bottom - halo) / 0.01 - 0.5) * 0.01
+    right = round((box.right + halo) / 0.01 + 0.5) * 0.01
+    top = round((box.top + halo) / 0.01 + 0.5) * 0.01
+    canvas.cell.transform(db.DTrans(db.DVector(-left, -bottom)))
+    canvas.box("boundary", 0, 0, right - left, top - bottom)
