@@ -6,7 +6,7 @@ VDD ?= 1.8
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step block-%
+.PHONY: all lpf test pytest signoff layout matching plots crossings mismatch code-step block-%
 
 all: lpf
 
@@ -19,6 +19,16 @@ test: pytest layout model signoff
 # gm_inputs, gm_switch and gm_sum into build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
+
+# extracted wiring capacitance of each matched pair of nets in the drawn blocks
+DRAWN := gm_inputs gm_switch gm_sum
+
+matching: layout
+	@for block in $(DRAWN); do \
+	    rm -f build/extracted/$$block.spice; \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
+	done
+	$(PYTHON) -m gmcell.matching build/extracted $(DRAWN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,112 +1,38 @@
 """Layout of gm_sum."""
 
-import parts
-from parts import TAP, TRACK, Canvas, Row, chain, devices, ring, snap
+from parts import (SPACE, TAP, WELL, Canvas, Plan, ResistorPlan, Risers, Slot, chain, devices, finish, join,
+                   kind_of, matched, tie, unit_plan)
 
-# clearances inside and between the tap rings
-MARGIN_X = 0.6
-MARGIN_Y = 0.3
-ROW_GAP = 0.4
-SPACE = 0.3
-WELL = 0.18
-ISLAND_GAP = 0.5
+# verticals either side of the axis, clear of the crossings there
+RESISTOR_OFFSET = 1.6
+DP_OFFSET = 2.4
+MIRROR_OFFSET = 3.4
+DN_OFFSET = 2.4
 
-# OUT verticals, clear of MIRROR on the axis and of the DP1 verticals
-OUT_OFFSET = 2.0
+# two-finger units; the top sources share their source, A A B B B B A A
+UNITS = "ABBA"
 
 
-class Plan:
-    """Islands of fingers for one row, with a finger width that sums to each device's W."""
-
-    def __init__(self, pair, islands):
-        first, second = pair
-        if (first.model, first.width, first.length) != (second.model, second.width, second.length):
-            raise ValueError(f"{first.name} and {second.name} differ")
-        if first.nets[3] != second.nets[3]:
-            raise ValueError(f"{first.name} and {second.name} sit on different bodies")
-        self.kind = "n" if first.model.startswith("nfet") else "p"
-        self.lvt = first.model.endswith("_lvt")
-        self.length = first.length
-        self.body = first.nets[3]
-
-        counts = {first.name: 0, second.name: 0}
-        checked = []
-        for strips, gates in islands:
-            for index, gate in enumerate(gates):
-                ends = {strips[index], strips[index + 1]}
-                owner = [device for device in pair
-                         if device.nets[1] == gate and {device.nets[0], device.nets[2]} == ends]
-                if not owner:
-                    raise ValueError(f"no device of the pair between {strips[index]} and {strips[index + 1]}")
-                counts[owner[0].name] += 1
-            checked.append((strips, gates))
-        if counts[first.name] != counts[second.name] or counts[first.name] % 2:
-            raise ValueError(f"unbalanced fingers {counts}")
-        self.width = snap(first.width / counts[first.name])
-
-        dummy = ([self.body, self.body], [self.body])
-        self.islands = [dummy] + checked + [dummy]
-
-    def span(self):
-        return parts.span(self.islands, self.length, ISLAND_GAP)
-
-    def nets(self, part):
-        seen = []
-        for island in self.islands:
-            for net in island[part]:
-                if net not in seen:
-                    seen.append(net)
-        return seen
-
-    def below(self):
-        return parts.below(self.islands)
-
-    def draw(self, canvas, y):
-        return Row(canvas, -self.span() / 2, y, self.kind, self.width, self.length, self.islands,
-                   lvt=self.lvt, gap=ISLAND_GAP)
+def top_plan(first, second):
+    """Common-source pair in one island from the shared source, with a dummy on it at each end."""
+    matched(first, second)
+    drain_a, gate, source, body = first.nets
+    drain_b = second.nets[0]
+    if source != body or second.nets[1:] != first.nets[1:]:
+        raise ValueError(f"{first.name} and {second.name} must share gate and source on the body")
+    letters = "".join(letter * 2 for letter in UNITS)
+    strips, gates = chain(source, letters, {"A": first, "B": second})
+    return Plan(kind_of(first), first.width / (len(letters) // 2), first.length,
+                [([body] + strips + [body], [body] + gates + [body])], first.lvt,
+                order=[body, drain_a, drain_b, gate], swap=[(drain_a, drain_b)])
 
 
-def pair_chain(start, letters, pair):
-    return chain(start, letters, {"A": pair[0], "B": pair[1]})
-
-
-def reach(canvas, row, net, x):
-    """Carries a net's metal 2 track on to x."""
-    left, right = row.extent(net)
-    canvas.hwire("met2", min(left, x - 0.19), max(right, x + 0.19), row.track(net))
-
-
-def drop(canvas, x, upper, net_upper, lower, net_lower):
-    """A metal 3 vertical from one row's track down to another's."""
-    top = upper.track(net_upper)
-    bottom = lower.track(net_lower)
-    reach(canvas, upper, net_upper, x)
-    reach(canvas, lower, net_lower, x)
-    canvas.via2(x, top)
-    canvas.via2(x, bottom)
-    canvas.vwire("met3", x, bottom - 0.2, top + 0.2)
-
-
-def tie(canvas, row, body, box):
-    """Ties the row's body tracks (dummies, sources) to both sides of its ring.
-
-    Row.track and Row.extent give the diffusion track of a net that also has a gate track, so
-    the gate track of the dummies is carried out from its own gates here.
-    """
-    left, right = box[0] + TAP / 2, box[2] - TAP / 2
-    if body in row.gate_track:
-        canvas.hwire("met2", left - 0.16, right + 0.16, row.gate_track[body])
-        canvas.via1(left, row.gate_track[body])
-        canvas.via1(right, row.gate_track[body])
-    if body in row.sd_track:
-        canvas.hwire("met2", left - 0.16, right + 0.16, row.sd_track[body])
-        canvas.via1(left, row.sd_track[body])
-        canvas.via1(right, row.sd_track[body])
-
-
-def middle(row, net):
-    left, right = row.extent(net)
-    return (left + right) / 2
+def unit_pair(first, second):
+    """Pair without a shared net, in two-finger units with dummies; sources first, then drains."""
+    matched(first, second)
+    return unit_plan(UNITS, {"A": first, "B": second},
+                     order=[first.nets[2], second.nets[2], first.nets[0], second.nets[0], first.nets[1]],
+                     swap=[(first.nets[2], second.nets[2]), (first.nets[0], second.nets[0])])
 
 
 def draw(layout, netlist):
@@ -115,83 +41,65 @@ def draw(layout, netlist):
     pmos_cascode = (found["XMPC1"], found["XMPC2"])
     nmos_cascode = (found["XMNC1"], found["XMNC2"])
     mirror = (found["XMB1"], found["XMB2"])
-    vdd = top[0].nets[3]
-    vss = mirror[0].nets[3]
-    dn1, dn2 = top[0].nets[0], top[1].nets[0]
-    dp1, dp2 = mirror[0].nets[0], mirror[1].nets[0]
-    inner = pmos_cascode[0].nets[0]
-    out = pmos_cascode[1].nets[0]
+    resistors = (found["XRB1"], found["XRB2"])
+    vdd, vss = top[0].nets[3], mirror[0].nets[3]
+    dn = [device.nets[0] for device in top]
+    dp = [device.nets[0] for device in mirror]
+    mb = [device.nets[2] for device in mirror]
+    inner, out = pmos_cascode[0].nets[0], pmos_cascode[1].nets[0]
     vbp, vbpc, vbnc = top[0].nets[1], pmos_cascode[0].nets[1], nmos_cascode[0].nets[1]
-
-    # MIRROR drains take the shared middle strips of the cascode rows
-    top_plan = Plan(top, [pair_chain(dn1, "ABBA", top)])
-    pmos_plan = Plan(pmos_cascode, [pair_chain(dn2, "BB", pmos_cascode), pair_chain(dn1, "AAAA", pmos_cascode),
-                                    pair_chain(dn2, "BB", pmos_cascode)])
-    nmos_plan = Plan(nmos_cascode, [pair_chain(dp2, "B", nmos_cascode), pair_chain(dp1, "AA", nmos_cascode),
-                                    pair_chain(out, "B", nmos_cascode)])
-    mirror_plan = Plan(mirror, [pair_chain(dp1, "ABBAABBA", mirror)])
-
-    # the mirror's gate track doubles as the NMOS cascodes' MIRROR track
-    if nmos_plan.nets(0)[-1] != inner or mirror_plan.nets(1)[-1] != inner:
-        raise ValueError("MIRROR must be the outer track of both NMOS rows")
+    matched(*resistors)
+    if {resistors[0].nets[1], resistors[1].nets[1], resistors[0].nets[2]} != {vss}:
+        raise ValueError("the mirror's resistors must return to VSS")
 
     canvas = Canvas(layout, "gm_sum")
+    riser = Risers(canvas)
 
-    # nmos rows in one p-tap ring, mirror at the bottom
-    mirror_row = mirror_plan.draw(canvas, MARGIN_Y + mirror_plan.below())
-    shared = mirror_row.track(inner)
-    nmos_row = nmos_plan.draw(canvas, shared + nmos_plan.below() - TRACK / 2)
-    if abs(nmos_row.track(inner) - shared) > 1e-6:
-        raise ValueError("MIRROR tracks of the NMOS rows do not meet")
-
-    # a cascode MIRROR strap that lands between two mirror gate straps is bridged to them on met1,
-    # since they come closer than met1 spacing there
-    for x in nmos_row.xs(inner):
-        for (_, start, before), (end, _, after) in zip(mirror_row.gates, mirror_row.gates[1:]):
-            if before == after == inner and start - 0.2 < x < end + 0.2:
-                canvas.box("met1", start - 0.1, shared - 0.16, end + 0.1, shared + 0.16)
-
-    left = min(mirror_row.x0, nmos_row.x0) - MARGIN_X
-    right = max(mirror_row.x1, nmos_row.x1) + MARGIN_X
-    n_box = ring(canvas, "n", left, 0, right, nmos_row.top + MARGIN_Y)
+    # resistors in their own ring under the nmos rows, mirror under the cascodes, each near a tap
+    columns = [(vss, vss), (mb[0], vss), (mb[1], vss), (vss, vss)]
+    res_slot = Slot(ResistorPlan(resistors[0], columns, order=[tuple(mb), vss], local=[vss]))
+    res_slot.place(canvas, -res_slot.w / 2, 0)
+    n_slot = Slot([unit_pair(*mirror), unit_pair(*nmos_cascode)])
+    n_slot.place(canvas, -n_slot.w / 2, res_slot.outer[3] + SPACE)
+    join(canvas, res_slot, n_slot, "psdm")
 
     # pmos rows in one n-well on VDD, top sources above the cascodes
-    base = n_box[3] + SPACE + WELL + TAP
-    pmos_row = pmos_plan.draw(canvas, base + MARGIN_Y + pmos_plan.below())
-    top_row = top_plan.draw(canvas, pmos_row.top + ROW_GAP + top_plan.below())
-    left = min(pmos_row.x0, top_row.x0) - MARGIN_X
-    right = max(pmos_row.x1, top_row.x1) + MARGIN_X
-    p_box = ring(canvas, "p", left, base, right, top_row.top + MARGIN_Y)
+    p_slot = Slot([unit_pair(*pmos_cascode), top_plan(*top)])
+    p_slot.place(canvas, -p_slot.w / 2, n_slot.outer[3] + SPACE + WELL)
 
-    # dummies and sources onto the rings
-    for row, box in ((mirror_row, n_box), (nmos_row, n_box)):
-        tie(canvas, row, vss, box)
-    for row, box in ((pmos_row, p_box), (top_row, p_box)):
-        tie(canvas, row, vdd, box)
+    for slot, net in ((res_slot, vss), (n_slot, vss), (p_slot, vdd)):
+        tie(canvas, slot, net)
 
-    # folding nodes, DN2 on the axis and DN1 over the outer DN1 strips of the cascodes
-    drop(canvas, 0, top_row, dn2, pmos_row, dn2)
-    for x in (min(pmos_row.xs(dn1)), max(pmos_row.xs(dn1))):
-        drop(canvas, x, top_row, dn1, pmos_row, dn1)
+    res_row = res_slot.rows[0]
+    mirror_row, nmos_row = n_slot.rows
+    pmos_row, top_row = p_slot.rows
 
-    # MIRROR on the axis, OUT either side of it
-    drop(canvas, 0, pmos_row, inner, nmos_row, inner)
-    for x in (-OUT_OFFSET, OUT_OFFSET):
-        drop(canvas, x, pmos_row, out, nmos_row, out)
-
-    # cascode sources down to the mirror drains
-    for x in nmos_row.xs(dp1):
-        drop(canvas, x, nmos_row, dp1, mirror_row, dp1)
-    for x in mirror_row.xs(dp2):
-        drop(canvas, x, nmos_row, dp2, mirror_row, dp2)
+    # each net of a matched pair on its own side of the axis
+    for side, index in ((-1, 0), (1, 1)):
+        x = res_row.axis + side * RESISTOR_OFFSET
+        riser(mb[index], x, [res_row.reach(mb[index], x, True), mirror_row.reach(mb[index], x, False)])
+        x = res_row.axis + side * DP_OFFSET
+        riser(dp[index], x, [mirror_row.reach(dp[index], x, False), nmos_row.reach(dp[index], x, False)])
+        net = (inner, out)[index]
+        x = res_row.axis + side * MIRROR_OFFSET
+        ys = [nmos_row.reach(net, x, False), pmos_row.reach(net, x, False)]
+        if net == inner:
+            ys.append(mirror_row.reach(net, x, True))
+        riser(net, x, ys)
+        x = pmos_row.axis + side * DN_OFFSET
+        riser(dn[index], x, [pmos_row.reach(dn[index], x, False), top_row.reach(dn[index], x, False)])
 
     # ports, and MIRROR so that it keeps its name after extraction
-    canvas.label("met1", 0, p_box[3] - TAP / 2, vdd)
-    canvas.label("met1", 0, n_box[1] + TAP / 2, vss)
-    for row, nets in ((top_row, (vbp, dn1, dn2)), (pmos_row, (vbpc, out)), (nmos_row, (vbnc,)),
-                      (mirror_row, (dp1, dp2, inner))):
-        for net in nets:
-            canvas.label("met2", middle(row, net), row.track(net), net)
+    canvas.label("met1", p_slot.centre, p_slot.outer[3] - TAP / 2, vdd)
+    canvas.label("met1", n_slot.centre, n_slot.outer[1] + TAP / 2, vss)
+    for row, net in ((top_row, vbp), (pmos_row, vbpc), (nmos_row, vbnc), (mirror_row, inner)):
+        canvas.label("met2", row.middle(net, True), row.track(net, True), net)
+    for row, pair, port in ((top_row, dn, True), (mirror_row, dp, True), (pmos_row, (inner, out), True),
+                            (mirror_row, mb, False)):
+        left, right = row.extent(pair[0], False)
+        mark = canvas.label if port else canvas.name
+        if pair[0] != inner:
+            mark("met2", left + 0.3, row.track(pair[0], False, left), pair[0])
+        mark("met2", right - 0.3, row.track(pair[1], False, right), pair[1])
 
-    outline = canvas.cell.dbbox()
-    canvas.box("boundary", outline.left, outline.bottom, outline.right, outline.top)
+    finish(canvas)
