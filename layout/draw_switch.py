@@ -7,7 +7,7 @@ from parts import (PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, Res
                    finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
 
 # from the n band's rings to the first bus line, and from the last one to the switch row's wells
-BUS_START = 0.05
+BUS_START = 0.6
 BUS_CLEAR = 0.6
 TAP_TO_WELL = 0.5
 
@@ -112,44 +112,41 @@ def draw(layout, netlist):
     n_feet = Slot(feet(vrefp_source, vrefn_foot))
     p_feet = Slot(feet(vrefn_source, vrefp_foot))
 
-    # placement: nmos band under the bus, each pmos row as high as the nmos rows above it allow
-    n_band = [n_mirror, n_core, p_resistors, n_feet]
-    p_band = [p_feet, p_mirror]
-    n_x = [0]
-    for slot in n_band[:-1]:
-        n_x.append(n_x[-1] + slot.w + SPACE)
-    n_width = n_x[-1] + n_band[-1].w
-    p_x = [n_width - p_mirror.w - SPACE - p_feet.w, n_width - p_mirror.w]
+    # lower shelf: the n switch row with its resistors, the two mirrors beside it
+    lower = [n_core, n_mirror]
+    width = n_core.w + SPACE + max(n_mirror.w, p_mirror.w + WELL)
+    top = max(n_core.h, n_mirror.h + SPACE + 2 * WELL + p_mirror.h)
+    n_core.place(c, -width / 2, top - n_core.h)
+    n_mirror.place(c, n_core.outer[2] + SPACE, top - n_mirror.h)
+    p_mirror.place(c, n_core.outer[2] + SPACE + WELL, n_mirror.outer[1] - SPACE - WELL - p_mirror.h)
+    join(c, n_core, n_mirror, "psdm")
 
-    def depth(x, slot):
-        over = [other.h for other, ox in zip(n_band, n_x) if ox < x + slot.w and x < ox + other.w]
-        return max(over) + TAP_TO_WELL + WELL
-
-    p_depth = [depth(x, slot) for x, slot in zip(p_x, p_band)]
-    n_top = max(d + slot.h for d, slot in zip(p_depth, p_band)) + WELL
-    for slot, x in zip(n_band, n_x):
-        slot.place(c, x, n_top - slot.h)
-    for slot, x, d in zip(p_band, p_x, p_depth):
-        slot.place(c, x, n_top - d - slot.h)
-
-    bus = [vrefn, nfoot, sn, pmirror, vrefp, nmirror, sp, pfoot, swp[0]]
-    bus_y = {net: snap(n_top + BUS_START + PITCH * index) for index, net in enumerate(bus)}
+    # the bus, VSS and VDD outermost
+    bus = [vss, vrefn, nfoot, sn, pmirror, vrefp, nmirror, sp, pfoot, swp[0], vdd]
+    bus_y = {net: snap(top + BUS_START + PITCH * index) for index, net in enumerate(bus)}
     bus_y[swp[1]] = bus_y[swp[0]]
-    switch_bottom = snap(bus_y[bus[-1]] + TRACK / 2 + BUS_CLEAR + WELL)
+
+    # upper shelf: the p resistors on the axis under the p replica, the replica feet either side
+    bottom = snap(bus_y[bus[-1]] + TRACK / 2 + BUS_CLEAR + WELL)
+    p_resistors.place(c, -p_resistors.w / 2, bottom)
+    p_feet.place(c, p_resistors.outer[0] - SPACE - WELL - p_feet.w, bottom)
+    n_feet.place(c, p_resistors.outer[2] + SPACE, bottom)
+    join(c, p_resistors, n_feet, "psdm")
+    upper = [p_feet, p_resistors, n_feet]
+
+    # switch row on top, clear of the feet's well
+    switch_bottom = snap(max(p_feet.outer[3] + WELL + WELL_SPACE, p_resistors.outer[3] + SPACE,
+                             n_feet.outer[3] + SPACE) + WELL)
     span = sum(slot.w for slot in p_slots) + 2 * (WELL_SPACE + 2 * WELL)
-    x = snap(p_resistors.centre - span / 2)
+    x = snap(-span / 2)
     for slot in p_slots:
         slot.place(c, x, switch_bottom)
         x = slot.outer[2] + WELL_SPACE + 2 * WELL
 
-    for left, right in zip(n_band, n_band[1:]):
-        join(c, left, right, "psdm")
-    join(c, p_band[0], p_band[1], "nsdm")
-
     # bodies, dummies and rings
-    for slot in n_band:
+    for slot in (n_core, n_mirror, p_resistors, n_feet):
         tie(c, slot, vss)
-    for slot in p_band:
+    for slot in (p_mirror, p_feet):
         tie(c, slot, vdd)
     for slot, device in zip(p_slots, (p_halves[0], p_replica, p_halves[1])):
         tie(c, slot, device.nets[3])
@@ -169,7 +166,7 @@ def draw(layout, netlist):
         landings[net].append(x)
 
     def ring_to_bus(net, slot, x):
-        y = slot.outer[1] + TAP / 2 if slot.outer[1] > n_top else slot.outer[3] - TAP / 2
+        y = slot.outer[1] + TAP / 2 if slot.outer[1] > top else slot.outer[3] - TAP / 2
         x = riser.free(net, x, [y, bus_y[net]], slot.inner[0] + 0.3, slot.inner[2] - 0.3)
         c.stack(x, y)
         riser(net, x, [y, bus_y[net]])
@@ -220,6 +217,11 @@ def draw(layout, netlist):
     to_bus(vrefn, row, row.xs(vrefn)[0], slot=p_feet)
     to_bus(pfoot, row, row.xs(pfoot)[-1], slot=p_feet)
 
+    for slot in (n_core, n_mirror, p_resistors, n_feet):
+        ring_to_bus(vss, slot, slot.centre)
+    for slot in (p_mirror, p_feet):
+        ring_to_bus(vdd, slot, slot.centre)
+
     for net, xs in landings.items():
         c.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
 
@@ -231,8 +233,8 @@ def draw(layout, netlist):
     c.label("met2", row.extent(nbias)[0] + 0.2, row.track(nbias), nbias)
     row = p_feet.rows[0]
     c.label("met2", row.extent(pbias)[0] + 0.2, row.track(pbias), pbias)
-    c.label("met1", n_mirror.outer[0] + TAP / 2, (n_mirror.outer[1] + n_mirror.outer[3]) / 2, vss)
-    c.label("met1", p_feet.outer[0] + TAP / 2, (p_feet.outer[1] + p_feet.outer[3]) / 2, vdd)
+    c.label("met2", landings[vss][0], bus_y[vss], vss)
+    c.label("met2", landings[vdd][0], bus_y[vdd], vdd)
     for net in (vrefp, vrefn, pfoot, nfoot, swp[0], swp[1]):
         c.name("met2", landings[net][0], bus_y[net], net)
     row = n_core.rows[1]

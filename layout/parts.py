@@ -562,7 +562,8 @@ class Risers:
 
     def _meets(self, net, x, bottom, top):
         for other, ox, obottom, otop in self.drawn:
-            if other != net and abs(ox - x) < 0.8 - 1e-6 and bottom < otop + 0.3 and obottom < top + 0.3:
+            close = abs(ox - x) < 0.8 - 1e-6 and (other != net or abs(ox - x) > 1e-6)
+            if close and bottom < otop + 0.3 and obottom < top + 0.3:
                 return other, ox
         return None
 
