@@ -1,12 +1,11 @@
 """Layout of gm_inputs."""
 
-from parts import (SPACE, TAP, WELL, Canvas, Plan, ResistorPlan, Risers, Slot, devices, finish, group, join, kind_of,
-                   matched, snap, tie, unit_plan)
+from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, devices, finish, group, join,
+                   kind_of, matched, snap, tie, unit_plan)
 
-# input verticals either side of the axis, clear of the crossings there
-INPUT_OFFSET = 4.0
-# source verticals between the resistors and their pair
-SOURCE_OFFSET = 1.6
+# columns on the resistor heads, out from the body's ends
+DEVICE_COLUMN = 1.65
+SHARED_COLUMN = 0.45
 
 # common centroid in units of two fingers (A A B B B B A A for the n pair)
 N_PATTERN = "ABBA"
@@ -28,14 +27,28 @@ def finger(found, name, pattern):
     return found[name].width / (2 * pattern.count("A"))
 
 
-def resistor_plan(first, second, body, up=True):
-    """The pair's source resistors side by side between two dummies, device ends up or down."""
+def resistor_plan(first, second, body):
+    """The pair's source resistors in one stack between two dummies, each device end on its own side:
+    the first device's resistor on the left, the second's on the right."""
     matched(first, second)
-    ends = [first.nets[:2], second.nets[:2]]
-    if not up:
-        ends = [end[::-1] for end in ends]
-    columns = [(body, body)] + [tuple(end) for end in ends] + [(body, body)]
-    return ResistorPlan(first, columns, order=[(first.nets[0], second.nets[0]), first.nets[1], body], local=[body])
+    if first.nets[1] != second.nets[1]:
+        raise ValueError(f"{first.name} and {second.name} must meet on one net")
+    rows = [(body, body), (second.nets[1], second.nets[0]), (first.nets[0], first.nets[1]), (body, body)]
+    return StackPlan(first, rows)
+
+
+def connect(riser, stack, first, second, shared, targets, strap_above):
+    """Device ends up to their tracks (outer columns), the shared ends to one strap (inner columns)."""
+    for net, side in ((first, -1), (second, 1)):
+        x = stack.column(side, DEVICE_COLUMN)
+        ys = stack.lift(net, side, x)
+        riser(net, x, ys + [row.reach(net, x, False) for row in targets])
+    xs = [stack.column(side, SHARED_COLUMN) for side in (-1, 1)]
+    y = stack.ys[-1] + RES_PITCH if strap_above else stack.ys[0] - RES_PITCH
+    for side, x in zip((-1, 1), xs):
+        riser(shared, x, stack.lift(shared, side, x) + [y])
+    stack.strap(shared, y, *xs)
+    return y
 
 
 def tail_plan(members):
@@ -69,7 +82,7 @@ def draw(layout, netlist):
     riser = Risers(canvas)
 
     # p resistors over the substrate, under the p pair's well
-    p_res = Slot(resistor_plan(found["XRP1"], found["XRP2"], vss, up=False))
+    p_res = Slot(resistor_plan(found["XRP1"], found["XRP2"], vss))
     p_res.place(canvas, -p_res.w / 2, 0)
 
     # p pair on the axis, in the well of its own body
@@ -80,54 +93,44 @@ def draw(layout, netlist):
     n_pair = Slot([resistor_plan(found["XRN1"], found["XRN2"], vss), pair_plan(n1, n2, N_PATTERN)])
     n_pair.place(canvas, -n_pair.w / 2, p_pair.outer[3] + WELL + SPACE)
 
-    # tails side by side on top, p tail left in its well on VDD, n tail right
+    # tails side by side on top, the n tail left on the n pair's ring, the p tail right in its well on VDD
     pt = Slot(tail_plan(p_tail))
     nt = Slot(tail_plan(n_tail))
-    base = n_pair.outer[3] + SPACE
-    left = min(p_pair.outer[0], n_pair.outer[0])
-    right = max(p_pair.outer[2], n_pair.outer[2])
-    pt.place(canvas, left, base + WELL)
-    nt.place(canvas, max(pt.outer[2] + WELL + SPACE, right - nt.w), base)
+    nt.place(canvas, n_pair.outer[0], n_pair.outer[3] + SPACE)
+    pt.place(canvas, nt.outer[2] + SPACE + WELL, n_pair.outer[3] + SPACE + WELL)
 
     # bodies and dummies onto the rings
     for slot, net in ((p_res, vss), (p_pair, sp), (n_pair, vss), (pt, vdd), (nt, vss)):
         tie(canvas, slot, net)
     join(canvas, n_pair, nt, "psdm")
 
-    # resistors up to the pairs' sources
-    for res_slot, pair_slot, resistors, up in ((p_res, p_pair, ("XRP1", "XRP2"), False),
-                                               (n_pair, n_pair, ("XRN1", "XRN2"), True)):
-        res_row, pair_row = res_slot.rows[0], pair_slot.rows[-1]
-        for name, side in zip(resistors, (-1, 1)):
-            net = found[name].nets[0]
-            x = res_row.axis + side * SOURCE_OFFSET
-            riser(net, x, [res_row.reach(net, x, up), pair_row.reach(net, x, False)])
+    # resistors to the pairs' sources; SP strapped up onto the p pair's ring on the axis
+    n_row, p_row = n_pair.rows[-1], p_pair.rows[0]
+    connect(riser, n_pair.rows[0], n1.nets[2], n2.nets[2], sn, [n_row], False)
+    stack = p_res.rows[0]
+    y = connect(riser, stack, p1.nets[2], p2.nets[2], sp, [p_row], True)
+    canvas.vwire("met2", stack.axis, y, p_pair.outer[1] + TAP / 2)
+    canvas.via1(stack.axis, p_pair.outer[1] + TAP / 2)
 
-    # SP from the p resistors up onto the p pair's ring on the axis, VSS of their ring past it
-    res_row = p_res.rows[0]
-    x, y = res_row.axis, p_pair.outer[1] + TAP / 2
-    canvas.vwire("met2", x, res_row.track(sp, True), y)
-    canvas.via1(x, y)
-    for x in (p_res.outer[0] + TAP / 2, p_res.outer[2] - TAP / 2):
+    # VSS of the p resistors' ring up past the p pair, from its corners
+    edge = max(stack.column(1, DEVICE_COLUMN) + 1.2, p_res.outer[2] - TAP / 2)
+    for x in (2 * stack.axis - edge, edge):
         canvas.stack(x, p_res.outer[3] - TAP / 2)
         canvas.stack(x, n_pair.outer[1] + TAP / 2)
         riser(vss, x, [p_res.outer[3] - TAP / 2, n_pair.outer[1] + TAP / 2])
 
     # inputs down from the n pair to the p pair, each on its own side of the axis
-    n_row, p_row = n_pair.rows[-1], p_pair.rows[0]
     for net, side in ((inp, -1), (inn, 1)):
-        x = n_row.axis + side * INPUT_OFFSET
+        x = snap(n_row.axis + side * (edge - stack.axis + 1.0))
         riser(net, x, [n_row.reach(net, x, True), p_row.reach(net, x, True)])
 
-    # p tail's drains down onto the p pair's ring, left of the n pair
-    x = snap(p_pair.outer[0] + TAP / 2 + 0.5)
-    if x > n_pair.outer[0] - 0.5:
-        x = snap(pt.inner[0] + 0.5)
-    canvas.stack(x, p_pair.outer[3] - TAP / 2)
-    riser(sp, x, [p_pair.outer[3] - TAP / 2, pt.rows[0].reach(sp, x, False)])
-
-    # SN from the n resistors up to the n tail, right of the n pair's devices
-    x = snap(min(n_pair.inner[2], nt.inner[2]) - 0.5)
+    # p tail's drains down onto the p pair's ring, SN from the n resistors up to the n tail
+    low, high = max(pt.inner[0], p_pair.inner[0]) + 0.3, min(pt.inner[2], p_pair.inner[2]) - 0.3
+    ys = [p_pair.outer[3] - TAP / 2, pt.rows[0].track(sp, False)]
+    x = riser.free(sp, high, ys, low, high)
+    canvas.stack(x, ys[0])
+    riser(sp, x, [ys[0], pt.rows[0].reach(sp, x, False)])
+    x = snap(n_pair.inner[0] + 0.5)
     riser(sn, x, [n_pair.rows[0].reach(sn, x, False), nt.rows[0].reach(sn, x, False)])
 
     # ports, and the inner nets that are matched or probed

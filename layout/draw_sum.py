@@ -1,10 +1,10 @@
 """Layout of gm_sum."""
 
-from parts import (SPACE, TAP, WELL, Canvas, Plan, ResistorPlan, Risers, Slot, chain, devices, finish, join,
-                   kind_of, matched, tie, unit_plan)
+from parts import (SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, chain, devices, finish, join, kind_of,
+                   matched, tie, unit_plan)
 
 # verticals either side of the axis, clear of the crossings there
-RESISTOR_OFFSET = 1.6
+RESISTOR_COLUMN = 1.65
 DP_OFFSET = 2.4
 MIRROR_OFFSET = 3.4
 DN_OFFSET = 2.4
@@ -55,33 +55,34 @@ def draw(layout, netlist):
     canvas = Canvas(layout, "gm_sum")
     riser = Risers(canvas)
 
-    # resistors in their own ring under the nmos rows, mirror under the cascodes, each near a tap
-    columns = [(vss, vss), (mb[0], vss), (mb[1], vss), (vss, vss)]
-    res_slot = Slot(ResistorPlan(resistors[0], columns, order=[tuple(mb), vss], local=[vss]))
-    res_slot.place(canvas, -res_slot.w / 2, 0)
-    n_slot = Slot([unit_pair(*mirror), unit_pair(*nmos_cascode)])
-    n_slot.place(canvas, -n_slot.w / 2, res_slot.outer[3] + SPACE)
-    join(canvas, res_slot, n_slot, "psdm")
+    # the mirror over its resistors, each grounded on its own side, and the cascodes in a ring of their own,
+    # so that no n diffusion is far from a tap
+    rows = [(vss, vss), (vss, mb[1]), (mb[0], vss), (vss, vss)]
+    low = Slot([StackPlan(resistors[0], rows), unit_pair(*mirror)])
+    low.place(canvas, -low.w / 2, 0)
+    n_slot = Slot(unit_pair(*nmos_cascode))
+    n_slot.place(canvas, -n_slot.w / 2, low.outer[3] + SPACE)
+    join(canvas, low, n_slot, "psdm")
 
     # pmos rows in one n-well on VDD, top sources above the cascodes
     p_slot = Slot([unit_pair(*pmos_cascode), top_plan(*top)])
     p_slot.place(canvas, -p_slot.w / 2, n_slot.outer[3] + SPACE + WELL)
 
-    for slot, net in ((res_slot, vss), (n_slot, vss), (p_slot, vdd)):
+    for slot, net in ((low, vss), (n_slot, vss), (p_slot, vdd)):
         tie(canvas, slot, net)
 
-    res_row = res_slot.rows[0]
-    mirror_row, nmos_row = n_slot.rows
+    stack, mirror_row = low.rows
+    nmos_row = n_slot.rows[0]
     pmos_row, top_row = p_slot.rows
 
     # each net of a matched pair on its own side of the axis
     for side, index in ((-1, 0), (1, 1)):
-        x = res_row.axis + side * RESISTOR_OFFSET
-        riser(mb[index], x, [res_row.reach(mb[index], x, True), mirror_row.reach(mb[index], x, False)])
-        x = res_row.axis + side * DP_OFFSET
+        x = stack.column(side, RESISTOR_COLUMN)
+        riser(mb[index], x, stack.lift(mb[index], side, x) + [mirror_row.reach(mb[index], x, False)])
+        x = stack.axis + side * DP_OFFSET
         riser(dp[index], x, [mirror_row.reach(dp[index], x, False), nmos_row.reach(dp[index], x, False)])
         net = (inner, out)[index]
-        x = res_row.axis + side * MIRROR_OFFSET
+        x = stack.axis + side * MIRROR_OFFSET
         ys = [nmos_row.reach(net, x, False), pmos_row.reach(net, x, False)]
         if net == inner:
             ys.append(mirror_row.reach(net, x, True))
@@ -91,7 +92,7 @@ def draw(layout, netlist):
 
     # ports, and MIRROR so that it keeps its name after extraction
     canvas.label("met1", p_slot.centre, p_slot.outer[3] - TAP / 2, vdd)
-    canvas.label("met1", n_slot.centre, n_slot.outer[1] + TAP / 2, vss)
+    canvas.label("met1", low.centre, low.outer[1] + TAP / 2, vss)
     for row, net in ((top_row, vbp), (pmos_row, vbpc), (nmos_row, vbnc), (mirror_row, inner)):
         canvas.label("met2", row.middle(net, True), row.track(net, True), net)
     for row, pair, port in ((top_row, dn, True), (mirror_row, dp, True), (pmos_row, (inner, out), True),

@@ -3,13 +3,18 @@
 from pathlib import Path
 
 import draw_inputs
-from parts import (PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, ResistorPlan, Risers, Slot, devices,
-                   finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
+from parts import (PITCH, RES_PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, StackPlan,
+                   devices, finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
 
 # from the n band's rings to the first bus line, and from the last one to the switch row's wells
 BUS_START = 0.6
 BUS_CLEAR = 0.6
 TAP_TO_WELL = 0.5
+
+# columns on the resistor heads, out from the body's ends
+OUTER = 1.85
+MIDDLE = 1.05
+INNER = 0.25
 
 
 def mirror_island(body, inputs, outputs, diode, output, gate):
@@ -19,6 +24,16 @@ def mirror_island(body, inputs, outputs, diode, output, gate):
     for place in spread(inputs, outputs):
         strips += [diode if place == "in" else output, body]
     return strips + [body], [body] + [gate] * (2 * (inputs + outputs)) + [body]
+
+
+def stack_rows(resistors, body):
+    """A R B resistors between two dummies, bottom up B, R, A: each half's device end outward on its
+    own side, the replica's device end on the left."""
+    first, replica, second = resistors
+    if first.nets[1] != second.nets[1]:
+        raise ValueError(f"{first.name} and {second.name} must meet on one net")
+    return [(body, body), (second.nets[1], second.nets[0]), tuple(replica.nets[:2]), tuple(first.nets[:2]),
+            (body, body)]
 
 
 def alternate(first, second, count):
@@ -96,17 +111,13 @@ def draw(layout, netlist):
 
     # device rows: the n switch halves either side of their replica (A R A) over the resistors,
     # the p switch halves each in a well on SP, their replica between them in its own well on PFOOT
-    n_core = Slot([
-        ResistorPlan(n_res[0], [(vss, vss)] + [tuple(device.nets[:2]) for device in n_res] + [(vss, vss)],
-                     order=[tuple(swn[:1] + [rns] + swn[1:]), sn, nfoot, vss], local=[vss]),
-        unit_plan("A" * n_units[0] + "R" * n_units[1] + "B" * n_units[2],
-                  {"A": n_halves[0], "R": n_replica, "B": n_halves[1]},
-                  order=[(swn[0], rns, swn[1]), pmirror, vrefn])])
+    n_core = Slot([StackPlan(n_res[0], stack_rows(n_res, vss)),
+                   unit_plan("A" * n_units[0] + "R" * n_units[1] + "B" * n_units[2],
+                             {"A": n_halves[0], "R": n_replica, "B": n_halves[1]},
+                             order=[tuple(swn), rns, pmirror, vrefn])])
     p_slots = [Slot(unit_plan("A" * units, {"A": device}, order=[device.nets[2], device.nets[0], vrefp]))
                for units, device in zip(p_units, (p_halves[0], p_replica, p_halves[1]))]
-    p_resistors = Slot(ResistorPlan(p_res[0], [(vss, vss)] + [tuple(device.nets[:2]) for device in p_res]
-                                    + [(vss, vss)], order=[tuple(swp[:1] + [rps] + swp[1:]), sp, pfoot, vss],
-                                    local=[vss]))
+    p_resistors = Slot(StackPlan(p_res[0], stack_rows(p_res, vss)))
     n_mirror = Slot(mirror(n_in, n_out))
     p_mirror = Slot(mirror(p_in, p_out))
     n_feet = Slot(feet(vrefp_source, vrefn_foot))
@@ -180,26 +191,34 @@ def draw(layout, netlist):
         to_bus(nmirror, row, snap(edge - side * 2.0))
         ring_to_bus(sp, slot, snap(edge - side * 3.0))
     reference = p_slots[1]
-    to_bus(vrefp, reference.rows[0], snap(reference.centre - 3.2), diode=True)
-    ring_to_bus(pfoot, reference, snap(reference.centre + 3.2))
+    beside = p_resistors.w / 2 + 0.5
+    to_bus(vrefp, reference.rows[0], snap(reference.centre - beside), diode=True)
+    ring_to_bus(pfoot, reference, snap(reference.centre + beside))
 
-    # p resistors: RPS straight down from the replica, the others up to the bus
-    res_row = p_resistors.rows[0]
-    centre = res_row.axis
-    riser(rps, centre, [reference.rows[0].reach(rps, centre, False), res_row.reach(rps, centre, True)])
-    for net, side in ((swp[0], -1), (swp[1], 1)):
-        x = snap(centre + side * 1.6)
-        riser(net, x, [res_row.reach(net, x, True), bus_y[net]])
+    # p resistors: RPS up to the replica, the others down to the bus
+    stack = p_resistors.rows[0]
+    x = stack.column(-1, MIDDLE)
+    riser(rps, x, stack.lift(rps, -1, x) + [reference.rows[0].reach(rps, x, False)])
+    for net, side, offset in ((swp[0], -1, OUTER), (swp[1], 1, OUTER), (sp, -1, MIDDLE), (pfoot, 1, MIDDLE),
+                              (sp, 1, INNER)):
+        x = stack.column(side, offset)
+        riser(net, x, stack.lift(net, side, x) + [bus_y[net]])
         landings[net].append(x)
-    to_bus(sp, res_row, snap(centre - 2.4))
-    to_bus(pfoot, res_row, snap(centre + 2.4))
 
-    # n switch row: resistors up to the sources, then to the bus
-    res_row, row = n_core.rows
-    for net, x in ((swn[0], max(row.xs(swn[0]))), (rns, row.axis), (swn[1], min(row.xs(swn[1])))):
-        riser(net, x, [res_row.reach(net, x, True), row.reach(net, x, False)])
-    to_bus(sn, res_row, snap(n_core.inner[0] + 0.5), slot=n_core)
-    to_bus(nfoot, res_row, snap(n_core.inner[2] - 0.5), slot=n_core)
+    # n switch row: resistors up to the sources, NFOOT on to the bus, SN strapped under them
+    stack, row = n_core.rows
+    for net, side, offset in ((swn[0], -1, OUTER), (swn[1], 1, OUTER), (rns, -1, MIDDLE)):
+        x = stack.column(side, offset)
+        riser(net, x, stack.lift(net, side, x) + [row.reach(net, x, False)])
+    x = stack.column(1, MIDDLE)
+    riser(nfoot, x, stack.lift(nfoot, 1, x) + [bus_y[nfoot]])
+    landings[nfoot].append(x)
+    xs = [stack.column(-1, MIDDLE), stack.column(1, INNER)]
+    y = stack.ys[0] - RES_PITCH
+    for side, x in zip((-1, 1), xs):
+        riser(sn, x, stack.lift(sn, side, x) + [y])
+    stack.strap(sn, y, *xs)
+    to_bus(sn, stack, snap(n_core.inner[0] + 0.5), slot=n_core)
     to_bus(vrefn, row, snap(row.axis + 1.0), diode=True, slot=n_core)
     to_bus(pmirror, row, snap(row.axis - 2.0), slot=n_core)
 

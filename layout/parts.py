@@ -399,6 +399,99 @@ class Resistors(Tracked):
         self._draw_tracks()
 
 
+class ResistorStack:
+    """res_high_po lying along x, rows stacked at RES_PITCH; rows is a list of (left net, right net),
+    bottom first. The body runs from x to x + length, so Magic's l equals length. Heads are reached
+    by via stacks at a column, a given distance out from the body's end."""
+
+    def __init__(self, canvas, x, y, width, length, rows, axis=None):
+        self.canvas = canvas
+        self.width = width
+        self.length = length
+        self.rows = rows
+        self.x0 = snap(x)
+        self.x1 = snap(x + length)
+        self.axis = snap((self.x0 + self.x1) / 2 if axis is None else axis)
+        self.ys = [snap(y + width / 2 + RES_PITCH * index) for index in range(len(rows))]
+        self.pieces = {}
+        self.local = set()
+
+        c = canvas
+        low, high = self.ys[0] - width / 2, self.ys[-1] + width / 2
+        left, right = self.x0 - RES_HEAD, self.x1 + RES_HEAD
+        c.box("npc", left - 0.095, low - 0.095, right + 0.095, high + 0.095)
+        c.box("psdm", left - 0.11, low - 0.11, right + 0.11, high + 0.11)
+        c.box("rpm", left - 0.2, low - 0.46, right + 0.2, high + 0.46)
+        for y in self.ys:
+            c.box("poly", left, y - width / 2, right, y + width / 2)
+            c.box("polyres", self.x0, y - width / 2, self.x1, y + width / 2)
+            for start, end in ((self.x0 - 2.0, self.x0), (self.x1, self.x1 + 2.0)):
+                c.box("licon", start, y - 0.095, end, y + 0.095)
+                c.box("li", start - 0.08, y - width / 2, end + 0.08, y + width / 2)
+                c.cuts("mcon", start, y - 0.085, end, y + 0.085, 0.17, 0.19)
+                c.box("met1", start - 0.05, y - 0.15, end + 0.05, y + 0.15)
+        self.bottom, self.top = low, high
+
+    def column(self, side, offset):
+        """x of a column offset um out from the body's end, on side -1 (left) or 1 (right)."""
+        return snap(self.x0 - offset if side < 0 else self.x1 + offset)
+
+    def lift(self, net, side, x):
+        """Via stacks up to metal 3 on every head of net on one side, at x; returns their y."""
+        ys = [y for y, nets in zip(self.ys, self.rows) if nets[0 if side < 0 else 1] == net]
+        if not ys:
+            raise ValueError(f"no {net} head on side {side}")
+        for y in ys:
+            self.canvas.stack(x, y)
+        return ys
+
+    def strap(self, net, y, x0, x1):
+        """A metal 2 strap for net at y between two columns, which reach() can carry further."""
+        self.canvas.hwire("met2", x0 - 0.19, x1 + 0.19, y)
+        self.pieces[(net, False)] = [[x0 - 0.19, x1 + 0.19, y]]
+
+    def reach(self, net, x, gate=False):
+        piece = self.pieces[(net, False)][0]
+        self.canvas.hwire("met2", min(piece[0], x - 0.19), max(piece[1], x + 0.19), piece[2])
+        return piece[2]
+
+    def track(self, net, gate=False, x=None):
+        return self.pieces[(net, False)][0][2]
+
+    def ends(self, net):
+        """Heads on net (the body: dummies, grounded ends), as (side, y, outer x)."""
+        found = []
+        for y, (left, right) in zip(self.ys, self.rows):
+            found += [(-1, y, self.x0 - 2.05)] if left == net else []
+            found += [(1, y, self.x1 + 2.05)] if right == net else []
+        return found
+
+
+class StackPlan:
+    """A ResistorStack before it is drawn, with room for a strap under and over it."""
+
+    kind = "n"
+    margin = RES_MARGIN
+
+    def __init__(self, resistor, rows):
+        self.width = resistor.width
+        self.length = resistor.length
+        self.rows = rows
+        self.height = snap(RES_PITCH * (len(rows) - 1) + self.width)
+
+    def span(self):
+        return snap(self.length + 2 * RES_HEAD)
+
+    def below(self):
+        return snap(RES_PITCH - self.width / 2 + TRACK / 2)
+
+    def above(self):
+        return self.below()
+
+    def draw(self, canvas, x, y, axis=None):
+        return ResistorStack(canvas, x + RES_HEAD, y, self.width, self.length, self.rows, axis=axis)
+
+
 class Plan:
     """The islands of one row, with the size it will take before it is drawn."""
 
@@ -526,6 +619,8 @@ def tie(canvas, slot, net, row=None):
     """Drops a net's gate and diffusion tracks onto the slot's ring; a local piece goes to its nearer side."""
     left, right = slot.outer[0] + TAP / 2, slot.outer[2] - TAP / 2
     for row in [row] if row else slot.rows:
+        for side, y, x in row.ends(net) if hasattr(row, "ends") else []:
+            canvas.hwire("met1", x, slot.inner[0] if side < 0 else slot.inner[2], y)
         for gate in (True, False):
             if (net, gate) not in row.pieces:
                 continue
@@ -545,10 +640,14 @@ def join(canvas, lower, upper, implant):
     if a[2] <= b[0] or b[2] <= a[0]:
         left, right = (a, b) if a[2] <= b[0] else (b, a)
         y0, y1 = max(left[1], right[1]), min(left[3], right[3])
+        if y1 - y0 < 1.0:
+            raise ValueError("rings to join must face each other over at least 1 um")
         canvas.box(implant, left[2], y0 - 0.125, right[0], y1 + 0.125)
         canvas.box("met1", left[2], y0, right[0], y1)
     else:
         x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+        if x1 - x0 < 1.0:
+            raise ValueError("rings to join must face each other over at least 1 um")
         canvas.box(implant, x0 - 0.125, a[3], x1 + 0.125, b[1])
         canvas.box("met1", x0, a[3] - TAP, x1, b[1] + TAP)
 
