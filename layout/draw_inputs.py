@@ -134,14 +134,11 @@ def draw(layout, netlist):
     riser(sn, x, [n_pair.rows[0].reach(sn, x, False), nt.rows[0].reach(sn, x, False)])
 
     # ports, and the inner nets that are matched or probed
-    pt_row, nt_row = pt.rows[0], nt.rows[0]
-    canvas.label("met1", (pt.outer[0] + pt.outer[2]) / 2, pt.outer[3] - TAP / 2, vdd)
+    canvas.label("met1", pt.centre, pt.outer[3] - TAP / 2, vdd)
     canvas.label("met1", n_pair.centre, n_pair.outer[1] + TAP / 2, vss)
-    canvas.label("met2", nt_row.middle(found["XTN1"].nets[1]), nt_row.track(found["XTN1"].nets[1]),
-                 found["XTN1"].nets[1])
-    canvas.label("met2", pt_row.middle(p_tail[0].nets[1]), pt_row.track(p_tail[0].nets[1]), p_tail[0].nets[1])
-    canvas.label("met2", nt_row.middle(sn, False), nt_row.track(sn, False), sn)
-    canvas.label("met2", pt_row.middle(sp, False), pt_row.track(sp, False), sp)
+    for row, net, gate in ((nt.rows[0], n_tail[0].nets[1], True), (pt.rows[0], p_tail[0].nets[1], True),
+                           (nt.rows[0], sn, False), (pt.rows[0], sp, False)):
+        canvas.label("met2", row.middle(net, gate), row.track(net, gate), net)
     for row, pairs in ((n_row, [(inp, inn, True), (n1.nets[0], n2.nets[0], False)]),
                        (p_row, [(p1.nets[0], p2.nets[0], False)])):
         for first, second, gate in pairs:

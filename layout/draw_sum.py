@@ -3,7 +3,7 @@
 from parts import (SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, chain, devices, finish, join, kind_of,
                    matched, tie, unit_plan)
 
-# verticals either side of the axis, clear of the crossings there
+# head column of the resistors, and verticals either side of the axis clear of the crossings there
 RESISTOR_COLUMN = 1.65
 DP_OFFSET = 2.4
 MIRROR_OFFSET = 3.4

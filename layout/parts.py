@@ -52,10 +52,9 @@ WELL = 0.18
 SPACE = 0.3
 WELL_SPACE = 1.27
 
-# poly resistors: contact heads, column pitch, first track beyond a head, room to the ring
+# poly resistors: contact heads, row pitch, room to the ring
 RES_HEAD = 2.08
 RES_PITCH = 0.8
-RES_TRACK = 0.55
 RES_MARGIN = 1.0
 
 # half width of a swapped pair's crossing at the axis
@@ -157,13 +156,79 @@ def _ordered(names):
     return seen
 
 
-class Tracked:
-    """Metal 2 tracks of a row: the diffusion side (gate=False) under it and the gate side over it.
+class Row:
+    """A row of MOS fingers of one width and length, in islands of shared diffusion.
 
-    A subclass sets canvas, x0, x1, y0, y1, strips [(x, net)] and gates [(left, right, net)], then
-    calls _tracks. Nets in local get a track piece for each run of their own contacts (dummies at
-    the ends), and each pair in swap trades levels at the axis, so that both see the same neighbours.
+    islands is a list of (diffusion nets, gate nets), each island with one more diffusion
+    than gates. Each diffusion strip is strapped on metal 1 down to a metal 2 track of its
+    net below the row, and each gate up to a metal 2 track of its net above it. The tracks
+    stack in the given order, nearest first. Nets in local get a track piece for each run of
+    their own contacts (dummies at the ends), and each pair in swap trades levels at the axis,
+    so that both see the same neighbours.
     """
+
+    def __init__(self, canvas, x, y, kind, width, length, islands, lvt=False, gap=ISLAND_GAP,
+                 order=(), swap=(), local=(), axis=None):
+        if kind not in ("n", "p"):
+            raise ValueError("kind is n or p")
+        self.canvas = canvas
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.x0 = snap(x)
+        self.y0 = snap(y)
+        self.y1 = snap(y + width)
+        self.strips = []
+        self.gates = []
+
+        cursor = self.x0
+        for number, (diffs, gates) in enumerate(islands):
+            if len(diffs) != len(gates) + 1:
+                raise ValueError(f"island {number}: {len(diffs)} diffusions for {len(gates)} gates")
+            start = cursor
+            for index, net in enumerate(diffs):
+                self.strips.append((snap(cursor + SD / 2), net))
+                cursor += SD
+                if index < len(gates):
+                    self.gates.append((snap(cursor), snap(cursor + length), gates[index]))
+                    cursor += length
+            canvas.box("diff", start, self.y0, cursor, self.y1)
+            cursor += gap
+        self.x1 = snap(cursor - gap)
+
+        implant = "nsdm" if kind == "n" else "psdm"
+        canvas.box(implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if lvt:
+            canvas.box("lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + HEAD + 0.05)
+
+        self._tracks(self.y0 - BELOW, self.y1 + HEAD + ABOVE, order, swap, local, axis)
+        for centre, net in self.strips:
+            self._strip(centre, net)
+        for left, right, net in self.gates:
+            self._gate(left, right, net)
+        canvas.box("npc", self.gates[0][0] - 0.1, self.y1 + 0.2, self.gates[-1][1] + 0.1, self.y1 + HEAD + 0.02)
+        self._draw_tracks()
+
+    def _strip(self, centre, net):
+        c = self.canvas
+        c.cuts("licon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.17)
+        c.box("li", centre - 0.165, self.y0 - 0.02, centre + 0.165, self.y1 + 0.02)
+        c.cuts("mcon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.19)
+        track = self.track(net, False, centre)
+        c.box("met1", centre - STRIP / 2, track - 0.16, centre + STRIP / 2, self.y1)
+        c.box("via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
+
+    def _gate(self, left, right, net):
+        c = self.canvas
+        c.box("poly", left, self.y0 - 0.13, right, self.y1 + HEAD)
+        head = self.y1 + 0.3
+        c.cuts("licon", left + 0.1, head, right - 0.1, head + 0.17, 0.17, 0.17)
+        c.box("li", left, head - 0.08, right, head + 0.25)
+        c.cuts("mcon", left + 0.09, head, right - 0.09, head + 0.17, 0.17, 0.19)
+        middle = (left + right) / 2
+        track = self.track(net, True, middle)
+        c.box("met1", left + 0.03, head - 0.06, right - 0.03, track + 0.16)
+        c.box("via1", middle - 0.075, track - 0.075, middle + 0.075, track + 0.075)
 
     def _tracks(self, first_below, first_above, order, swap, local, axis):
         self.axis = snap((self.x0 + self.x1) / 2 if axis is None else axis)
@@ -286,119 +351,6 @@ class Tracked:
         return piece[2]
 
 
-class Row(Tracked):
-    """A row of MOS fingers of one width and length, in islands of shared diffusion.
-
-    islands is a list of (diffusion nets, gate nets), each island with one more diffusion
-    than gates. Each diffusion strip is strapped on metal 1 down to a metal 2 track of its
-    net below the row, and each gate up to a metal 2 track of its net above it.
-    """
-
-    def __init__(self, canvas, x, y, kind, width, length, islands, lvt=False, gap=ISLAND_GAP,
-                 order=(), swap=(), local=(), axis=None):
-        if kind not in ("n", "p"):
-            raise ValueError("kind is n or p")
-        self.canvas = canvas
-        self.kind = kind
-        self.width = width
-        self.length = length
-        self.x0 = snap(x)
-        self.y0 = snap(y)
-        self.y1 = snap(y + width)
-        self.strips = []
-        self.gates = []
-
-        cursor = self.x0
-        for number, (diffs, gates) in enumerate(islands):
-            if len(diffs) != len(gates) + 1:
-                raise ValueError(f"island {number}: {len(diffs)} diffusions for {len(gates)} gates")
-            start = cursor
-            for index, net in enumerate(diffs):
-                self.strips.append((snap(cursor + SD / 2), net))
-                cursor += SD
-                if index < len(gates):
-                    self.gates.append((snap(cursor), snap(cursor + length), gates[index]))
-                    cursor += length
-            canvas.box("diff", start, self.y0, cursor, self.y1)
-            cursor += gap
-        self.x1 = snap(cursor - gap)
-
-        implant = "nsdm" if kind == "n" else "psdm"
-        canvas.box(implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if lvt:
-            canvas.box("lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + HEAD + 0.05)
-
-        self._tracks(self.y0 - BELOW, self.y1 + HEAD + ABOVE, order, swap, local, axis)
-        for centre, net in self.strips:
-            self._strip(centre, net)
-        for left, right, net in self.gates:
-            self._gate(left, right, net)
-        canvas.box("npc", self.gates[0][0] - 0.1, self.y1 + 0.2, self.gates[-1][1] + 0.1, self.y1 + HEAD + 0.02)
-        self._draw_tracks()
-
-    def _strip(self, centre, net):
-        c = self.canvas
-        c.cuts("licon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.17)
-        c.box("li", centre - 0.165, self.y0 - 0.02, centre + 0.165, self.y1 + 0.02)
-        c.cuts("mcon", centre - 0.085, self.y0 + 0.06, centre + 0.085, self.y1 - 0.06, 0.17, 0.19)
-        track = self.track(net, False, centre)
-        c.box("met1", centre - STRIP / 2, track - 0.16, centre + STRIP / 2, self.y1)
-        c.box("via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
-
-    def _gate(self, left, right, net):
-        c = self.canvas
-        c.box("poly", left, self.y0 - 0.13, right, self.y1 + HEAD)
-        head = self.y1 + 0.3
-        c.cuts("licon", left + 0.1, head, right - 0.1, head + 0.17, 0.17, 0.17)
-        c.box("li", left, head - 0.08, right, head + 0.25)
-        c.cuts("mcon", left + 0.09, head, right - 0.09, head + 0.17, 0.17, 0.19)
-        middle = (left + right) / 2
-        track = self.track(net, True, middle)
-        c.box("met1", left + 0.03, head - 0.06, right - 0.03, track + 0.16)
-        c.box("via1", middle - 0.075, track - 0.075, middle + 0.075, track + 0.075)
-
-
-class Resistors(Tracked):
-    """A row of res_high_po columns of one width and body length, at RES_PITCH.
-
-    columns is a list of (top net, bottom net). The top heads are strapped up to metal 2 tracks
-    over the row (the gate side of a Row) and the bottom heads down to tracks under it. The body
-    runs from y to y + length, so Magic's l equals length.
-    """
-
-    def __init__(self, canvas, x, y, width, length, columns, order=(), swap=(), local=(), axis=None):
-        self.canvas = canvas
-        self.width = width
-        self.length = length
-        self.y0 = snap(y)
-        self.y1 = snap(y + length)
-        self.centres = [snap(x + width / 2 + RES_PITCH * index) for index in range(len(columns))]
-        self.x0 = snap(x)
-        self.x1 = snap(self.centres[-1] + width / 2)
-        self.strips = [(centre, bottom) for centre, (_, bottom) in zip(self.centres, columns)]
-        self.gates = [(centre - width / 2, centre + width / 2, top) for centre, (top, _) in zip(self.centres, columns)]
-
-        c = canvas
-        low, high = self.y0 - RES_HEAD, self.y1 + RES_HEAD
-        c.box("npc", self.x0 - 0.095, low - 0.095, self.x1 + 0.095, high + 0.095)
-        c.box("psdm", self.x0 - 0.11, low - 0.11, self.x1 + 0.11, high + 0.11)
-        c.box("rpm", self.x0 - 0.46, low - 0.2, self.x1 + 0.46, high + 0.2)
-
-        self._tracks(low - RES_TRACK, high + RES_TRACK, order, swap, local, axis)
-        for centre, (top, bottom) in zip(self.centres, columns):
-            c.box("poly", centre - width / 2, low, centre + width / 2, high)
-            c.box("polyres", centre - width / 2, self.y0, centre + width / 2, self.y1)
-            for start, end, net, gate in ((self.y0 - 2.0, self.y0, bottom, False), (self.y1, self.y1 + 2.0, top, True)):
-                c.box("licon", centre - 0.095, start, centre + 0.095, end)
-                c.box("li", centre - width / 2, start - 0.08, centre + width / 2, end + 0.08)
-                c.cuts("mcon", centre - 0.085, start, centre + 0.085, end, 0.17, 0.19)
-                track = self.track(net, gate, centre)
-                c.box("met1", centre - STRIP / 2, min(start - 0.05, track - 0.16), centre + STRIP / 2,
-                      max(end + 0.05, track + 0.16))
-                c.box("via1", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
-        self._draw_tracks()
-
-
 class ResistorStack:
     """res_high_po lying along x, rows stacked at RES_PITCH; rows is a list of (left net, right net),
     bottom first. The body runs from x to x + length, so Magic's l equals length. Heads are reached
@@ -430,7 +382,6 @@ class ResistorStack:
                 c.box("li", start - 0.08, y - width / 2, end + 0.08, y + width / 2)
                 c.cuts("mcon", start, y - 0.085, end, y + 0.085, 0.17, 0.19)
                 c.box("met1", start - 0.05, y - 0.15, end + 0.05, y + 0.15)
-        self.bottom, self.top = low, high
 
     def column(self, side, offset):
         """x of a column offset um out from the body's end, on side -1 (left) or 1 (right)."""
@@ -526,37 +477,6 @@ class Plan:
     def draw(self, canvas, x, y, axis=None):
         return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt,
                    order=self.order, swap=self.swap, local=self.local, axis=axis)
-
-
-class ResistorPlan:
-    """A resistor row before it is drawn; columns as for Resistors."""
-
-    kind = "n"
-    margin = RES_MARGIN
-
-    def __init__(self, resistor, columns, order=(), swap=(), local=()):
-        self.width = resistor.width
-        self.length = resistor.length
-        self.height = resistor.length
-        self.columns = columns
-        self.order, self.swap, self.local = order, swap, local
-
-    def span(self):
-        return snap(RES_PITCH * (len(self.columns) - 1) + self.width)
-
-    def _count(self, side):
-        nets = _ordered(column[side] for column in self.columns)
-        return len(_levels(nets, self.order))
-
-    def below(self):
-        return RES_HEAD + RES_TRACK + PITCH * (self._count(1) - 1) + TRACK / 2
-
-    def above(self):
-        return RES_HEAD + RES_TRACK + PITCH * (self._count(0) - 1) + TRACK / 2
-
-    def draw(self, canvas, x, y, axis=None):
-        return Resistors(canvas, x, y, self.width, self.length, self.columns, order=self.order,
-                         swap=self.swap, local=self.local, axis=axis)
 
 
 class Slot:
