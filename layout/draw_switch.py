@@ -222,19 +222,15 @@ def draw(layout, netlist):
     to_bus(vrefn, row, snap(row.axis + 1.0), diode=True, slot=n_core)
     to_bus(pmirror, row, snap(row.axis - 2.0), slot=n_core)
 
-    # mirrors and feet
-    row = n_mirror.rows[0]
-    to_bus(nmirror, row, snap(row.axis - 1.0), diode=True, slot=n_mirror)
-    to_bus(sn, row, snap(row.axis + 1.0), slot=n_mirror)
-    row = n_feet.rows[0]
-    to_bus(vrefp, row, row.xs(vrefp)[-1], slot=n_feet)
-    to_bus(nfoot, row, row.xs(nfoot)[0], slot=n_feet)
-    row = p_mirror.rows[0]
-    to_bus(pmirror, row, snap(row.axis - 1.0), diode=True, slot=p_mirror)
-    to_bus(sp, row, snap(row.axis + 1.0), slot=p_mirror)
-    row = p_feet.rows[0]
-    to_bus(vrefn, row, row.xs(vrefn)[0], slot=p_feet)
-    to_bus(pfoot, row, row.xs(pfoot)[-1], slot=p_feet)
+    # mirrors and feet, each on the nets that the netlist gives its units
+    for slot, inputs, outputs in ((n_mirror, n_in, n_out), (p_mirror, p_in, p_out)):
+        row = slot.rows[0]
+        to_bus(inputs[0].nets[0], row, snap(row.axis - 1.0), diode=True, slot=slot)
+        to_bus(outputs[0].nets[0], row, snap(row.axis + 1.0), slot=slot)
+    for slot, sources, foot in ((n_feet, vrefp_source, vrefn_foot), (p_feet, vrefn_source, vrefp_foot)):
+        row = slot.rows[0]
+        to_bus(sources[0].nets[0], row, row.xs(sources[0].nets[0])[-1], slot=slot)
+        to_bus(foot[0].nets[0], row, row.xs(foot[0].nets[0])[0], slot=slot)
 
     for slot in (n_core, n_mirror, p_resistors, n_feet):
         ring_to_bus(vss, slot, slot.centre)
