@@ -90,6 +90,7 @@ Four faults are planted as patches in tests/faults, each a slip that a designer 
     make          # trimmed gm-C low-pass at tt with gm_trim loading the code: f_3dB
     make test     # pytest, the layout, the model, then signoff run on each configuration in signoff/
     make layout   # gm_inputs, gm_switch and gm_sum into build/gds
+    make matching # extracted wiring capacitance of each matched pair of nets in the drawn blocks
     make model    # model/hurdlefree_gm.va compiled by OpenVAF into build/model
     make plots    # pictures of the drawn blocks into doc/plots
     make crossings mismatch code-step curves records-model   # records outside CI (doc/records.rst)
