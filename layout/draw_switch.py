@@ -6,10 +6,9 @@ import draw_inputs
 from parts import (PITCH, RES_PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, StackPlan,
                    devices, finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
 
-# from the n band's rings to the first bus line, and from the last one to the switch row's wells
+# from the lower shelf's rings to the first bus line, and from the last one to the upper shelf's wells
 BUS_START = 0.6
 BUS_CLEAR = 0.6
-TAP_TO_WELL = 0.5
 
 # columns on the resistor heads, out from the body's ends
 OUTER = 1.85
@@ -62,9 +61,9 @@ def feet(sources, foot):
 
 
 def mirror(inputs, outputs):
-    diode, gate, body, _ = inputs[0].nets
-    if inputs[0].nets[1:] != outputs[0].nets[1:] or diode != gate:
-        raise ValueError(f"{inputs[0].name} and {outputs[0].name} are no mirror")
+    diode, gate, source, body = inputs[0].nets
+    if inputs[0].nets[1:] != outputs[0].nets[1:] or diode != gate or source != body:
+        raise ValueError(f"{inputs[0].name} and {outputs[0].name} are no mirror on its body")
     if (inputs[0].width, inputs[0].length) != (outputs[0].width, outputs[0].length):
         raise ValueError(f"{inputs[0].name} and {outputs[0].name} differ in size")
     return Plan(kind_of(inputs[0]), inputs[0].width / 2, inputs[0].length,
@@ -124,7 +123,6 @@ def draw(layout, netlist):
     p_feet = Slot(feet(vrefn_source, vrefp_foot))
 
     # lower shelf: the n switch row with its resistors, the two mirrors beside it
-    lower = [n_core, n_mirror]
     width = n_core.w + SPACE + max(n_mirror.w, p_mirror.w + WELL)
     top = max(n_core.h, n_mirror.h + SPACE + 2 * WELL + p_mirror.h)
     n_core.place(c, -width / 2, top - n_core.h)
@@ -143,7 +141,6 @@ def draw(layout, netlist):
     p_feet.place(c, p_resistors.outer[0] - SPACE - WELL - p_feet.w, bottom)
     n_feet.place(c, p_resistors.outer[2] + SPACE, bottom)
     join(c, p_resistors, n_feet, "psdm")
-    upper = [p_feet, p_resistors, n_feet]
 
     # switch row on top, clear of the feet's well
     switch_bottom = snap(max(p_feet.outer[3] + WELL + WELL_SPACE, p_resistors.outer[3] + SPACE,
