@@ -1,7 +1,7 @@
 """Layout of gm_inputs."""
 
-from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, devices, finish, group, join,
-                   kind_of, matched, snap, tie, unit_plan)
+from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, devices, dummy, finish, group,
+                   join, kind_of, matched, snap, split, tie, unit_plan)
 
 # columns on the resistor heads, out from the body's ends
 DEVICE_COLUMN = 1.65
@@ -52,18 +52,21 @@ def connect(riser, stack, first, second, shared, targets, strap_above):
 
 
 def tail_plan(members):
-    """Unit devices in parallel, one finger each, with a dummy at each end on the shared source."""
+    """Unit devices in parallel, in fingers of at most FINGER_LIMIT, with a dummy at each end on the
+    shared source; an odd count of fingers ends on a drain, so its second dummy stands on its own diffusion."""
     drain, gate, source, body = members[0].nets
-    if source != body or len(members) % 2:
-        raise ValueError(f"tail of {members[0].name} needs an even count and its source on the body")
+    if source != body:
+        raise ValueError(f"tail of {members[0].name} needs its source on the body")
+    fingers = split(members[0])
     strips = [body, source]
     gates = [body]
-    for index in range(len(members)):
+    for index in range(len(members) * fingers):
         gates.append(gate)
         strips.append(drain if index % 2 == 0 else source)
-    gates.append(body)
-    strips.append(body)
-    return Plan(kind_of(members[0]), members[0].width, members[0].length, [(strips, gates)], members[0].lvt,
+    islands = [(strips + [body], gates + [body])]
+    if len(members) % 2:
+        islands = [(strips, gates), dummy(body)]
+    return Plan(kind_of(members[0]), members[0].width / fingers, members[0].length, islands, members[0].lvt,
                 order=[body, drain, gate])
 
 

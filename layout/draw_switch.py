@@ -4,7 +4,7 @@ from pathlib import Path
 
 import draw_inputs
 from parts import (PITCH, RES_PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, StackPlan,
-                   devices, finger_count, finish, group, join, kind_of, matched, snap, spread, tie, unit_plan)
+                   devices, finger_count, finish, group, join, kind_of, matched, snap, split, spread, tie, unit_plan)
 
 # from the lower shelf's rings to the first bus line, and from the last one to the upper shelf's wells
 BUS_START = 0.6
@@ -50,14 +50,15 @@ def units_right(body, drain, count, gate):
 
 
 def feet(sources, foot):
-    """Replica source units and foot units of one kind in one row, two islands."""
+    """Replica source units and foot units of one kind in one row, two islands, in fingers as the tails."""
     body = sources[0].nets[3]
     if foot[0].nets[3] != body or (sources[0].width, sources[0].length) != (foot[0].width, foot[0].length):
         raise ValueError(f"{sources[0].name} and {foot[0].name} must be units of one size")
     gate = sources[0].nets[1]
-    return Plan(kind_of(sources[0]), sources[0].width, sources[0].length,
-                [units_left(body, sources[0].nets[0], len(sources), gate),
-                 units_right(body, foot[0].nets[0], len(foot), gate)], order=[body])
+    fingers = split(sources[0])
+    return Plan(kind_of(sources[0]), sources[0].width / fingers, sources[0].length,
+                [units_left(body, sources[0].nets[0], len(sources) * fingers, gate),
+                 units_right(body, foot[0].nets[0], len(foot) * fingers, gate)], order=[body])
 
 
 def mirror(inputs, outputs):

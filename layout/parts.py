@@ -1,5 +1,7 @@
 """Device rows, resistor rows, tap rings, tracks, vias and labels for the core's drawing, in klayout.db on sky130A."""
 
+import math
+
 import klayout.db as db
 
 GRID = 0.005
@@ -59,6 +61,9 @@ RES_MARGIN = 1.0
 
 # half width of a swapped pair's crossing at the axis
 CROSS = 0.6
+
+# widest finger of a unit device; a wider unit is drawn as several fingers
+FINGER_LIMIT = 10.0
 
 
 def snap(value):
@@ -654,6 +659,11 @@ def unit_plan(pattern, by_letter, order=(), swap=()):
     islands = [dummy(body)] + units(pattern, by_letter) + [dummy(body)]
     return Plan(kind_of(first), widths.pop(), first.length, islands, first.lvt, order=[body] + list(order),
                 swap=swap, local=[body])
+
+
+def split(device):
+    """Fingers of one unit device, none wider than FINGER_LIMIT."""
+    return max(1, math.ceil(device.width / FINGER_LIMIT - 1e-9))
 
 
 def finger_count(device, finger):
