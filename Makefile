@@ -6,7 +6,7 @@ VDD ?= 1.8
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff layout matching plots crossings mismatch code-step block-%
+.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step block-%
 
 all: lpf
 
@@ -21,6 +21,8 @@ layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
 
 # extracted wiring capacitance of each matched pair of nets in the drawn blocks
+.PHONY: matching
+
 DRAWN := gm_inputs gm_switch gm_sum
 
 matching: layout
