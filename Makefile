@@ -17,6 +17,18 @@ test: pytest layout model signoff
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
 
+# extracted wiring capacitance of each matched pair of nets in the drawn blocks
+.PHONY: matching
+
+DRAWN := gm_inputs gm_switch gm_sum
+
+matching: layout
+	@for block in $(DRAWN); do \
+	    rm -f build/extracted/$$block.spice; \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
+	done
+	$(PYTHON) -m gmcell.matching build/extracted $(DRAWN)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

@@ -1,183 +1,156 @@
 """Layout of gm_inputs."""
 
-import parts
-from parts import TAP, Canvas, Row, chain, devices, ring, snap
+from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, devices, dummy, finish, group,
+                   join, kind_of, matched, snap, split, tie, unit_plan)
 
-# clearances inside and between the tap rings
-MARGIN_X = 0.6
-MARGIN_Y = 0.3
-SPACE = 0.3
-ISLAND_GAP = 0.5
+# columns on the resistor heads, out from the body's ends
+DEVICE_COLUMN = 1.65
+SHARED_COLUMN = 0.45
 
-# n-well beyond the tap ring, as ring() draws it
-WELL = 0.18
-
-# input verticals on metal 3, either side of the axis
-INPUT_OFFSET = 0.6
-
-
-class Plan:
-    """The islands of one row, with the size it will take before it is drawn."""
-
-    def __init__(self, kind, width, length, islands, lvt):
-        self.kind = kind
-        self.width = width
-        self.length = length
-        self.islands = islands
-        self.lvt = lvt
-
-    def span(self):
-        return parts.span(self.islands, self.length, ISLAND_GAP)
-
-    def below(self):
-        return parts.below(self.islands)
-
-    def draw(self, canvas, x, y):
-        return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt, gap=ISLAND_GAP)
-
-
-def kind_of(device):
-    return "n" if device.model.startswith("nfet") else "p"
+# common centroid in units of two fingers (A A B B B B A A for the n pair)
+N_PATTERN = "ABBA"
+P_PATTERN = "ABBAABBA"
 
 
 def pair_plan(first, second, pattern):
-    """A common-source pair in fingers after the pattern (A is first), with a dummy island at each end."""
-    by_letter = {"A": first, "B": second}
-    if (first.model, first.width, first.length) != (second.model, second.width, second.length):
-        raise ValueError(f"{first.name} and {second.name} differ")
-    if first.nets[2:] != second.nets[2:]:
-        raise ValueError(f"{first.name} and {second.name} share no source and body")
-    fingers = pattern.count("A")
-    if pattern.count("B") != fingers:
-        raise ValueError(f"pattern {pattern} is not balanced")
-
-    strips, gates = chain(first.nets[0], pattern, by_letter)
-
-    # the end strips are drains, so the dummies stand on their own diffusion
-    body = first.nets[3]
-    dummy = ([body, body], [body])
-    return Plan(kind_of(first), snap(first.width / fingers), first.length, [dummy, (strips, gates), dummy],
-                first.model.endswith("_lvt"))
+    """A pair in two-finger units after the pattern (A is first), with a dummy island at each end on the body."""
+    matched(first, second)
+    drain_a, gate_a, source_a, _ = first.nets
+    drain_b, gate_b, source_b, _ = second.nets
+    return unit_plan(pattern, {"A": first, "B": second},
+                     order=[source_a, source_b, drain_a, drain_b, gate_a, gate_b],
+                     swap=[(source_a, source_b), (drain_a, drain_b), (gate_a, gate_b)])
 
 
-def tail_plan(units):
-    """Unit devices in parallel, one finger each, with a dummy at each end on the shared source."""
-    first = units[0]
-    drain, gate, source, body = first.nets
-    for unit in units:
-        if (unit.nets, unit.model, unit.width, unit.length) != (first.nets, first.model, first.width, first.length):
-            raise ValueError(f"{unit.name} is not a unit like {first.name}")
-    if source != body or len(units) % 2:
-        raise ValueError(f"tail of {first.name} needs an even count and its source on the body")
+def finger(found, name, pattern):
+    """Finger width of a pair device drawn after the pattern."""
+    return found[name].width / (2 * pattern.count("A"))
 
+
+def resistor_plan(first, second, body):
+    """The pair's source resistors in one stack between two dummies, each device end on its own side:
+    the first device's resistor on the left, the second's on the right."""
+    matched(first, second)
+    if first.nets[1] != second.nets[1]:
+        raise ValueError(f"{first.name} and {second.name} must meet on one net")
+    rows = [(body, body), (second.nets[1], second.nets[0]), (first.nets[0], first.nets[1]), (body, body)]
+    return StackPlan(first, rows)
+
+
+def connect(riser, stack, first, second, shared, targets, strap_above):
+    """Device ends up to their tracks (outer columns), the shared ends to one strap (inner columns)."""
+    for net, side in ((first, -1), (second, 1)):
+        x = stack.column(side, DEVICE_COLUMN)
+        ys = stack.lift(net, side, x)
+        riser(net, x, ys + [row.reach(net, x, False) for row in targets])
+    xs = [stack.column(side, SHARED_COLUMN) for side in (-1, 1)]
+    y = stack.ys[-1] + RES_PITCH if strap_above else stack.ys[0] - RES_PITCH
+    for side, x in zip((-1, 1), xs):
+        riser(shared, x, stack.lift(shared, side, x) + [y])
+    stack.strap(shared, y, *xs)
+    return y
+
+
+def tail_plan(members):
+    """Unit devices in parallel, in fingers of at most FINGER_LIMIT, with a dummy at each end on the
+    shared source; an odd count of fingers ends on a drain, so its second dummy stands on its own diffusion."""
+    drain, gate, source, body = members[0].nets
+    if source != body:
+        raise ValueError(f"tail of {members[0].name} needs its source on the body")
+    fingers = split(members[0])
     strips = [body, source]
     gates = [body]
-    for index in range(len(units)):
+    for index in range(len(members) * fingers):
         gates.append(gate)
         strips.append(drain if index % 2 == 0 else source)
-    gates.append(body)
-    strips.append(body)
-    return Plan(kind_of(first), first.width, first.length, [(strips, gates)], first.model.endswith("_lvt"))
-
-
-def ringed(canvas, row):
-    return ring(canvas, row.kind, row.x0 - MARGIN_X, row.bottom - MARGIN_Y, row.x1 + MARGIN_X, row.top + MARGIN_Y)
-
-
-def extend(canvas, row, net, x, gate=False):
-    """Carries a net's metal 2 track on to x."""
-    left, right = row.extent(net, gate)
-    canvas.hwire("met2", min(left, x - 0.19), max(right, x + 0.19), row.track(net, gate))
-
-
-def tie(canvas, row, net, outer):
-    """Drops a net's gate and diffusion tracks onto both sides of the row's own tap ring."""
-    for gate, tracks in ((True, row.gate_track), (False, row.sd_track)):
-        if net not in tracks:
-            continue
-        for x in (outer[0] + TAP / 2, outer[2] - TAP / 2):
-            extend(canvas, row, net, x, gate)
-            canvas.via1(x, tracks[net])
-
-
-def middle(row, net, gate):
-    left, right = row.extent(net, gate)
-    return (left + right) / 2
+    islands = [(strips + [body], gates + [body])]
+    if len(members) % 2:
+        islands = [(strips, gates), dummy(body)]
+    return Plan(kind_of(members[0]), members[0].width / fingers, members[0].length, islands, members[0].lvt,
+                order=[body, drain, gate])
 
 
 def draw(layout, netlist):
     found = devices(netlist, "gm_inputs")
-    n_tail = [found[name] for name in sorted(found) if name.startswith("XTN")]
-    p_tail = [found[name] for name in sorted(found) if name.startswith("XTP")]
-    n_pair = pair_plan(found["XN1"], found["XN2"], "ABBA")
-    p_pair = pair_plan(found["XP1"], found["XP2"], "ABBAABBA")
-    n_tail = tail_plan(n_tail)
-    p_tail = tail_plan(p_tail)
-    vss = found["XN1"].nets[3]
-    vdd = found["XTP1"].nets[3]
-    sp = found["XP1"].nets[2]
-    sn = found["XN1"].nets[2]
+    n1, n2, p1, p2 = found["XN1"], found["XN2"], found["XP1"], found["XP2"]
+    vss, sp = n1.nets[3], p1.nets[3]
+    sn = found["XRN1"].nets[1]
+    inp, inn = n1.nets[1], n2.nets[1]
+    n_tail, p_tail = group(found, "XTN"), group(found, "XTP")
+    vdd = p_tail[0].nets[3]
+    if {p_tail[0].nets[0], found["XRP1"].nets[1], found["XRP2"].nets[1]} != {sp}:
+        raise ValueError("the p tail and the p resistors must meet on the p pair's body")
 
     canvas = Canvas(layout, "gm_inputs")
+    riser = Risers(canvas)
 
-    # p pair on the axis, in the well of its own source
-    bottom = WELL + TAP + MARGIN_Y + p_pair.below()
-    p_row = p_pair.draw(canvas, -p_pair.span() / 2, bottom)
-    p_box = ringed(canvas, p_row)
+    # p resistors over the substrate, under the p pair's well
+    p_res = Slot(resistor_plan(found["XRP1"], found["XRP2"], vss))
+    p_res.place(canvas, -p_res.w / 2, 0)
 
-    # n pair above it, on the same axis
-    bottom = p_box[3] + WELL + SPACE + TAP + MARGIN_Y + n_pair.below()
-    n_row = n_pair.draw(canvas, -n_pair.span() / 2, bottom)
-    n_box = ringed(canvas, n_row)
+    # p pair on the axis, in the well of its own body
+    p_pair = Slot(pair_plan(p1, p2, P_PATTERN))
+    p_pair.place(canvas, -p_pair.w / 2, p_res.outer[3] + SPACE + WELL)
 
-    # tails side by side on top, p tail left in its well on VDD, n tail right
-    base = n_box[3] + SPACE
-    left = p_box[0] - WELL
-    right = p_box[2] + WELL
-    pt_row = p_tail.draw(canvas, left + WELL + TAP + MARGIN_X, base + WELL + TAP + MARGIN_Y + p_tail.below())
-    pt_box = ringed(canvas, pt_row)
-    nt_left = max(pt_box[2] + WELL + SPACE, right - n_tail.span() - 2 * (TAP + MARGIN_X))
-    nt_row = n_tail.draw(canvas, nt_left + TAP + MARGIN_X, base + TAP + MARGIN_Y + n_tail.below())
-    nt_box = ringed(canvas, nt_row)
+    # n pair over its resistors in one ring
+    n_pair = Slot([resistor_plan(found["XRN1"], found["XRN2"], vss), pair_plan(n1, n2, N_PATTERN)])
+    n_pair.place(canvas, -n_pair.w / 2, p_pair.outer[3] + WELL + SPACE)
 
-    # dummies and tail sources onto the rings
-    for row, box, net in ((p_row, p_box, sp), (n_row, n_box, vss), (pt_row, pt_box, vdd), (nt_row, nt_box, vss)):
-        tie(canvas, row, net, box)
+    # tails side by side on top, the n tail left on the n pair's ring, the p tail right in its well on VDD
+    pt = Slot(tail_plan(p_tail))
+    nt = Slot(tail_plan(n_tail))
+    nt.place(canvas, n_pair.outer[0], n_pair.outer[3] + SPACE)
+    pt.place(canvas, nt.outer[2] + SPACE + WELL, n_pair.outer[3] + SPACE + WELL)
 
-    # the two VSS rings joined on metal 1, with their implants merged to avoid psdm.1 across the gap
-    canvas.box("met1", nt_box[0] + 0.5, n_box[3] - TAP, nt_box[0] + 1.5, nt_box[1] + TAP)
-    canvas.box("psdm", nt_box[0] - 0.125, n_box[3], min(n_box[2], nt_box[2]) + 0.125, nt_box[1])
+    # bodies and dummies onto the rings
+    for slot, net in ((p_res, vss), (p_pair, sp), (n_pair, vss), (pt, vdd), (nt, vss)):
+        tie(canvas, slot, net)
+    join(canvas, n_pair, nt, "psdm")
 
-    # inputs down from the n pair to the p pair
-    for name, x in (("XN1", -INPUT_OFFSET), ("XN2", INPUT_OFFSET)):
-        net = found[name].nets[1]
-        canvas.via2(x, n_row.track(net, True))
-        canvas.via2(x, p_row.track(net, True))
-        canvas.vwire("met3", x, p_row.track(net, True) - 0.2, n_row.track(net, True) + 0.2)
+    # resistors to the pairs' sources; SP strapped up onto the p pair's ring on the axis
+    n_row, p_row = n_pair.rows[-1], p_pair.rows[0]
+    connect(riser, n_pair.rows[0], n1.nets[2], n2.nets[2], sn, [n_row], False)
+    stack = p_res.rows[0]
+    y = connect(riser, stack, p1.nets[2], p2.nets[2], sp, [p_row], True)
+    canvas.vwire("met2", stack.axis, y, p_pair.outer[1] + TAP / 2)
+    canvas.via1(stack.axis, p_pair.outer[1] + TAP / 2)
 
-    # p pair's well ring strapped to the p tail's drains, left of the n ring
-    x_sp = snap((p_box[0] + n_box[0]) / 2)
-    extend(canvas, pt_row, sp, x_sp)
-    canvas.via2(x_sp, pt_row.track(sp, False))
-    canvas.stack(x_sp, p_box[3] - TAP / 2)
-    canvas.vwire("met3", x_sp, p_box[3] - TAP / 2 - 0.2, pt_row.track(sp, False) + 0.2)
+    # VSS of the p resistors' ring up past the p pair, from its corners
+    edge = max(stack.column(1, DEVICE_COLUMN) + 1.2, p_res.outer[2] - TAP / 2)
+    for x in (2 * stack.axis - edge, edge):
+        canvas.stack(x, p_res.outer[3] - TAP / 2)
+        canvas.stack(x, n_pair.outer[1] + TAP / 2)
+        riser(vss, x, [p_res.outer[3] - TAP / 2, n_pair.outer[1] + TAP / 2])
 
-    # SN from the n tail down to the n pair, right of the n ring
-    x_sn = snap((p_box[2] + n_box[2]) / 2)
-    extend(canvas, nt_row, sn, x_sn)
-    extend(canvas, n_row, sn, x_sn)
-    canvas.via2(x_sn, nt_row.track(sn, False))
-    canvas.via2(x_sn, n_row.track(sn, False))
-    canvas.vwire("met3", x_sn, n_row.track(sn, False) - 0.2, nt_row.track(sn, False) + 0.2)
+    # inputs down from the n pair to the p pair, each on its own side of the axis
+    for net, side in ((inp, -1), (inn, 1)):
+        x = snap(n_row.axis + side * (edge - stack.axis + 1.0))
+        riser(net, x, [n_row.reach(net, x, True), p_row.reach(net, x, True)])
 
-    # ports
-    canvas.label("met1", (pt_box[0] + pt_box[2]) / 2, pt_box[3] - TAP / 2, vdd)
-    canvas.label("met1", 0, n_box[1] + TAP / 2, vss)
-    for row, nets, gate in ((n_row, ("INP", "INN"), True), (n_row, ("SN", "DN1", "DN2"), False),
-                            (p_row, ("SP", "DP1", "DP2"), False), (nt_row, ("NBIAS",), True),
-                            (pt_row, ("PBIAS",), True)):
-        for net in nets:
-            canvas.label("met2", middle(row, net, gate), row.track(net, gate), net)
+    # p tail's drains down onto the p pair's ring, SN from the n resistors up to the n tail
+    low, high = max(pt.inner[0], p_pair.inner[0]) + 0.3, min(pt.inner[2], p_pair.inner[2]) - 0.3
+    ys = [p_pair.outer[3] - TAP / 2, pt.rows[0].track(sp, False)]
+    x = riser.free(sp, high, ys, low, high)
+    canvas.stack(x, ys[0])
+    riser(sp, x, [ys[0], pt.rows[0].reach(sp, x, False)])
+    x = snap(n_pair.inner[0] + 0.5)
+    riser(sn, x, [n_pair.rows[0].reach(sn, x, False), nt.rows[0].reach(sn, x, False)])
 
-    outline = canvas.cell.dbbox()
-    canvas.box("boundary", outline.left, outline.bottom, outline.right, outline.top)
+    # ports, and the inner nets that are matched or probed
+    canvas.label("met1", pt.centre, pt.outer[3] - TAP / 2, vdd)
+    canvas.label("met1", n_pair.centre, n_pair.outer[1] + TAP / 2, vss)
+    for row, net, gate in ((nt.rows[0], n_tail[0].nets[1], True), (pt.rows[0], p_tail[0].nets[1], True),
+                           (nt.rows[0], sn, False), (pt.rows[0], sp, False)):
+        canvas.label("met2", row.middle(net, gate), row.track(net, gate), net)
+    for row, pairs in ((n_row, [(inp, inn, True), (n1.nets[0], n2.nets[0], False)]),
+                       (p_row, [(p1.nets[0], p2.nets[0], False)])):
+        for first, second, gate in pairs:
+            left, right = row.extent(first, gate)
+            canvas.label("met2", left + 0.3, row.track(first, gate, left), first)
+            canvas.label("met2", right - 0.3, row.track(second, gate, right), second)
+    for row, first, second in ((n_row, n1.nets[2], n2.nets[2]), (p_row, p1.nets[2], p2.nets[2])):
+        left, right = row.extent(first, False)
+        canvas.name("met2", left + 0.3, row.track(first, False, left), first)
+        canvas.name("met2", right - 0.3, row.track(second, False, right), second)
+
+    finish(canvas)
