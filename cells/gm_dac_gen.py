@@ -13,43 +13,56 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BITS = 6
 FIXED_UNITS = 32
-REFERENCE_UNITS = 27
+REFERENCE_UNITS = 22
 MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 4
 PBIAS_UNITS = 8
 
-# summing-stage bias: VBP, VBPC, VBNC from IBIAS, independent of the code
+# summing-stage bias: VBP follows the code, VBPC and VBNC come from IBIAS
 SUM_BIAS = """\
 * summing-stage bias begin
-* vbp leg
-* 2.1 uA, four IBIAS units in series
-XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbp leg, 0.8 I_DAC + 0.5 uA, the top sources' current
+* copy of the tail master, 8 units of 4/5 its unit width
+XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ2 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ3 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ4 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ5 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ6 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ7 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 uA floor, four quarter-width IBIAS units in series
+XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode replica, so the diode sees the top sources' vsd
-XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* a third of a top source's W/L, trimmed by 5% for the diode's lower vsd, 2.1 uA gives 6 uA there
-XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3.8 L=4.8 ad=1.1 as=1.1 pd=8.18 ps=8.18
+XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* a top source
+XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * vbpc leg
-* 1.0 uA, four half-width IBIAS units in series
-XSB7 sb_c1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB8 sb_c2 IBIAS sb_c1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB9 sb_c3 IBIAS sb_c2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB10 VBPC IBIAS sb_c3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.25 uA, eight quarter-width IBIAS units in series
+XSB7 sb_c1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB8 sb_c2 IBIAS sb_c1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB9 sb_c3 IBIAS sb_c2 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB10 sb_c4 IBIAS sb_c3 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB11 sb_c5 IBIAS sb_c4 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB12 sb_c6 IBIAS sb_c5 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB13 sb_c7 IBIAS sb_c6 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB14 VBPC IBIAS sb_c7 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pmos cascode replica at its 5 uA density
-XSB11 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSB15 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.75 L=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * edge of saturation, sets the top sources' vsd near 0.37 v, above their 0.23 v vdsat
-XSB12 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB16 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=18 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * vbnc leg
-* 1.4 uA from vbp
-XSB13 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.28 L=4.8 ad=0.66 as=0.66 pd=5.14 ps=5.14
+* 0.35 uA from vbp at code 24
+XSB17 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.88 L=4.8 ad=0.26 as=0.26 pd=2.34 ps=2.34
 * nmos cascode replica at its 5 uA density
-XSB14 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=7.5 L=3 ad=2.18 as=2.18 pd=16.08 ps=16.08
+XSB18 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.88 L=3 ad=0.55 as=0.55 pd=4.34 ps=4.34
 * edge of saturation, sets dp near 0.15 v
-XSB15 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB19 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load
 cw_sb_p1 sb_p1 VSS 1f
@@ -59,12 +72,17 @@ cw_sb_pd sb_pd VSS 2f
 cw_sb_c1 sb_c1 VSS 1f
 cw_sb_c2 sb_c2 VSS 1f
 cw_sb_c3 sb_c3 VSS 1f
+cw_sb_c4 sb_c4 VSS 1f
+cw_sb_c5 sb_c5 VSS 1f
+cw_sb_c6 sb_c6 VSS 1f
+cw_sb_c7 sb_c7 VSS 1f
 cw_sb_pc sb_pc VSS 2f
 cw_sb_nc sb_nc VSS 2f
 * summing-stage bias end
 """
 
 output_lines = []
+unit_middles = []
 
 
 def emit(line=""):
@@ -84,9 +102,11 @@ def wire(net, femtofarads):
     emit(f"Cw_{net} {net} VSS {femtofarads:g}f")
 
 
-def unit_pair(tag, index, mid, drain):
-    fet(f"S{tag}_{index}", mid, "vp", "VDD", "VDD", PFET, 1, 8)
-    fet(f"C{tag}_{index}", drain, "vpc", mid, "VDD", PFET_LVT, 1, 1)
+def unit_pair(tag, index, cascode_gate, drain):
+    middle = f"{tag.lower()}_{index}_mid"
+    fet(f"S{tag}_{index}", middle, "vp", "VDD", "VDD", PFET, 1, 8)
+    fet(f"C{tag}_{index}", drain, cascode_gate, middle, "VDD", PFET_LVT, 1, 1)
+    unit_middles.append(middle)
 
 
 def sink_stack(name, top, count):
@@ -119,18 +139,16 @@ def main():
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
-    emit("* 27 units set I_u to 78 nA, which puts 40 uS near code 24 at tt")
+    emit(f"* {REFERENCE_UNITS} units set I_u to 95 nA, which puts 40 uS near code 24 at tt with the degenerated pairs")
     emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
-        unit_pair("R", k, "ref_mid", "vp")
+        unit_pair("R", k, "vpc", "vp")
     emit()
 
     emit("* always-on units, 32 I_u")
-    emit("* switch lvt 1/0.35, held on so that every unit sees the same stack")
     for k in range(FIXED_UNITS):
-        unit_pair("F", k, "fix_mid", "fix_out")
-        fet(f"WF_{k}", "NBIAS", "VSS", "fix_out", "VDD", PFET_LVT, 1, 0.35)
+        unit_pair("F", k, "vpc", "NBIAS")
     emit()
 
     for bit in range(BITS):
@@ -141,11 +159,11 @@ def main():
         fet(f"IAP{bit}", f"db{bit}", f"D{bit}", "VDD", "VDD", PFET, 0.84, 0.15)
         fet(f"IBN{bit}", f"dt{bit}", f"db{bit}", "VSS", "VSS", NFET, 0.42, 0.15)
         fet(f"IBP{bit}", f"dt{bit}", f"db{bit}", "VDD", "VDD", PFET, 0.84, 0.15)
-        emit("* unit pairs, steering switch to NBIAS and dump switch to VSS, lvt 1/0.35 for low gate charge")
+        emit("* cascode gate, vpc while the bit is set and VDD while it is clear, so an unused unit draws nothing")
+        fet(f"GP{bit}", f"cg{bit}", f"db{bit}", "vpc", "VDD", PFET_LVT, 1, 0.35)
+        fet(f"GU{bit}", f"cg{bit}", f"dt{bit}", "VDD", "VDD", PFET_LVT, 1, 0.35)
         for k in range(units):
-            unit_pair(f"B{bit}", k, f"b{bit}_mid", f"b{bit}_out")
-            fet(f"WB{bit}_{k}", "NBIAS", f"db{bit}", f"b{bit}_out", "VDD", PFET_LVT, 1, 0.35)
-            fet(f"WD{bit}_{k}", "VSS", f"dt{bit}", f"b{bit}_out", "VDD", PFET_LVT, 1, 0.35)
+            unit_pair(f"B{bit}", k, f"cg{bit}", "NBIAS")
         emit()
 
     emit("* tail master diode, 8 tail units nfet 5/1, I_DAC / 8 each")
@@ -167,15 +185,13 @@ def main():
         wire(net, 1)
     wire("vp", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
     wire("vpc", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
-    wire("ref_mid", 1 + 0.1 * REFERENCE_UNITS)
-    wire("fix_mid", 1 + 0.1 * FIXED_UNITS)
-    wire("fix_out", 1 + 0.1 * FIXED_UNITS)
+    for middle in unit_middles:
+        wire(middle, 0.3)
     for bit in range(BITS):
         units = 2**bit
         wire(f"db{bit}", 1 + 0.1 * units)
-        wire(f"dt{bit}", 1 + 0.1 * units)
-        wire(f"b{bit}_mid", 1 + 0.1 * units)
-        wire(f"b{bit}_out", 1 + 0.1 * units)
+        wire(f"dt{bit}", 1)
+        wire(f"cg{bit}", 1 + 0.1 * units)
     emit()
     emit(".ends gm_dac")
 
