@@ -13,7 +13,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BITS = 6
 FIXED_UNITS = 32
-REFERENCE_UNITS = 22
+REFERENCE_UNITS = 10
 MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 4
 PBIAS_UNITS = 8
@@ -21,25 +21,19 @@ PBIAS_UNITS = 8
 # summing-stage bias: VBP follows the code, VBPC and VBNC come from IBIAS
 SUM_BIAS = """\
 * summing-stage bias begin
-* vbp leg, 0.8 I_DAC + 0.5 uA, the top sources' current
-* copy of the tail master, 8 units of 4/5 its unit width
+* vbp leg, a quarter of a top source at 0.2 I_DAC + 0.125 uA, so a top source carries 0.8 I_DAC + 0.5 uA
+* copy of the tail master, 2 units of 4/5 its unit width
 XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ2 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ3 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ4 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ5 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ6 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ7 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.5 uA floor, four quarter-width IBIAS units in series
-XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor, four IBIAS units of a quarter width and four times the length in series
+XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode replica, so the diode sees the top sources' vsd
-XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* a top source
-XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=1.88 L=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
+* a quarter of a top source, drawn at half its width because the narrow-width shift of a W=3 device gives 3.3 in place of 4
+XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=9.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vbpc leg
 * 0.25 uA, eight quarter-width IBIAS units in series
@@ -51,16 +45,16 @@ XSB11 sb_c5 IBIAS sb_c4 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2
 XSB12 sb_c6 IBIAS sb_c5 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB13 sb_c7 IBIAS sb_c6 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB14 VBPC IBIAS sb_c7 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pmos cascode replica at its 5 uA density
-XSB15 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.75 L=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* pmos cascode replica at its density at code 24
+XSB15 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.54 L=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
 * edge of saturation, sets the top sources' vsd near 0.37 v, above their 0.23 v vdsat
 XSB16 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=18 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * vbnc leg
 * 0.35 uA from vbp at code 24
 XSB17 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.88 L=4.8 ad=0.26 as=0.26 pd=2.34 ps=2.34
-* nmos cascode replica at its 5 uA density
-XSB18 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.88 L=3 ad=0.55 as=0.55 pd=4.34 ps=4.34
+* nmos cascode replica at its density
+XSB18 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * edge of saturation, sets dp near 0.15 v
 XSB19 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -109,10 +103,10 @@ def unit_pair(tag, index, cascode_gate, drain):
     unit_middles.append(middle)
 
 
-def sink_stack(name, top, count):
+def sink_stack(name, top, count, width):
     nodes = [top] + [f"{name.lower()}{k}" for k in range(1, count)] + ["VSS"]
     for k in range(count):
-        fet(f"{name}{k + 1}", nodes[k], "IBIAS", nodes[k + 1], "VSS", NFET, 4, 2)
+        fet(f"{name}{k + 1}", nodes[k], "IBIAS", nodes[k + 1], "VSS", NFET, width, 2)
     return nodes[1:-1]
 
 
@@ -127,15 +121,15 @@ def main():
     fet("IB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, 4, 2)
     emit()
 
-    emit(f"* reference sinks, four xib units in series, 2.1 uA into {REFERENCE_UNITS} reference units")
+    emit(f"* reference sinks, four half-width xib units in series, 1.05 uA into {REFERENCE_UNITS} reference units")
     emit("* series units track xib to 2 % over corners, where a narrow device drifts by 12 %")
-    stack_nets = sink_stack("NR", "vp", 4)
-    emit("* cascode bias sink, same stack")
-    stack_nets += sink_stack("NC", "vpc", 4)
+    stack_nets = sink_stack("NR", "vp", 4, 2)
+    emit("* cascode bias sink, quarter-width units, 0.53 uA")
+    stack_nets += sink_stack("NC", "vpc", 4, 1)
     emit()
 
-    emit("* cascode bias diode, lvt 2/4 at 2.1 uA, leaves the unit sources 0.33 v to 0.47 v of v_sd")
-    fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 2, 4)
+    emit("* cascode bias diode, lvt 0.5/4 at 0.53 uA, leaves the unit sources 0.33 v to 0.47 v of v_sd")
+    fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 0.5, 4)
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")

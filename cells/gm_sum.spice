@@ -8,16 +8,16 @@ XMT1 DN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58
 XMT2 DN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pmos cascodes
-* 2 to 6 uA, l = 2 for a gm ro near 140
-XMPC1 MIRROR VBPC DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* short for a small dn1 and dn2 capacitance, gm ro near 70
+XMPC1 MIRROR VBPC DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * matched to XMPC1
-XMPC2 OUT VBPC DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMPC2 OUT VBPC DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * nmos cascodes
-* weak inversion, so dp moves only 45 mv over 2 to 6 uA
-XMNC1 MIRROR VBNC DP1 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* weak inversion, so dp moves little over the code, half the area of the first cut for the dp pole
+XMNC1 MIRROR VBNC DP1 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched to XMNC1
-XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * bottom mirror
 * vdsat near 0.09 v at 10 uA, 48 um^2 for the offset share
@@ -25,8 +25,8 @@ XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 p
 XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * matched to XMB1
 XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* degeneration, 60 mV at 10.4 uA
-XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.9
-XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.9
+* degeneration, 4.6 kOhm drops 60 mV at 12.7 uA (code 63, 0.1 V common mode)
+XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.7
+XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.7
 
 .ends gm_sum
