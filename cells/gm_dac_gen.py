@@ -154,8 +154,9 @@ def main():
         fet(f"IBN{bit}", f"dt{bit}", f"db{bit}", "VSS", "VSS", NFET, 0.42, 0.15)
         fet(f"IBP{bit}", f"dt{bit}", f"db{bit}", "VDD", "VDD", PFET, 0.84, 0.15)
         emit("* cascode gate, vpc while the bit is set and VDD while it is clear, so an unused unit draws nothing")
-        fet(f"GP{bit}", f"cg{bit}", f"db{bit}", "vpc", "VDD", PFET_LVT, 1, 0.35)
-        fet(f"GU{bit}", f"cg{bit}", f"dt{bit}", "VDD", "VDD", PFET_LVT, 1, 0.35)
+        emit("* nmos pass and standard-vt pull-up, because an off lvt pmos here leaks into vpc at ff_hot")
+        fet(f"GP{bit}", f"cg{bit}", f"dt{bit}", "vpc", "VSS", NFET, 0.42, 0.5)
+        fet(f"GU{bit}", f"cg{bit}", f"dt{bit}", "VDD", "VDD", PFET, 0.42, 1)
         for k in range(units):
             unit_pair(f"B{bit}", k, f"cg{bit}", "NBIAS")
         emit()
