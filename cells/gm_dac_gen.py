@@ -32,44 +32,30 @@ XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.
 XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode replica, so the diode sees the top sources' vsd
 XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=1.88 L=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
-* a quarter of a top source, drawn at half its width because the narrow-width shift of a W=3 device gives 3.3 in place of 4
-XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=9.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* a quarter of a top source at half its width, l trimmed in simulation for the narrow-width shift
+XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=15.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbpc leg
-* 0.25 uA, eight quarter-width IBIAS units in series
-XSB7 sb_c1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB8 sb_c2 IBIAS sb_c1 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB9 sb_c3 IBIAS sb_c2 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB10 sb_c4 IBIAS sb_c3 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB11 sb_c5 IBIAS sb_c4 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB12 sb_c6 IBIAS sb_c5 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB13 sb_c7 IBIAS sb_c6 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB14 VBPC IBIAS sb_c7 VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.045 I_DAC from NBIAS, so the top sources' vsd follows their vdsat over the code
+XSB7 VBPC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * pmos cascode replica at its density at code 24
-XSB15 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.54 L=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
-* edge of saturation, sets the top sources' vsd near 0.37 v, above their 0.23 v vdsat
-XSB16 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=18 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSB8 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.54 L=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
+* edge of saturation, holds the top sources' vsd about 0.1 v above their vdsat at every code
+XSB9 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=18 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * vbnc leg
-* 0.35 uA from vbp at code 24
-XSB17 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.88 L=4.8 ad=0.26 as=0.26 pd=2.34 ps=2.34
+* 0.37 uA from vbp at code 24
+XSB10 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * nmos cascode replica at its density
-XSB18 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* edge of saturation, sets dp near 0.15 v
-XSB19 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB11 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* edge of saturation, sets dp near 0.22 v at code 24, so the mirror stays saturated with its 60 mV drop
+XSB12 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * wire load
 cw_sb_p1 sb_p1 VSS 1f
 cw_sb_p2 sb_p2 VSS 1f
 cw_sb_p3 sb_p3 VSS 1f
 cw_sb_pd sb_pd VSS 2f
-cw_sb_c1 sb_c1 VSS 1f
-cw_sb_c2 sb_c2 VSS 1f
-cw_sb_c3 sb_c3 VSS 1f
-cw_sb_c4 sb_c4 VSS 1f
-cw_sb_c5 sb_c5 VSS 1f
-cw_sb_c6 sb_c6 VSS 1f
-cw_sb_c7 sb_c7 VSS 1f
 cw_sb_pc sb_pc VSS 2f
 cw_sb_nc sb_nc VSS 2f
 * summing-stage bias end

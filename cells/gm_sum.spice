@@ -1,11 +1,11 @@
 .subckt gm_sum VDD VSS DN1 DN2 DP1 DP2 VBP VBPC VBNC OUT
 
 * top sources
-* 6 uA at vdsat 0.23 v, so half the gm and noise current of a weak-inversion source
+* 0.8 I_DAC + 0.5 uA, 5 uA at code 24 at vdsat 0.3 v for a low noise current
 * 58 um^2 for the offset share
-XMT1 DN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMT1 DN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=7.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to XMT1
-XMT2 DN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMT2 DN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=7.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos cascodes
 * short for a small dn1 and dn2 capacitance, gm ro near 70
@@ -20,13 +20,13 @@ XMNC1 MIRROR VBNC DP1 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=
 XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * bottom mirror
-* vdsat near 0.09 v at 10 uA, 48 um^2 for the offset share
+* W/L 2.7 for a low gm and noise current, 54 um^2 for the offset share
 * lvt, whose flicker noise power at 100 khz is under 2% of nfet_01v8's at this size
-XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * matched to XMB1
-XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* degeneration, 4.6 kOhm drops 60 mV at 12.7 uA (code 63, 0.1 V common mode)
-XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.7
-XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.7
+XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* degeneration, 4.5 kOhm drops 60 mV at 13.3 uA (code 63, 0.1 V common mode)
+XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.55
+XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.55
 
 .ends gm_sum
