@@ -68,6 +68,29 @@ def test_noise_file(tmp_path, capsys):
     assert "noise_flicker2_pct = 100" in out
 
 
+def test_noise_file_counts_poly_resistors(tmp_path, capsys):
+    _write_noise(tmp_path, "inoise_spectrum = 7e-08\n"
+                 "onoise.m.x1.xsum.xa.msky130_fd_pr__nfet_01v8 = 2e-08\n"
+                 "onoise.m.x1.xin.xb.msky130_fd_pr__pfet_01v8 = 1e-08\n"
+                 "onoise_r.x1.xsum.xr1.x0.rbody = 3e-08\n"
+                 "onoise_r.x1.xsum.xr1.x0.rbody_1overf = 0\n"
+                 "onoise_r.x1.xsum.xr1.x0.rbody_thermal = 3e-08\n"
+                 "onoise_r.x1.xsum.xr2.x0.rhead = 1e-08\n"
+                 "onoise_r.x1.xsum.xr2.x0.rhead_thermal = 1e-08\n")
+    post.noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "contributor 1: x1.xsum resistors" in out
+    assert "noise_share1_pct = 66.67" in out
+    assert "noise_flicker1_pct = 0" in out
+    assert "contributor 3: x1.xin sky130_fd_pr__pfet_01v8" in out
+
+
+def test_noise_file_resistor_without_block(tmp_path):
+    _write_noise(tmp_path, "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = 4e-08\nonoise_r.r1.rbody = 1e-9\n")
+    with pytest.raises(MeasurementError, match="block path"):
+        post.noise(tmp_path)
+
+
 @pytest.mark.parametrize("text", ["onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky 4e-08\nonoise.r.r1 = 1e-9\n",
                                   "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = four\nonoise.r.r1 = 1e-9\n",
                                   "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = 4e-08\n"])
