@@ -20,11 +20,11 @@ XMNC1 MIRROR VBNC DP1 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=
 XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * bottom mirror
-* W/L 2.7 for a low gm and noise current, 54 um^2 for the offset share
+* W/L 2 for a low gm and noise current, small for a high mirror pole, the low gm keeps its offset share
 * lvt, whose flicker noise power at 100 khz is under 2% of nfet_01v8's at this size
-XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to XMB1
-XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * degeneration, 4.5 kOhm drops 60 mV at 13.3 uA (code 63, 0.1 V common mode)
 XRB1 MB1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.55
 XRB2 MB2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=3.55
