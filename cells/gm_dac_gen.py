@@ -18,7 +18,7 @@ MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 4
 PBIAS_UNITS = 8
 
-# summing-stage bias: VBP follows the code, VBPC and VBNC come from IBIAS
+# summing-stage bias: every leg follows the code through NBIAS, the VBP leg has an IBIAS floor
 SUM_BIAS = """\
 * summing-stage bias begin
 * vbp leg, a quarter of a top source at 0.2 I_DAC + 0.125 uA, so a top source carries 0.8 I_DAC + 0.5 uA
@@ -107,19 +107,19 @@ def main():
     fet("IB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, 4, 2)
     emit()
 
-    emit(f"* reference sinks, four half-width xib units in series, 1.05 uA into {REFERENCE_UNITS} reference units")
+    emit(f"* reference sinks, four half-width xib units in series, 1.0 uA into {REFERENCE_UNITS} reference units")
     emit("* series units track xib to 2 % over corners, where a narrow device drifts by 12 %")
     stack_nets = sink_stack("NR", "vp", 4, 2)
-    emit("* cascode bias sink, quarter-width units, 0.53 uA")
+    emit("* cascode bias sink, quarter-width units, 0.45 uA")
     stack_nets += sink_stack("NC", "vpc", 4, 1)
     emit()
 
-    emit("* cascode bias diode, lvt 0.5/4 at 0.53 uA, leaves the unit sources 0.33 v to 0.47 v of v_sd")
+    emit("* cascode bias diode, lvt 0.5/4 at 0.45 uA, leaves the unit sources 0.28 v to 0.42 v of v_sd")
     fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 0.5, 4)
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
-    emit(f"* {REFERENCE_UNITS} units set I_u to 95 nA, which puts 40 uS near code 24 at tt with the degenerated pairs")
+    emit(f"* {REFERENCE_UNITS} units set I_u to 100 nA, which puts 40 uS near code 23 at tt with the degenerated pairs")
     emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):

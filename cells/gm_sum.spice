@@ -21,7 +21,7 @@ XMNC2 OUT VBNC DP2 VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.
 
 * bottom mirror
 * W/L 2 for a low gm and noise current, small for a high mirror pole, the low gm keeps its offset share
-* lvt, whose flicker noise power at 100 khz is under 2% of nfet_01v8's at this size
+* lvt for its low flicker noise, under 8% of the mirror's noise at 100 khz
 XMB1 DP1 MIRROR MB1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to XMB1
 XMB2 DP2 MIRROR MB2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
