@@ -13,58 +13,56 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BITS = 6
 FIXED_UNITS = 32
-REFERENCE_UNITS = 27
+REFERENCE_UNITS = 10
 MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 4
 PBIAS_UNITS = 8
 
-# summing-stage bias: VBP, VBPC, VBNC from IBIAS, independent of the code
+# summing-stage bias: every leg follows the code through NBIAS, the VBP leg has an IBIAS floor
 SUM_BIAS = """\
 * summing-stage bias begin
-* vbp leg
-* 2.1 uA, four IBIAS units in series
-XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbp leg, a quarter of a top source at 0.2 I_DAC + 0.125 uA, so a top source carries 0.8 I_DAC + 0.5 uA
+* copy of the tail master, 2 units of 4/5 its unit width
+XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floor, four IBIAS units of a quarter width and four times the length in series
+XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB3 sb_p3 IBIAS sb_p2 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB4 VBP IBIAS sb_p3 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode replica, so the diode sees the top sources' vsd
-XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* a third of a top source's W/L, trimmed by 5% for the diode's lower vsd, 2.1 uA gives 6 uA there
-XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3.8 L=4.8 ad=1.1 as=1.1 pd=8.18 ps=8.18
+XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=1.88 L=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
+* a quarter of a top source at half its width, l trimmed in simulation for the narrow-width shift
+XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=15.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbpc leg
-* 1.0 uA, four half-width IBIAS units in series
-XSB7 sb_c1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB8 sb_c2 IBIAS sb_c1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB9 sb_c3 IBIAS sb_c2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB10 VBPC IBIAS sb_c3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pmos cascode replica at its 5 uA density
-XSB11 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* edge of saturation, sets the top sources' vsd near 0.37 v, above their 0.23 v vdsat
-XSB12 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.045 I_DAC from NBIAS, so the top sources' vsd follows their vdsat over the code
+XSB7 VBPC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* pmos cascode replica at its density at code 24
+XSB8 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.54 L=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
+* edge of saturation, holds the top sources' vsd about 0.1 v above their vdsat at every code
+XSB9 sb_pc VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=18 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * vbnc leg
-* 1.4 uA from vbp
-XSB13 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.28 L=4.8 ad=0.66 as=0.66 pd=5.14 ps=5.14
-* nmos cascode replica at its 5 uA density
-XSB14 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=7.5 L=3 ad=2.18 as=2.18 pd=16.08 ps=16.08
-* edge of saturation, sets dp near 0.15 v
-XSB15 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.37 uA from vbp at code 24
+XSB10 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* nmos cascode replica at its density
+XSB11 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* edge of saturation, sets dp near 0.22 v at code 24, so the mirror stays saturated with its 60 mV drop
+XSB12 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * wire load
 cw_sb_p1 sb_p1 VSS 1f
 cw_sb_p2 sb_p2 VSS 1f
 cw_sb_p3 sb_p3 VSS 1f
 cw_sb_pd sb_pd VSS 2f
-cw_sb_c1 sb_c1 VSS 1f
-cw_sb_c2 sb_c2 VSS 1f
-cw_sb_c3 sb_c3 VSS 1f
 cw_sb_pc sb_pc VSS 2f
 cw_sb_nc sb_nc VSS 2f
 * summing-stage bias end
 """
 
 output_lines = []
+unit_middles = []
 
 
 def emit(line=""):
@@ -84,15 +82,17 @@ def wire(net, femtofarads):
     emit(f"Cw_{net} {net} VSS {femtofarads:g}f")
 
 
-def unit_pair(tag, index, mid, drain):
-    fet(f"S{tag}_{index}", mid, "vp", "VDD", "VDD", PFET, 1, 8)
-    fet(f"C{tag}_{index}", drain, "vpc", mid, "VDD", PFET_LVT, 1, 1)
+def unit_pair(tag, index, cascode_gate, drain):
+    middle = f"{tag.lower()}_{index}_mid"
+    fet(f"S{tag}_{index}", middle, "vp", "VDD", "VDD", PFET, 1, 8)
+    fet(f"C{tag}_{index}", drain, cascode_gate, middle, "VDD", PFET_LVT, 1, 1)
+    unit_middles.append(middle)
 
 
-def sink_stack(name, top, count):
+def sink_stack(name, top, count, width):
     nodes = [top] + [f"{name.lower()}{k}" for k in range(1, count)] + ["VSS"]
     for k in range(count):
-        fet(f"{name}{k + 1}", nodes[k], "IBIAS", nodes[k + 1], "VSS", NFET, 4, 2)
+        fet(f"{name}{k + 1}", nodes[k], "IBIAS", nodes[k + 1], "VSS", NFET, width, 2)
     return nodes[1:-1]
 
 
@@ -107,30 +107,28 @@ def main():
     fet("IB", "IBIAS", "IBIAS", "VSS", "VSS", NFET, 4, 2)
     emit()
 
-    emit(f"* reference sinks, four xib units in series, 2.1 uA into {REFERENCE_UNITS} reference units")
+    emit(f"* reference sinks, four half-width xib units in series, 1.0 uA into {REFERENCE_UNITS} reference units")
     emit("* series units track xib to 2 % over corners, where a narrow device drifts by 12 %")
-    stack_nets = sink_stack("NR", "vp", 4)
-    emit("* cascode bias sink, same stack")
-    stack_nets += sink_stack("NC", "vpc", 4)
+    stack_nets = sink_stack("NR", "vp", 4, 2)
+    emit("* cascode bias sink, quarter-width units, 0.45 uA")
+    stack_nets += sink_stack("NC", "vpc", 4, 1)
     emit()
 
-    emit("* cascode bias diode, lvt 2/4 at 2.1 uA, leaves the unit sources 0.33 v to 0.47 v of v_sd")
-    fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 2, 4)
+    emit("* cascode bias diode, lvt 0.5/4 at 0.45 uA, leaves the unit sources 0.28 v to 0.42 v of v_sd")
+    fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 0.5, 4)
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
-    emit("* 27 units set I_u to 78 nA, which puts 40 uS near code 24 at tt")
+    emit(f"* {REFERENCE_UNITS} units set I_u to 100 nA, which puts 40 uS near code 23 at tt with the degenerated pairs")
     emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
-        unit_pair("R", k, "ref_mid", "vp")
+        unit_pair("R", k, "vpc", "vp")
     emit()
 
     emit("* always-on units, 32 I_u")
-    emit("* switch lvt 1/0.35, held on so that every unit sees the same stack")
     for k in range(FIXED_UNITS):
-        unit_pair("F", k, "fix_mid", "fix_out")
-        fet(f"WF_{k}", "NBIAS", "VSS", "fix_out", "VDD", PFET_LVT, 1, 0.35)
+        unit_pair("F", k, "vpc", "NBIAS")
     emit()
 
     for bit in range(BITS):
@@ -141,11 +139,12 @@ def main():
         fet(f"IAP{bit}", f"db{bit}", f"D{bit}", "VDD", "VDD", PFET, 0.84, 0.15)
         fet(f"IBN{bit}", f"dt{bit}", f"db{bit}", "VSS", "VSS", NFET, 0.42, 0.15)
         fet(f"IBP{bit}", f"dt{bit}", f"db{bit}", "VDD", "VDD", PFET, 0.84, 0.15)
-        emit("* unit pairs, steering switch to NBIAS and dump switch to VSS, lvt 1/0.35 for low gate charge")
+        emit("* cascode gate, vpc while the bit is set and VDD while it is clear, so an unused unit draws nothing")
+        emit("* nmos pass and standard-vt pull-up, because an off lvt pmos here leaks into vpc at ff_hot")
+        fet(f"GP{bit}", f"cg{bit}", f"dt{bit}", "vpc", "VSS", NFET, 0.42, 0.5)
+        fet(f"GU{bit}", f"cg{bit}", f"dt{bit}", "VDD", "VDD", PFET, 0.42, 1)
         for k in range(units):
-            unit_pair(f"B{bit}", k, f"b{bit}_mid", f"b{bit}_out")
-            fet(f"WB{bit}_{k}", "NBIAS", f"db{bit}", f"b{bit}_out", "VDD", PFET_LVT, 1, 0.35)
-            fet(f"WD{bit}_{k}", "VSS", f"dt{bit}", f"b{bit}_out", "VDD", PFET_LVT, 1, 0.35)
+            unit_pair(f"B{bit}", k, f"cg{bit}", "NBIAS")
         emit()
 
     emit("* tail master diode, 8 tail units nfet 5/1, I_DAC / 8 each")
@@ -167,15 +166,13 @@ def main():
         wire(net, 1)
     wire("vp", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
     wire("vpc", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
-    wire("ref_mid", 1 + 0.1 * REFERENCE_UNITS)
-    wire("fix_mid", 1 + 0.1 * FIXED_UNITS)
-    wire("fix_out", 1 + 0.1 * FIXED_UNITS)
+    for middle in unit_middles:
+        wire(middle, 0.3)
     for bit in range(BITS):
         units = 2**bit
         wire(f"db{bit}", 1 + 0.1 * units)
-        wire(f"dt{bit}", 1 + 0.1 * units)
-        wire(f"b{bit}_mid", 1 + 0.1 * units)
-        wire(f"b{bit}_out", 1 + 0.1 * units)
+        wire(f"dt{bit}", 1)
+        wire(f"cg{bit}", 1 + 0.1 * units)
     emit()
     emit(".ends gm_dac")
 
