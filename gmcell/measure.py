@@ -208,7 +208,7 @@ def noise_shares(entries):
         if name.startswith("onoise."):
             key = name[len("onoise."):]
         elif name.startswith("onoise_r."):
-            key = "r." + name[len("onoise_r."):]
+            key = "res." + name[len("onoise_r."):]
         else:
             continue
         if value is None or not math.isfinite(value) or value < 0:
@@ -248,8 +248,10 @@ def noise_groups(shares):
             raise MeasurementError(f"noise source {source} has no instance path")
         if fields[-1].startswith("msky130"):
             key = f"{'.'.join(fields[1:-2])} {fields[-1][1:]}"
-        elif fields[0] == "r" and len(fields) >= 5:
-            # kit poly resistor: instance, then the model's own inner instance and resistor
+        elif fields[0] == "res":
+            # kit poly resistor: block path, instance, then the model's own inner instance and resistor
+            if len(fields) < 5:
+                raise MeasurementError(f"resistor noise source {source} has no block path")
             key = f"{'.'.join(fields[1:-3])} poly resistors"
         else:
             key = f"{'.'.join(fields[1:-1])} {fields[0]}"

@@ -89,35 +89,9 @@ def offset(folder):
     print(f"vos_mv = {measure.offset_mv(values['i_zero'], gm):.6g}")
 
 
-def resistor_noise(entries):
-    """The entries with each poly resistor's noise renamed into the MOSFETs' scheme.
-
-    ngspice lists a kit resistor as onoise_r.<block path>.<instance>.<inner path>.<element>, with its
-    parts joined by an underscore (rbody_thermal, rbody_1overf). The kit's res_high_po holds its
-    elements two levels below the instance, so the block path is all but the last three fields. The
-    renamed source onoise.resistors.<block path>.<instance>_<inner>_<element> groups with the rest of
-    its block, and its parts follow after a dot.
-    """
-    renamed = {}
-    for name, value in entries.items():
-        if not name.startswith("onoise_r."):
-            renamed[name] = value
-            continue
-        fields = name[len("onoise_r."):].split(".")
-        if len(fields) < 4:
-            raise MeasurementError(f"resistor noise entry {name} has no block path")
-        element, part = fields[-1], ""
-        for suffix in ("_thermal", "_1overf"):
-            if element.endswith(suffix):
-                element, part = element[:-len(suffix)], "." + suffix[1:]
-        source = "_".join(fields[-3:-1] + [element])
-        renamed[f"onoise.resistors.{'.'.join(fields[:-3])}.{source}{part}"] = value
-    return renamed
-
-
 def noise(folder):
     """Shares of the largest contributors to the output noise power at 100 kHz, by model and subcircuit."""
-    entries = resistor_noise(read_pairs(folder / "noise_contributors.txt", "="))
+    entries = read_pairs(folder / "noise_contributors.txt", "=")
     ranked = measure.noise_groups(measure.noise_shares(entries))
     if len(ranked) < NOISE_RANKED:
         raise MeasurementError(f"only {len(ranked)} noise sources")

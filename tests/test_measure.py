@@ -201,7 +201,7 @@ def test_noise_shares_count_kit_resistors_both_orders():
         "onoise_rinp": 9e-8, "onoise_spectrum": 5e-8,
     }
     ranked = measure.noise_shares(entries)
-    assert [name for name, _, _ in ranked] == ["r.x1.xsum.xrb1.x0.rbody", "m.x1.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt"]
+    assert [name for name, _, _ in ranked] == ["res.x1.xsum.xrb1.x0.rbody", "m.x1.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt"]
     assert ranked[0][1] == pytest.approx(16 / 25)
     swapped = dict(entries, **{"onoise_r.x1.xsum.xrb1.x0.rbody": 2e-8})
     ranked = measure.noise_shares(swapped)

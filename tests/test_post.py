@@ -79,7 +79,7 @@ def test_noise_file_counts_poly_resistors(tmp_path, capsys):
                  "onoise_r.x1.xsum.xr2.x0.rhead_thermal = 1e-08\n")
     post.noise(tmp_path)
     out = capsys.readouterr().out
-    assert "contributor 1: x1.xsum resistors" in out
+    assert "contributor 1: x1.xsum poly resistors" in out
     assert "noise_share1_pct = 66.67" in out
     assert "noise_flicker1_pct = 0" in out
     assert "contributor 3: x1.xin sky130_fd_pr__pfet_01v8" in out
@@ -87,7 +87,7 @@ def test_noise_file_counts_poly_resistors(tmp_path, capsys):
 
 def test_noise_file_resistor_without_block(tmp_path):
     _write_noise(tmp_path, "onoise.m.x1.a.msky = 3e-08\nonoise.m.x1.b.msky = 4e-08\nonoise_r.r1.rbody = 1e-9\n")
-    with pytest.raises(MeasurementError, match="block path"):
+    with pytest.raises(MeasurementError, match="no block path"):
         post.noise(tmp_path)
 
 
