@@ -1,0 +1,41 @@
+import pytest
+
+from gmcell import results
+
+
+def write_run(folder, corner, text, log="run.log"):
+    path = folder / "hurdlefree_gm" / "spec" / "openloop" / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / log).write_text(text)
+
+
+def test_figures_read_with_trailing_text_and_units(tmp_path):
+    write_run(tmp_path, "tt", "gain_db = 64.5\nidd_ramp            =  -4.0124e-05 from=  1.8e-05\nnoise: x = y\n")
+    figures = results.read_figures(tmp_path / "hurdlefree_gm" / "spec" / "openloop" / "tt")
+    assert figures == {"gain_db": [64.5], "idd_ramp": [-4.0124e-05]}
+
+
+def test_least_and_greatest_in_both_orders():
+    assert results.shown([63.1, 70.2, 64.5]) == "63.1 to 70.2"
+    assert results.shown([70.2, 63.1]) == "63.1 to 70.2"
+    assert results.shown([2.0, 2.0]) == "2"
+
+
+def test_section_gives_each_corner_its_column(tmp_path):
+    write_run(tmp_path, "tt", "gain_db = 64.5\ngain_db = 66.0\n")
+    write_run(tmp_path, "ss_hot", "gain_db = 63.1\n")
+    lines = results.section(tmp_path, "hurdlefree_gm", "openloop", "Gain", "text", ["gain_db"])
+    body = "\n".join(lines)
+    assert "     - tt\n     - ss_hot" in body
+    assert "   * - gain_db\n     - 64.5 to 66\n     - 63.1" in body
+
+
+def test_missing_run_or_figure_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="no corner"):
+        results.section(tmp_path, "hurdlefree_gm", "openloop", "Gain", "text", ["gain_db"])
+    write_run(tmp_path, "tt", "gain = sixty\n")
+    with pytest.raises(results.ResultsError, match="none of gain_db"):
+        results.section(tmp_path, "hurdlefree_gm", "openloop", "Gain", "text", ["gain_db"])
+    write_run(tmp_path, "ff_hot", "gain_db = 60\n", log="other.log")
+    with pytest.raises(results.ResultsError, match="no log"):
+        results.section(tmp_path, "hurdlefree_gm", "openloop", "Gain", "text", ["gain_db"])
