@@ -15,8 +15,8 @@ BITS = 6
 FIXED_UNITS = 32
 REFERENCE_UNITS = 27
 MASTER_UNITS = 8
-PBIAS_SINK_UNITS = 4
-PBIAS_UNITS = 8
+PBIAS_SINK_UNITS = 2
+PBIAS_UNITS = 4
 
 # summing-stage bias: VBP, VBPC, VBNC from IBIAS, independent of the code
 SUM_BIAS = """\
@@ -151,10 +151,11 @@ def main():
     emit("* tail master diode, 8 tail units nfet 5/1, I_DAC / 8 each")
     for k in range(MASTER_UNITS):
         fet(f"MN{k}", "NBIAS", "NBIAS", "VSS", "VSS", NFET, 5, 1)
-    emit("* pbias sink, 4 tail units nfet 5/1, I_DAC / 2")
+    emit("* pbias sink, 2 tail units nfet 5/1, I_DAC / 4")
+    emit("* its v_ds is V(PBIAS), above the n tail's V(SN), so the p tail runs 3 % to 10 % above the n tail")
     for k in range(PBIAS_SINK_UNITS):
         fet(f"MS{k}", "PBIAS", "NBIAS", "VSS", "VSS", NFET, 5, 1)
-    emit("* pbias diode, 8 p tail units pfet 10/1, I_DAC / 16 each")
+    emit("* pbias diode, 4 p tail units pfet 10/1, I_DAC / 16 each")
     for k in range(PBIAS_UNITS):
         fet(f"MP{k}", "PBIAS", "PBIAS", "VDD", "VDD", PFET, 10, 1)
     emit()

@@ -60,6 +60,74 @@ def missing_cells(netlist):
     return paths + [ROOT / "cells" / f"{TOP}.spice"]
 
 
+def subcircuit_devices(paths, name):
+    """Device lines of subcircuit name, from the first file that defines it, continuation lines joined."""
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise SystemExit(f"bench: cannot read {path} ({error})")
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        inside = False
+        devices = []
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                inside = True
+            elif inside and words[0].lower().startswith(".ends"):
+                return devices
+            elif inside and words[0][0].lower() in "xm":
+                devices.append(words)
+    return None
+
+
+def tail_probes(paths):
+    """Current probes of the N and P tail devices of gm_inputs, found by their terminals.
+
+    An extracted block has its own device names, so the tails are the devices that join
+    SN, NBIAS and VSS, or SP, PBIAS and VDD.
+    """
+    devices = subcircuit_devices(paths, "gm_inputs")
+    if devices is None:
+        raise SimulationError("no gm_inputs subcircuit to probe the tails in")
+    probes = {"n": [], "p": []}
+    for words in devices:
+        terminals = [word.lower() for word in words[1:4]]
+        model = next((word.lower() for word in words[5:] if "fet_01v8" in word.lower()), None)
+        if model is None or "lvt" in model:
+            continue
+        side = {("sn", "nbias", "vss"): "n", ("sp", "pbias", "vdd"): "p"}.get(tuple(terminals))
+        if side is None:
+            continue
+        instance = words[0].lower()
+        inner = f".m{model}" if instance.startswith("x") else ""
+        probes[side].append(f"@m.x1.xin.{instance}{inner}[id]")
+    if not probes["n"] or not probes["p"]:
+        raise SimulationError("gm_inputs has no N or no P tail device on SN, NBIAS, VSS or SP, PBIAS, VDD")
+    return probes
+
+
+def tail_currents(session, probes, code, vdd):
+    """N and P tail currents in uA at VDD/2 common mode."""
+    set_code(session, code, vdd)
+    session.command("op")
+    currents = {}
+    for side, names in probes.items():
+        total = 0.0
+        for index, name in enumerate(names):
+            session.command(f"let tail_{side}{index} = {name}")
+            total += float(np.real(session.vector(f"tail_{side}{index}"))[0])
+        currents[side] = abs(total) * 1e6
+    return currents
+
+
 def _common_sources(code_sources=True):
     lines = [
         "vdd vdd 0 {vdd}",
@@ -165,6 +233,7 @@ def trim_bench():
     gm_high = gm_at_mid(session, trim.LAST_CODE, vdd)
     gap_high = switch_gap(session, trim.LAST_CODE, vdd)
     gap_trim = switch_gap(session, code, vdd)
+    tails = tail_currents(session, tail_probes([env.netlist, *missing_cells(env.netlist)]), code, vdd)
 
     set_code(session, code, vdd)
     up = cm_sweep(session, vdd, downward=False)
@@ -188,6 +257,8 @@ def trim_bench():
     figure("sn_low_mv", 1e3 * up["sn"][0])
     figure("dn1_minus_sn_high_mv", 1e3 * (up["dn1"][-1] - up["sn"][-1]))
     figure("vdd_minus_sp_high_mv", 1e3 * (vdd - up["sp"][-1]))
+    figure("tail_n_ua", tails["n"])
+    figure("tail_p_ua", tails["p"])
     figure("idd_max_ua", 1e6 * idd_max)
     figure("gm_hysteresis_us", hysteresis)
     figure("gm_min_us", float(np.min(gm_both)))

@@ -21,3 +21,41 @@ def test_missing_cells_with_every_block_listed(tmp_path):
 def test_missing_cells_without_netlist(tmp_path):
     with pytest.raises(SystemExit):
         bench.missing_cells(tmp_path / "absent.spice")
+
+
+TAILS = """\
+.subckt gm_inputs VDD VSS INP INN NBIAS PBIAS SN SP DN1 DN2 DP1 DP2
+XN1 DN1 INP SN1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3
+XTN1 SN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1
+X7 sn nbias vss vss
++ sky130_fd_pr__nfet_01v8 W=5 L=1
+XTP1 SP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1
+XQ PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1
+.ends gm_inputs
+"""
+
+
+def test_tail_probes_by_terminals(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(TAILS)
+    probes = bench.tail_probes([netlist])
+    assert probes["n"] == ["@m.x1.xin.xtn1.msky130_fd_pr__nfet_01v8[id]", "@m.x1.xin.x7.msky130_fd_pr__nfet_01v8[id]"]
+    assert probes["p"] == ["@m.x1.xin.xtp1.msky130_fd_pr__pfet_01v8[id]"]
+
+
+def test_tail_probes_take_the_first_definition(tmp_path):
+    first = tmp_path / "first.spice"
+    first.write_text(TAILS.replace("XTP1", "XTPA"))
+    second = tmp_path / "second.spice"
+    second.write_text(TAILS)
+    assert bench.tail_probes([first, second])["p"] == ["@m.x1.xin.xtpa.msky130_fd_pr__pfet_01v8[id]"]
+
+
+def test_tail_probes_without_a_tail(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(TAILS.replace("XTP1 SP PBIAS", "XTP1 SP VSS"))
+    with pytest.raises(bench.SimulationError):
+        bench.tail_probes([netlist])
+    netlist.write_text("* nothing here\n")
+    with pytest.raises(bench.SimulationError):
+        bench.tail_probes([netlist])
