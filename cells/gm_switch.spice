@@ -3,11 +3,11 @@
 * n switch, two n pair devices so it carries the whole tail at the pair's density
 XSN1 PMIRROR VREFN SWN1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSN2 PMIRROR VREFN SWN2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDSN1 SWN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=3.5
-XDSN2 SWN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=3.5
+XDSN1 SWN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDSN2 SWN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
 
-* pmos mirror into SP, k = 2, units of I_B/4 at L=2 for matching
-* the degenerated p pair gains gm as about I^0.65, so it needs about 2.8 I_B at the low rail
+* pmos mirror into SP, k = 3/2, units of I_B/4 at L=2 for matching
+* the degenerated p pair gains gm as about I^0.65 and falls short near VSS
 XMPD1 PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD2 PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD3 PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,18 +18,16 @@ XMPO3 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58
 XMPO4 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO5 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO6 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO7 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO8 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p switch, two p pair devices, body on SP like the pair
 XSP1 NMIRROR VREFP SWP1 SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 XSP2 NMIRROR VREFP SWP2 SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XDSP1 SWP1 SP VSS sky130_fd_pr__res_high_po_0p35 L=3.5
-XDSP2 SWP2 SP VSS sky130_fd_pr__res_high_po_0p35 L=3.5
+XDSP1 SWP1 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDSP2 SWP2 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
 
-* nmos mirror out of SN, k = 7/4, units of I_B/4 at L=2
-* the n pair's falling body factor near VDD adds the rest, and a larger k would starve
-* the summing stage's pmos cascodes at code 63
+* nmos mirror out of SN, k = 5/4, units of I_B/4 at L=2
+* at k = 2 and 7/4 a latched state appeared near VDD (DN1, DN2 down on SN, both switches on)
+* that fresh operating points and mismatch samples reached, so the product of the two k stays near 2
 XMND1 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND2 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND3 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,8 +37,6 @@ XMNO2 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XMNO3 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO4 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO5 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO6 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO7 SN NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vrefn replica: 7 p units into a pair device on 4 n units
 * The foot units get 7/8 of their saturated current, so they sit at the triode edge the tail reaches
@@ -53,7 +49,7 @@ XRNS5 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.5
 XRNS6 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNS7 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRN VREFN VREFN RNS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDRN RNS NFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3.5
+XDRN RNS NFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3
 XRNT1 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT2 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT3 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -64,7 +60,7 @@ XRPS1 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.
 XRPS2 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRPS3 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRP VREFP VREFP RPS PFOOT sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XDRP RPS PFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3.5
+XDRP RPS PFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3
 XRPT1 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT2 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT3 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
