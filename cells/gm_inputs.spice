@@ -4,7 +4,7 @@
 XN1 DN1 INP SN1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN2 DN2 INN SN2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * source degeneration, 4 kOhm, gm R near 0.09 at the trimmed tail
-* more R lowers hd3 but needs a larger k, and the switch loop then latches (see gm_switch)
+* more R lowers hd3 but needs a larger k, which the switch loop does not tolerate
 XRN1 SN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
 XRN2 SN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
 

@@ -6,7 +6,7 @@ XSN2 PMIRROR VREFN SWN2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 
 XDSN1 SWN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
 XDSN2 SWN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
 
-* pmos mirror into SP, k = 3/2, units of I_B/4 at L=2 for matching
+* pmos mirror into SP, k = 5/4, units of I_B/4 at L=2 for matching
 * the degenerated p pair gains gm as about I^0.65 and falls short near VSS
 XMPD1 PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD2 PMIRROR PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,7 +17,6 @@ XMPO2 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58
 XMPO3 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO4 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO5 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO6 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * p switch, two p pair devices, body on SP like the pair
 XSP1 NMIRROR VREFP SWP1 SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
@@ -26,8 +25,8 @@ XDSP1 SWP1 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
 XDSP2 SWP2 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
 
 * nmos mirror out of SN, k = 5/4, units of I_B/4 at L=2
-* at k = 2 and 7/4 a latched state appeared near VDD (DN1, DN2 down on SN, both switches on)
-* that fresh operating points and mismatch samples reached, so the product of the two k stays near 2
+* k = 2 and 7/4 left a latched state near VDD (DN1, DN2 down on SN, both switches on) that fresh
+* operating points and mismatch samples reached, and 3/2 with 5/4 still failed to converge there at ff_cold
 XMND1 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND2 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND3 NMIRROR NMIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
