@@ -3,8 +3,8 @@
 * n switch, two n pair devices so it carries the whole tail at the pair's density
 XSN1 PMIRROR VREFN SWN1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSN2 PMIRROR VREFN SWN2 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDSN1 SWN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
-XDSN2 SWN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDSN1 SWN1 SN VSS sky130_fd_pr__res_high_po_0p35 L=2
+XDSN2 SWN2 SN VSS sky130_fd_pr__res_high_po_0p35 L=2
 
 * pmos mirror into SP, k = 5/4, units of I_B/4 at L=2 for matching
 * the degenerated p pair gains gm as about I^0.65 and falls short near VSS
@@ -21,8 +21,8 @@ XMPO5 SP PMIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58
 * p switch, two p pair devices, body on SP like the pair
 XSP1 NMIRROR VREFP SWP1 SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 XSP2 NMIRROR VREFP SWP2 SP sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XDSP1 SWP1 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
-XDSP2 SWP2 SP VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDSP1 SWP1 SP VSS sky130_fd_pr__res_high_po_0p35 L=2
+XDSP2 SWP2 SP VSS sky130_fd_pr__res_high_po_0p35 L=2
 
 * nmos mirror out of SN, k = 5/4, units of I_B/4 at L=2
 * k = 2 and 7/4 left a latched state near VDD (DN1, DN2 down on SN, both switches on) that fresh
@@ -48,7 +48,7 @@ XRNS5 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.5
 XRNS6 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNS7 VREFN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRN VREFN VREFN RNS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDRN RNS NFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDRN RNS NFOOT VSS sky130_fd_pr__res_high_po_0p35 L=2
 XRNT1 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT2 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNT3 NFOOT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -59,7 +59,7 @@ XRPS1 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.
 XRPS2 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRPS3 VREFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRP VREFP VREFP RPS PFOOT sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XDRP RPS PFOOT VSS sky130_fd_pr__res_high_po_0p35 L=3
+XDRP RPS PFOOT VSS sky130_fd_pr__res_high_po_0p35 L=2
 XRPT1 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT2 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT3 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
