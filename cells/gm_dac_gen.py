@@ -13,7 +13,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BITS = 6
 FIXED_UNITS = 32
-REFERENCE_UNITS = 10
+REFERENCE_UNITS = 12
 MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 2
 PBIAS_UNITS = 4
@@ -119,7 +119,7 @@ def main():
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
-    emit(f"* {REFERENCE_UNITS} units set I_u to 100 nA, which puts 40 uS near code 23 at tt with the degenerated pairs")
+    emit(f"* {REFERENCE_UNITS} units set I_u near 83 nA, which puts 40 uS near code 23 at tt with the degenerated pairs")
     emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
