@@ -11,7 +11,7 @@ all: lpf
 lpf: layout
 	signoff sim signoff/hurdlefree_gm.toml lpf --corner tt
 
-test: pytest layout model signoff
+test: pytest layout matching model signoff
 
 # gm_inputs, gm_switch and gm_sum into build/gds
 layout:

@@ -35,7 +35,7 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
     // summing stage and output
     parameter real top_ratio = 0.8 from (0:inf);
     parameter real top_offset = 0.5e-6 from (0:inf);
-    parameter real g_out0 = 1.0e-9 from [0:inf);
+    parameter real g_out0 = 1.0e-9;
     parameter real g_out1 = 1.0e-9;
     parameter real f_p2 = 30e6 from (0:inf);
     parameter real c_in = 0.3e-12 from [0:inf);
