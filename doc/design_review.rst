@@ -4,12 +4,13 @@ Design review
 The architecture was reviewed before design work by reviewers who were given only the
 specification and the plan. Each finding below was fixed in the plan before any circuit was
 drawn. DR10 to DR13 come from a second review of the plan's layout, model, register and
-configuration sections, made after the first circuit met its rows on the schematic. The last
+configuration sections, made after the first circuit met its rows on the schematic. DR14 to
+DR28 come from a third review of the built cell and of the plan's second revision. The last
 column names what covers the finding in the project as it stands, or says that nothing does
 yet.
-The figures in that column were printed by the CI run of commit a2b0ddd at the five corners,
-with gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says
-otherwise.
+The figures in that column for DR1 to DR13 were printed by the CI run of commit a2b0ddd at
+the five corners, and those for DR14 to DR28 by the CI run of commit @CI@, each with
+gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +132,104 @@ otherwise.
        time of each, recorded in the CPU time record. The CI run of a2b0ddd, with the whole
        specification built, took 5200 CPU-s in 1071 s of wall time, with 4.9 cores busy on
        average
-
+   * - DR14
+     - block benches simulated other circuits than the cells: stale bias sizes, ideal tails
+       and drains, 1 MOhm loads on the DAC's biases
+     - design work on a block bench misleads
+     - block benches built around the real neighbouring cells, or removed
+     - removed. The five decks under benches/block copied the first cut's bias legs or fed
+       ideal tails, and none was rebuilt, so design work on a block runs the whole-cell
+       benches through ``signoff sim --schematic``
+   * - DR15
+     - the excess phase at 1.273 MHz was credited to the mirror pole; the mirror lags about
+       2 deg there and peaks near 32 MHz, and the NMOS cascodes' sources add about 0.65 deg
+     - the low-pass's Q error and the model's pole planned on the wrong cause
+     - the real sources named; the excess phase must be nearly constant over corners and
+       codes
+     - follower bench figures excess_code0_deg, excess_code32_deg and excess_code63_deg at
+       every corner: @EXCESS@. ``make mirror`` records the mirror's own current transfer
+       (benches/curves/mirror.sp) at tt and ff_cold, code 63: @MIRROR@
+   * - DR16
+     - the noise row was left as out of reach on a wrong bound, after one attempt
+     - a stretch row abandoned on a wrong bound
+     - degenerated mirror, code-following top sources, three attempts before a row may
+       stand as out of reach
+     - noise bench with its contributors at tt, poly resistors included: @NOISE@, so the
+       stretch row is met
+   * - DR17
+     - gain stays above 50 dB only for OUT from 0.31 V to 1.06 V at ss_hot, so a
+       single-ended filter never uses the flat Gm near the rails
+     - the product's claim does not reach its application
+     - the low-pass's lpf2_flat rows and the datasheet's DC range
+     - not yet built: the second-order low-pass and its lpf2_flat rows are later work
+   * - DR18
+     - the P and N tails differ by 7% at tt and 10.5% at ff_hot
+     - eats the Gm ratio's margin
+     - tails, master and sink agree within 2% at every corner
+     - trim bench figures tail_n_ua and tail_p_ua at every corner. Not met: the P tail is
+       @TAILS@ above the N tail. The PBIAS sink now runs at I_DAC / 4. Longer NMOS units
+       still move 2% to 3% over the drain voltages that they see, and a cascode on the sink
+       has no headroom under PBIAS at ss_cold (see the design failures)
+   * - DR19
+     - the first code step is 2.8% at every corner, and the DAC dumped 3.05 uA of unused
+       units into VSS
+     - budget and power
+     - budget restated, unused units switched off
+     - unused units are switched off at their cascode gates, and the steering and dump
+       switches are gone. gm_mid holds at every corner (@GMMID@), and the power row gives
+       @POWER@ at tt
+   * - DR20
+     - gm_inputs' pair chains began at a drain, so DP1 had 11.15 fF to SP against DP2's
+       4.14 fF
+     - systematic offset and Gm skew
+     - chains at the shared source in two-finger units, dummies on the body's diffusion
+     - ``make matching``, run by CI: every matched pair of nets in the three drawn blocks
+       within 10% or 1 fF (@MATCHING@)
+   * - DR21
+     - metal-2 tracks stacked in the order that nets first appear, so INN's straps crossed
+       INP's track
+     - systematic input imbalance
+     - explicit track order, matched tracks swapped at the axis
+     - ``make matching``: INP and INN @INPINN@
+   * - DR22
+     - pins inside the blocks, no common boundary or origin, power only on metal-1 rings
+     - no whole cell, no macro
+     - edge pins on metal 3, a 1.3 um halo, supply straps, the whole cell with a LEF
+     - not yet built: the blocks have their 1.3 um halo and lower-left origin, but the
+       edge pins, straps and the whole cell are later work
+   * - DR23
+     - switches and replicas drawn at other finger widths than the pairs that they track
+     - systematic threshold error
+     - the same finger width as the pair
+     - drawn at the pairs' finger widths; gm_switch's configuration runs the trim bench on
+       the extracted gm_switch (gm_ratio @SWRATIO@, gap at code 63 at least @GAP@)
+   * - DR24
+     - at wake from power-down VREFP floats low and the switch loop can pass a gain of 1
+     - hand-over wrong for microseconds after wake
+     - VREFP, VREFN and NFOOT held at their safe sides in power-down
+     - not yet built: power-down is later work
+   * - DR25
+     - the low-pass's Q cell needs more Gm than code 63 gives at ss_hot
+     - lpf2_q fails
+     - capacitors sized net of the cells, I_u raised
+     - not yet built: the second-order low-pass is later work. I_u is about 7% higher
+       than the first cut's, and code 63 gives at least @CODE63@
+   * - DR26
+     - lpf2_flat at 5% had no margin
+     - a row that fails by design
+     - 6% from 0.3 V to VDD-0.5 V, and a stretch row of 8%
+     - not yet built: the second-order low-pass is later work
+   * - DR27
+     - the noise budget left 29 nV/rtHz unexplained
+     - stretch row planned as met when it is not
+     - every contributor budgeted from the noise bench's list
+     - noise bench contributors at tt (@NOISE@); the attempts are in the design failures
+   * - DR28
+     - with the top sources following the code, near the top rail one N device can take
+       more than the top-source current, while the model's limit was fitted at VDD/2
+     - model records wrong
+     - I_top = a I_DAC + b, fitted from the differential sweep at VDD-0.2 V at codes 0 and 63
+     - the model bench repeats the differential sweep at VDD-0.2 V at codes 0 and 63 and
+       fits top_ratio and top_offset (model_gm at every corner: @MODELGM@). The fit's tests
+       recover both from a synthetic curve set, and reject a missing or garbled sweep near
+       VDD

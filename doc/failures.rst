@@ -337,3 +337,122 @@ and from the fit's tests on synthetic curves.
        corners). The margin is small, but the runs are deterministic. Removing XRNT3 as
        well gives 5.36%, and the other single units tried (XRNS7, XRPS3) stay below 1.5%
        at every corner.
+
+Second revision
+---------------
+
+Each failure met while the blocks were revised for margin (source resistors, code-following
+top sources, switched-off DAC units) and drawn again. Unless a row says otherwise, the figures
+come from ``signoff sim signoff/hurdlefree_gm.toml BENCH --corner CORNER --schematic`` on the
+tree of the commit named in the row, before and after the fix. The attempts on the two stretch
+rows are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - noise, attempt 1 (60588a6)
+     - 58.6 nV/rtHz at tt after the DAC and summing-stage changes, against the plan's
+       55. The contributor list (poly resistors counted) gave bottom mirror devices 34.1,
+       their resistors 24.0, top sources 27.7, N pair 22.6, P pair 13.9 and the pairs'
+       resistors 14.2 nV/rtHz.
+     - The mirror's resistor is capped by the 60 mV drop at its largest current, so its
+       devices' own gm and the top sources' were left.
+     - Top sources W 8 / L 7.2 at V_DSAT 0.31 V with a code-following VBPC, mirror W 12 /
+       L 4.5. Noise 54.5 nV/rtHz, but the excess phase rose by about 1 deg.
+   * - noise, attempt 2 (51debf4)
+     - The excess phase at 1.273 MHz rose to 3.8 deg at tt, code 32.
+     - The lower-gm mirror of attempt 1 has more gate capacitance for its gm.
+     - Mirror W 6 / L 3. Noise 54.2 nV/rtHz at 8 kOhm pair resistors. With the final
+       2.95 kOhm pair resistors the noise bench gives 52.5 nV/rtHz at tt (tree of 8cb7294),
+       so the stretch row is met and left the pending list.
+   * - hd3, attempt 1 (8aed0c4)
+     - -40.5 dBc at tt with 8 kOhm source resistors, but gm_ratio 1.27 to 1.35 at the five
+       corners.
+     - With source degeneration a pair's Gm grows as about I^0.6 near the rails, so the
+       rail pair's (1 + k) I_B at k = 5/4 gives the rails 20% to 30% less Gm than the
+       middle.
+     - Not kept: the rails need k near 2 at this resistance (attempt 2).
+   * - hd3, attempt 2 (1de879b)
+     - -40.1 dBc with 5.9 kOhm at k = 2 (PMOS) and 7/4 (NMOS), gm_ratio 1.14 at tt and 1.20
+       at ss_hot. The trim bench's down sweep failed at tt, ff_cold and ff_hot, the startup
+       reference at three corners, and 14 of 150 offset samples gave Gm = -27.5 uS.
+     - The switch loop has a stable latched state near VDD once k_P k_N is near 3.5. At
+       ff_cold, code 30, 1.88 V, DN1 and DN2 collapse onto SN (0.25 V), both switches
+       conduct and the supply takes 52 uA. It survives a 0.9 V dip of the input. At k = 3/2
+       and 5/4 (d4bd7a8) the down sweep still failed at ff_cold.
+     - Not kept. Both mirrors stay at k = 5/4, where no fresh operating point or start-up
+       case found the latched state.
+   * - hd3, attempt 3 (80c1ff6, 8cb7294)
+     - -38.1 dBc at tt with 2.95 kOhm at k = 5/4, against the stretch limit of -40 dBc.
+     - The resistance is set for the Gm ratio. On the tree of 8cb7294 with only the
+       resistors' length changed, at k = 5/4, 2.95, 3.95 and 4.9 kOhm gave -38.1, -38.7 and -39.3 dBc at gm_ratio 1.164, 1.188 and 1.218 (worst of
+       tt, ss_hot and ff_cold). Narrower pairs (N pair W 3, P pair W 50) gave -39.8 and
+       -39.1 dBc but gm_ratio up to 1.45 and 1.20.
+     - Kept at 2.95 kOhm, where gm_ratio is at most 1.164 on the schematic. The row stays
+       pending with its best figure: reaching -40 dBc costs the flat Gm that the cell is for.
+   * - gm_dac (57cd436)
+     - gm_code63_us 35.9 uS at ff_hot, the whole DAC starved.
+     - The off lvt PMOS pass device (W 1 / L 0.35) from each unused bit's cascode gate into
+       vpc leaked enough at 85 C to pull vpc to 1.83 V.
+     - An NMOS pass device (W 0.42 / L 0.5) gated by the bit and a standard-Vt pull-up
+       (4eb6550).
+   * - gm_sum (57cd436)
+     - The plan's 60 mV drop at 10.4 uA gave 5.8 kOhm for the mirror's resistors, which
+       would drop about 77 mV at the 13.3 uA that the mirror carries at code 63 and 0.1 V
+       common mode.
+     - 10.4 uA was the first cut's largest mirror current. With I_u raised and the top
+       sources following the code it is 12.7 to 13.3 uA at tt.
+     - 4.5 kOhm (L = 3.55): 59.6 mV at tt, 57.9 mV at ff_hot and 63.7 mV at ss_hot, the
+       high-resistance corner.
+   * - gm_sum (51debf4)
+     - gm_ratio at ff_hot rose from 1.227 to 1.296 with the W 6 / L 3 mirror.
+     - The mirror needs 0.2 V of V_DS at ff_hot, code 21, 0.1 V common mode, where it sits
+       at the edge of saturation and the P pair's Gm falls about 3%.
+     - Accepted for the noise. With the final pair resistors gm_ratio at ff_hot is 1.162
+       (8cb7294).
+   * - gm_dac (DR18)
+     - The P tail stays 3% to 10% above the N tail at the five corners (80c1ff6).
+     - The N tail sits at 0.20 V to 0.48 V, the master at 0.49 V to 0.63 V and the PBIAS
+       sink at 0.53 V to 1.16 V. A W 5 / L 1 NMOS unit moves 3.7% between 0.35 V and 0.52 V
+       of V_DS, and an L = 4 unit still 1.7%. A cascode on the sink gated by PBIAS has no
+       headroom (PBIAS is 0.53 V at ss_cold), and one gated by NBIAS holds the drain near
+       0.15 V to 0.25 V. Scaling the PBIAS diode by 6% narrows the ss_cold switch gap from
+       189 to 133 mV, since the replicas share PBIAS.
+     - Open. The sink runs at I_DAC / 4, and a bias that follows SN was not tried.
+   * - noise bench
+     - The poly resistors were missing from the contributor shares: the bottom mirror's
+       resistors took 21.5% of the output noise power at 8aed0c4 and did not appear.
+     - ngspice lists a kit resistor's inner resistors as onoise_r.PATH.rbody with parts
+       ending in _thermal and _1overf, which the reader skipped.
+     - gmcell.measure.noise_shares reads them and groups them by block as poly resistors.
+       The .noise run showed that the res_high_po resistors make thermal noise.
+   * - model (on the tree of 8aed0c4)
+     - model_gm 6.94% at tt, with a fitted k of 0.0006.
+     - The model had no source resistance, so its Gm against current could not follow the
+       degenerated pairs, and the fit left the switch loop.
+     - Each pair device's Gm is degenerated by r_n or r_p, which the model bench measures
+       from the schematic's own resistor at the corner: 2.2% at tt on the same tree.
+   * - model fault (97ede82)
+     - Under the planted VREFN foot fault the model bench gave no value at ss_hot:
+       "Parameter g_out0 is out of bounds".
+     - The model declared g_out0 from 0 up, while the fit may return a negative g_out0
+       with g_out0 + g_out1 I_B/i_b0 positive over the code range, which it checks.
+     - g_out0 takes either sign. The fault then gives a value at every corner and fails at
+       tt (7.5%) and ff_cold (10.1%), with the blocks extracted.
+   * - model fit
+     - At tt, ss_hot and ff_cold the fitted k (0.03 to 0.14) and n_n (2.2 to 5.5) are not
+       physical, though model_gm is met (2.9% to 3.3%).
+     - With degenerated pairs and k = 5/4 the hand-over changes Gm by only a few percent,
+       which the fit can follow with another share of k and slope factor.
+     - Open: model_gm compares Gm only. Records that lean on k (large steps near a
+       hand-over) should be read with this in mind.
+   * - gm_inputs, gm_switch, gm_sum drawing
+     - Two series pieces of a resistor simulated 7% high.
+     - The kit's res_high_po model adds its contact resistance (about 590 Ohm) to each
+       instance.
+     - Every resistor is one poly bar of the schematic's length.

@@ -1,57 +1,14 @@
 Results by corner
 =================
 
-Every figure below was printed by the CI run of commit a2b0ddd, in which ``signoff run`` ran
-each configuration in signoff/ on a clean clone with an empty HOME, and again, unchanged, by
-that of 6e6b8fe. The benches that this
-commit left unchanged printed the same figures as in the CI runs of e02d41d and 4f0ee47. In
-signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their
-layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last
-section gives the figures of the three configurations of kind analog, in which only the named
-block is extracted. The corners are those of the locked limits.
-
-.. list-table:: Corners
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - VDD
-     - Temperature
-     - R, C
-   * - tt
-     - tt
-     - 1.80 V
-     - 27 C
-     - nominal
-   * - ss_cold
-     - ss
-     - 1.62 V
-     - -40 C
-     - high
-   * - ss_hot
-     - ss
-     - 1.62 V
-     - 85 C
-     - high
-   * - ff_cold
-     - ff
-     - 1.98 V
-     - -40 C
-     - low
-   * - ff_hot
-     - ff
-     - 1.98 V
-     - 85 C
-     - low
+Every figure below was printed by the CI run of commit 97ede82 on a clean clone with an empty HOME, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
 
 Trim and common-mode sweep
 --------------------------
 
-The trim bench searches the code at VDD/2 at each corner's own temperature, then sweeps the
-common mode from 0.1 V to VDD-0.1 V by .dc continuation, up and then down, at the picked code.
-Gaps and headroom are in mV, Gm in uS, current in uA.
+The trim bench searches the code at VDD/2 at each corner's own temperature, then sweeps the common mode from 0.1 V to VDD-0.1 V by .dc continuation, up and then down, at the picked code. Gaps and headroom are in mV, Gm in uS, currents in uA. tail_n_ua and tail_p_ua are the two tails at VDD/2 at the picked code.
 
-.. list-table:: trim, core extracted
+.. list-table:: trim, hurdlefree_gm
    :header-rows: 1
 
    * - Figure
@@ -61,113 +18,120 @@ Gaps and headroom are in mV, Gm in uS, current in uA.
      - ff_cold
      - ff_hot
    * - code
+     - 24
+     - 24
+     - 33
+     - 15
      - 22
-     - 18
-     - 29
-     - 13
-     - 25
    * - gm_mid_us
-     - 40.06
-     - 40.28
-     - 39.86
-     - 39.70
-     - 39.75
+     - 39.85
+     - 40.19
+     - 40.09
+     - 39.98
+     - 39.76
    * - gm_ratio
-     - 1.053
-     - 1.098
-     - 1.081
-     - 1.172
-     - 1.064
+     - 1.15
+     - 1.124
+     - 1.164
+     - 1.159
+     - 1.181
    * - gm_min_us
-     - 39.54
-     - 39.95
-     - 38.00
-     - 39.11
-     - 38.99
+     - 35.39
+     - 35.94
+     - 34.69
+     - 36.06
+     - 34.62
    * - gm_max_us
-     - 41.62
-     - 43.88
-     - 41.06
-     - 45.84
-     - 41.50
+     - 40.71
+     - 40.4
+     - 40.39
+     - 41.78
+     - 40.89
    * - gm_code0_us
-     - 25.57
-     - 27.13
-     - 22.78
-     - 29.35
-     - 24.26
+     - 25.35
+     - 25.24
+     - 22.53
+     - 28.95
+     - 27.45
    * - gm_code32_us
-     - 46.24
-     - 49.93
-     - 41.53
-     - 53.99
-     - 43.79
+     - 44.22
+     - 44.72
+     - 39.6
+     - 51.33
+     - 44.82
    * - gm_code63_us
-     - 64.15
-     - 69.89
-     - 57.96
-     - 75.61
-     - 60.48
+     - 59.48
+     - 60.82
+     - 53.56
+     - 69.57
+     - 58.96
    * - gap_trim_mv
-     - 563
-     - 224
-     - 491
-     - 510
-     - 809
+     - 535.9
+     - 188.7
+     - 446.4
+     - 495.4
+     - 788.7
    * - gap_code63_mv
-     - 546
-     - 177
-     - 446
-     - 539
-     - 819
+     - 506.6
+     - 137.6
+     - 397.3
+     - 511.8
+     - 789.3
    * - sp_minus_dp1_low_mv
-     - 408
-     - 629
-     - 371
-     - 472
-     - 216
+     - 368
+     - 609.7
+     - 320.7
+     - 446
+     - 157.5
    * - sn_low_mv
-     - 220
-     - 117
-     - 160
-     - 338
-     - 367
+     - 214.7
+     - 117.4
+     - 159.7
+     - 330
+     - 358
    * - dn1_minus_sn_high_mv
-     - 376
-     - 472
-     - 316
-     - 452
-     - 296
+     - 377.6
+     - 495.9
+     - 303.7
+     - 468.4
+     - 288.8
    * - vdd_minus_sp_high_mv
-     - 117
-     - 115
-     - 113
-     - 144
-     - 127
+     - 119.7
+     - 116.1
+     - 116.8
+     - 143.2
+     - 129
+   * - tail_n_ua
+     - 1.117
+     - 1.016
+     - 1.259
+     - 0.961
+     - 1.194
+   * - tail_p_ua
+     - 1.197
+     - 1.045
+     - 1.337
+     - 1.041
+     - 1.312
    * - idd_max_ua
-     - 41.2
-     - 40.0
-     - 41.8
-     - 40.3
-     - 42.3
+     - 30.48
+     - 27.7
+     - 32.97
+     - 27.64
+     - 32.8
    * - gm_hysteresis_us
-     - 2.7e-4
-     - 8.0e-5
-     - 1.0e-3
-     - 1.7e-4
-     - 1.1e-3
+     - 0.0003421
+     - 1.656e-05
+     - 0.0005835
+     - 0.0001669
+     - 0.001048
 
-The trim range covers 40 uS with room at both ends: code 0 gives at most 29.35 uS (ff_cold)
-and code 63 at least 57.96 uS (ss_hot). The smallest gap between the switch thresholds is
-177 mV, at ss_cold and code 63. The up and down sweeps agree to 1.1 nS, so no latched branch
-was seen. The smallest P-pair headroom at 0.1 V is 216 mV (ff_hot), and the N-pair drains keep
-at least 296 mV at VDD-0.1 V (ff_hot), down from 457 mV on the first cut's schematic because
-the top sources now take 0.37 V of V_SD.
+Open-loop gain
+--------------
 
-Loop figures
-------------
+Gain in dB at VDD/2 with the output free, at codes 0, 32 and 63. Where a bench prints a figure once a code, the cell gives the least and the greatest.
 
-.. list-table:: openloop and follower, core extracted
+.. list-table:: openloop, hurdlefree_gm
    :header-rows: 1
 
    * - Figure
@@ -176,44 +140,19 @@ Loop figures
      - ss_hot
      - ff_cold
      - ff_hot
-   * - gain_db, worst code
-     - 64.5
-     - 63.9
-     - 63.1
-     - 64.1
-     - 64.1
-   * - output resistance, code 0, 32, 63 (MOhm)
-     - 66, 66, 67
-     - 58, 60, 64
-     - 63, 63, 62
-     - 55, 56, 58
-     - 66, 69, 71
-   * - pm_deg, worst code
-     - 84.5
-     - 85.9
-     - 85.1
-     - 83.7
-     - 83.2
-   * - unity-gain frequency, code 0, 32, 63 (MHz)
-     - 0.76, 1.37, 1.90
-     - 0.73, 1.33, 1.86
-     - 0.61, 1.10, 1.54
-     - 0.98, 1.79, 2.51
-     - 0.80, 1.45, 1.99
-   * - excess phase at 1.273 MHz, code 0, 32, 63 (deg)
-     - 4.0, 3.7, 3.7
-     - 3.3, 2.9, 2.7
-     - 4.6, 4.2, 4.1
-     - 3.3, 3.1, 3.1
-     - 4.5, 4.3, 4.3
+   * - gain_db
+     - 61.83 to 63.85
+     - 59.02 to 63.66
+     - 59.15 to 61.98
+     - 60.55 to 63.83
+     - 63.38 to 65.1
 
-The excess phase is the follower loop gain's lag beyond -90 deg at 1.273 MHz, which comes
-mostly from the summing stage's mirror pole.
+Follower loop
+-------------
 
-Low-pass and start-up
----------------------
+Tian loop gain of the unity-gain follower on the 5 pF MIM capacitor at codes 0, 32 and 63. The excess phase is the loop gain's lag beyond -90 deg at 1.273 MHz.
 
-.. list-table:: lpf and startup, core extracted
+.. list-table:: follower, hurdlefree_gm
    :header-rows: 1
 
    * - Figure
@@ -222,46 +161,142 @@ Low-pass and start-up
      - ss_hot
      - ff_cold
      - ff_hot
-   * - lpf code
+   * - pm_deg
+     - 86.5 to 87.52
+     - 87.66 to 87.98
+     - 86.94 to 87.66
+     - 86.18 to 87.61
+     - 85.88 to 87.18
+   * - unity_code0_mhz
+     - 0.7543
+     - 0.6773
+     - 0.6018
+     - 0.9644
+     - 0.9047
+   * - unity_code32_mhz
+     - 1.313
+     - 1.196
+     - 1.055
+     - 1.71
+     - 1.482
+   * - unity_code63_mhz
+     - 1.763
+     - 1.619
+     - 1.422
+     - 2.314
+     - 1.948
+   * - excess_code0_deg
+     - 4.2
+     - 3.881
+     - 4.935
+     - 3.243
+     - 4.04
+   * - excess_code32_deg
+     - 3.031
+     - 2.478
+     - 3.438
+     - 2.394
+     - 3.105
+   * - excess_code63_deg
+     - 2.505
+     - 1.757
+     - 2.726
+     - 2.026
+     - 2.672
+
+Start-up, code 32
+-----------------
+
+Supply current after a 10 us power-up ramp with the input parked at VDD/2 and at each half-steered point, against the .dc continuation from VDD/2, in %.
+
+.. list-table:: startup, hurdlefree_gm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - idd_error_pct
+     - 9.199e-05 to 0.006166
+     - 1.823e-05 to 0.0011
+     - 0.0002083 to 0.005705
+     - 0.0001298 to 0.004502
+     - 0.0001463 to 0.006644
+   * - idd_dc_ua
+     - 28.55 to 31.26
+     - 26.09 to 28.41
+     - 26.99 to 29.67
+     - 30.14 to 32.85
+     - 31.16 to 34.26
+
+Start-up, code 63
+-----------------
+
+The same at code 63, in its own deck so that the two codes run side by side.
+
+.. list-table:: startup_code63, hurdlefree_gm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - idd_error_pct
+     - 5.265e-05 to 0.004585
+     - 6.658e-05 to 0.0008854
+     - 5.013e-05 to 0.004026
+     - 3.874e-05 to 0.003825
+     - 0.000118 to 0.005119
+   * - idd_dc_ua
+     - 40.2 to 44.24
+     - 36.8 to 40.18
+     - 37.94 to 41.94
+     - 42.37 to 46.4
+     - 42.85 to 47.32
+
+Low-pass
+--------
+
+The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icarus and loading the picked code serially before a 20 mV step.
+
+.. list-table:: lpf, hurdlefree_gm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code
+     - 24
+     - 24
+     - 33
+     - 15
      - 22
-     - 18
-     - 29
-     - 13
-     - 25
-   * - code loaded by gm_trim
+   * - loaded_code
+     - 24
+     - 24
+     - 33
+     - 15
      - 22
-     - 18
-     - 29
-     - 13
-     - 25
    * - f3db_mhz
-     - 1.268
-     - 1.118
-     - 1.132
-     - 1.400
-     - 1.425
-   * - idd_error_pct, worst
-     - 0.0040
-     - 0.031
-     - 0.0045
-     - 0.0032
-     - 0.0040
-
-f_3dB moves with the MIM capacitor's corner (high C at ss, low C at ff) while Gm stays
-trimmed. In the lpf bench gm_trim, co-simulated in Icarus, is reset, loads the code that the
-trim search picked serially at 20 MHz, and drives D0..D5 through the bench's bridges. The
-step comes 3 us into the run, and the bench reads the loaded code back from the pins just
-before it.
+     - 1.257
+     - 1.109
+     - 1.128
+     - 1.405
+     - 1.402
 
 Model
 -----
 
-The model bench fits model/hurdlefree_gm.va at each corner from the Gm sweeps at codes 0, 32
-and 63, the differential sweeps to 0.4 V, the open-loop gain and the follower's loop gain,
-then runs the compiled model at the trimmed code, which the fit never sees, over the
-common-mode sweep from 0.1 V to VDD-0.1 V.
+The model bench fits model/hurdlefree_gm.va at each corner and compares its Gm with the transistors' at the trimmed code, which the fit never sees.
 
-.. list-table:: model, against the extracted core
+.. list-table:: model, hurdlefree_gm
    :header-rows: 1
 
    * - Figure
@@ -270,91 +305,225 @@ common-mode sweep from 0.1 V to VDD-0.1 V.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - trimmed code
-     - 22
-     - 18
-     - 29
-     - 13
-     - 25
-   * - gm_error_pct, largest
-     - 1.26
-     - 0.85
-     - 1.10
-     - 0.90
-     - 1.76
-   * - Gm error of the fit itself, rms (%)
-     - 0.41
-     - 0.31
-     - 0.38
-     - 0.50
-     - 0.60
+   * - gm_error_pct
+     - 1.746
+     - 1.089
+     - 1.12
+     - 1.672
+     - 1.757
+   * - gm_error_rms_pct
+     - 0.6057
+     - 0.5314
+     - 0.5453
+     - 0.639
+     - 0.8897
+   * - fit_gm_max_pct
+     - 2.299
+     - 1.699
+     - 2.968
+     - 1.766
+     - 2.579
+   * - fit_difference_max_pct
+     - 10.89
+     - 13.72
+     - 14.03
+     - 12.87
+     - 13.63
+   * - k
+     - 1.315
+     - 1.323
+     - 1.316
+     - 1.322
+     - 1.656
+   * - top_ratio
+     - 0.03673
+     - 0.05172
+     - 0.01211
+     - 0.1228
+     - 0.07408
+   * - top_offset
+     - 7.544e-06
+     - 6.163e-06
+     - 6.714e-06
+     - 7.691e-06
+     - 8.171e-06
+   * - r_n
+     - 2953
+     - 3181
+     - 3334
+     - 2558
+     - 2681
+   * - r_p
+     - 2953
+     - 3181
+     - 3334
+     - 2558
+     - 2681
+   * - f_p2
+     - 2.543e+07
+     - 3.264e+07
+     - 2.292e+07
+     - 3.119e+07
+     - 2.417e+07
 
-Trim register
--------------
+Power at typical
+----------------
 
-.. list-table:: logic and flow
+Code 32, common-mode plateaus after a power-up transient.
+
+.. list-table:: power, hurdlefree_gm
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - failures, gm_trim_tb in Icarus
-     - 0
-   * - unknown_outputs after RST_N, gm_trim_reset_tb in Icarus
-     - 0
-   * - violations (routing DRC, antenna nets, slew, capacitance, fanout, KLayout DRC)
-     - 0
-   * - setup slack, slow and fast corner, 20 ns clock, 5% derate
-     - 13.61 ns and 15.32 ns
-   * - hold slack, slow and fast corner
-     - 0.991 ns and 0.302 ns
-   * - cell area, utilisation
-     - 821 um^2, 34% of a 60 um by 60 um block
+     - tt
+   * - power_uw
+     - 69.36 to 79.6
 
-Typical only
-------------
+Noise at typical
+----------------
 
-.. list-table::
+Input-referred noise at 100 kHz from .noise as a follower at code 24, and the three largest contributors' shares of the output noise power, grouped by block and model, poly resistors included.
+
+.. list-table:: noise, hurdlefree_gm
    :header-rows: 1
 
-   * - Bench
-     - Figure
-     - Value at tt
-   * - offset
-     - vos_mv sigma of 50 samples at 0.3, 0.9 and 1.5 V
-     - 3.67, 3.23 and 2.84 mV
-   * - power
-     - power_uw over the common-mode plateaus at code 32
-     - 86.5 to 96.2 uW
-   * - noise
-     - vn_nv at 100 kHz as a follower, code 24 (stretch)
-     - 71.3 nV/rtHz, unmet
-   * - noise
-     - largest contributors to the output noise power
-     - bottom mirror 66.3%, top sources 16.7%, N pair 12.4%
-   * - hd3
-     - hd3_dbc at 100 mVpp, 10 kHz, code 24 (stretch)
-     - -36.2 dBc, unmet
-   * - drift
-     - Gm at code 32 at -40, 27 and 85 C
-     - 51.8, 46.2 and 42.6 uS (drift_pct -20.0)
+   * - Figure
+     - tt
+   * - vn_nv
+     - 54.32
+   * - noise_share1_pct
+     - 42.15
+   * - noise_share2_pct
+     - 20.18
+   * - noise_share3_pct
+     - 17.11
 
-The offset rose from 2.44, 2.26 and 2.61 mV on the first cut's schematic, mostly from the lvt
-bottom mirror that the noise attempt brought in (doc/failures.rst). The noise bench groups
-its contributors by model and block, because each extracted finger is a device of its own. The drift row was printed by ``signoff sim
-signoff/hurdlefree_gm.toml drift --corner tt`` on the tree of a2b0ddd, since no row runs that bench
-in CI.
+Third harmonic at typical
+-------------------------
 
-Gm at a fixed code falls with temperature because the reference current is fixed and the
-pairs' gm per current follows 1/T near weak inversion. Trim at each corner's own
-temperature takes this out of the trimmed figures.
+Output current held at VDD/2, 100 mVpp differential at 10 kHz.
 
-Drawn blocks alone
+.. list-table:: hd3, hurdlefree_gm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - hd3_dbc
+     - -38.05
+
+Offset at typical
+-----------------
+
+Sigma of the offset of 50 mismatch samples at each common mode.
+
+.. list-table:: offset, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt vicm=0.3, sigma of 50 samples
+     - 3.12 mV
+   * - tt vicm=0.9, sigma of 50 samples
+     - 2.452 mV
+   * - tt vicm=1.5, sigma of 50 samples
+     - 2.523 mV
+
+gm_inputs drawn alone
+---------------------
+
+The trim bench with gm_inputs extracted and the other blocks as schematics.
+
+.. list-table:: trim, gm_inputs
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code
+     - 24
+     - 23
+     - 32
+     - 15
+     - 22
+   * - gm_mid_us
+     - 40.15
+     - 39.97
+     - 39.91
+     - 40.32
+     - 40.02
+   * - gm_ratio
+     - 1.112
+     - 1.103
+     - 1.178
+     - 1.123
+     - 1.159
+   * - tail_n_ua
+     - 1.117
+     - 0.9978
+     - 1.24
+     - 0.961
+     - 1.194
+   * - tail_p_ua
+     - 1.197
+     - 1.027
+     - 1.317
+     - 1.041
+     - 1.312
+
+gm_switch drawn alone
+---------------------
+
+The trim bench with gm_switch extracted and the other blocks as schematics.
+
+.. list-table:: trim, gm_switch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code
+     - 23
+     - 22
+     - 32
+     - 14
+     - 22
+   * - gm_mid_us
+     - 39.85
+     - 39.99
+     - 40.17
+     - 39.93
+     - 40.1
+   * - gm_ratio
+     - 1.122
+     - 1.1
+     - 1.164
+     - 1.149
+     - 1.164
+   * - gap_trim_mv
+     - 536.4
+     - 191.6
+     - 448.1
+     - 494.8
+     - 788.7
+   * - gap_code63_mv
+     - 506.6
+     - 137.6
+     - 397.3
+     - 511.8
+     - 789.3
+
+gm_sum drawn alone
 ------------------
 
-Each configuration of kind analog extracts its own block and keeps the others as schematics,
-and runs the one row that the block sets.
+The follower bench with gm_sum extracted and the other blocks as schematics.
 
-.. list-table:: signoff/gm_inputs.toml, gm_switch.toml and gm_sum.toml
+.. list-table:: follower, gm_sum
    :header-rows: 1
 
    * - Figure
@@ -363,39 +532,27 @@ and runs the one row that the block sets.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - gm_inputs: gm_mid_us
-     - 40.06
-     - 40.27
-     - 39.86
-     - 39.69
-     - 39.76
-   * - gm_inputs: gm_ratio
-     - 1.052
-     - 1.098
-     - 1.081
-     - 1.169
-     - 1.061
-   * - gm_switch: gm_ratio
-     - 1.054
-     - 1.116
-     - 1.083
-     - 1.179
-     - 1.059
-   * - gm_switch: gap_code63_mv
-     - 546
-     - 177
-     - 446
-     - 539
-     - 819
-   * - gm_sum: pm_deg, worst code
-     - 84.5
-     - 85.9
-     - 85.1
-     - 83.8
-     - 83.3
-   * - gm_sum: excess phase at code 32 (deg)
-     - 3.66
-     - 2.82
-     - 4.14
-     - 3.04
-     - 4.19
+   * - pm_deg
+     - 86.69 to 87.73
+     - 87.73 to 88.14
+     - 87.05 to 87.82
+     - 86.4 to 87.81
+     - 86.12 to 87.39
+   * - excess_code0_deg
+     - 3.831
+     - 3.552
+     - 4.565
+     - 2.932
+     - 3.695
+   * - excess_code32_deg
+     - 2.789
+     - 2.304
+     - 3.229
+     - 2.18
+     - 2.867
+   * - excess_code63_deg
+     - 2.334
+     - 1.637
+     - 2.592
+     - 1.86
+     - 2.486

@@ -91,31 +91,37 @@ def subcircuit_devices(paths, name):
 def tail_probes(paths):
     """Current probes of the N and P tail devices of gm_inputs, found by their terminals.
 
-    An extracted block has its own device names, so the tails are the devices that join
-    SN, NBIAS and VSS, or SP, PBIAS and VDD.
+    An extracted block has its own device names and may name either end of a finger as its
+    drain, so the tails are the devices gated by NBIAS between SN and VSS, or by PBIAS between
+    SP and VDD, in either order.
     """
     devices = subcircuit_devices(paths, "gm_inputs")
     if devices is None:
         raise SimulationError("no gm_inputs subcircuit to probe the tails in")
+    tails = {"n": ("nbias", "sn", "vss"), "p": ("pbias", "sp", "vdd")}
     probes = {"n": [], "p": []}
     for words in devices:
-        terminals = [word.lower() for word in words[1:4]]
+        drain, gate, source = (word.lower() for word in words[1:4])
         model = next((word.lower() for word in words[5:] if "fet_01v8" in word.lower()), None)
         if model is None or "lvt" in model:
             continue
-        side = {("sn", "nbias", "vss"): "n", ("sp", "pbias", "vdd"): "p"}.get(tuple(terminals))
-        if side is None:
-            continue
-        instance = words[0].lower()
-        inner = f".m{model}" if instance.startswith("x") else ""
-        probes[side].append(f"@m.x1.xin.{instance}{inner}[id]")
+        for side, (bias, tail, rail) in tails.items():
+            if gate != bias or {drain, source} != {tail, rail}:
+                continue
+            instance = words[0].lower()
+            inner = f".m{model}" if instance.startswith("x") else ""
+            probes[side].append(f"@m.x1.xin.{instance}{inner}[id]")
     if not probes["n"] or not probes["p"]:
         raise SimulationError("gm_inputs has no N or no P tail device on SN, NBIAS, VSS or SP, PBIAS, VDD")
     return probes
 
 
 def tail_currents(session, probes, code, vdd):
-    """N and P tail currents in uA at VDD/2 common mode."""
+    """N and P tail currents in uA at VDD/2 common mode.
+
+    ngspice gives a finger's drain current with the sign of its own orientation, which an
+    extracted netlist sets finger by finger, so the fingers' magnitudes are added.
+    """
     set_code(session, code, vdd)
     session.command("op")
     currents = {}
@@ -123,8 +129,8 @@ def tail_currents(session, probes, code, vdd):
         total = 0.0
         for index, name in enumerate(names):
             session.command(f"let tail_{side}{index} = {name}")
-            total += float(np.real(session.vector(f"tail_{side}{index}"))[0])
-        currents[side] = abs(total) * 1e6
+            total += abs(float(np.real(session.vector(f"tail_{side}{index}"))[0]))
+        currents[side] = total * 1e6
     return currents
 
 

@@ -3,6 +3,7 @@
     python3 -m gmcell.results RUN_NAME build/signoff doc/results.rst
 """
 
+import csv
 import math
 import re
 import sys
@@ -59,9 +60,6 @@ SECTIONS = [
     ("hurdlefree_gm", "hd3", "Third harmonic at typical",
      "Output current held at VDD/2, 100 mVpp differential at 10 kHz.",
      ["hd3_dbc"]),
-    ("hurdlefree_gm", "offset", "Offset at typical",
-     "Offset of each of 50 mismatch samples at each common mode; the row takes their sigma.",
-     ["vos_mv"]),
     ("gm_inputs", "trim", "gm_inputs drawn alone",
      "The trim bench with gm_inputs extracted and the other blocks as schematics.",
      ["code", "gm_mid_us", "gm_ratio", "tail_n_ua", "tail_p_ua"]),
@@ -130,6 +128,26 @@ def section(root, configuration, bench, title, text, names):
     return lines + table(runs, corners, names, f"{bench}, {configuration}") + [""]
 
 
+def row_section(root, configuration, row, title, text):
+    """A row's judged values as signoff lists them, for rows over samples rather than corners."""
+    path = Path(root) / configuration / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no values of a run")
+    with open(path, newline="") as handle:
+        found = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
+    if not found:
+        raise ResultsError(f"{path}: no value of row {row}")
+    lines = [title, "-" * len(title), "", text, "", f".. list-table:: {row}, {configuration}",
+             "   :header-rows: 1", "", "   * - Where", "     - Value"]
+    for entry in found:
+        try:
+            value = float(entry["value"])
+        except (KeyError, ValueError):
+            raise ResultsError(f"{path}: row {row} has the value {entry.get('value')!r}") from None
+        lines += [f"   * - {entry['where']}", f"     - {value:.4g} {entry.get('unit', '')}".rstrip()]
+    return lines + [""]
+
+
 def write(run, root, target):
     lines = ["Results by corner", "=================", "",
              f"Every figure below was printed by {run}, in which ``signoff run`` ran each "
@@ -141,6 +159,9 @@ def write(run, root, target):
              "run's folders.", ""]
     for entry in SECTIONS:
         lines += section(root, *entry)
+        if entry[1] == "hd3":
+            lines += row_section(root, "hurdlefree_gm", "offset", "Offset at typical",
+                                 "Sigma of the offset of 50 mismatch samples at each common mode.")
     Path(target).write_text("\n".join(lines).rstrip("\n") + "\n")
 
 

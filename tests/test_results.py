@@ -39,3 +39,16 @@ def test_missing_run_or_figure_fails(tmp_path):
     write_run(tmp_path, "ff_hot", "gain_db = 60\n", log="other.log")
     with pytest.raises(results.ResultsError, match="no log"):
         results.section(tmp_path, "hurdlefree_gm", "openloop", "Gain", "text", ["gain_db"])
+
+
+def test_row_values_from_the_run_table(tmp_path):
+    folder = tmp_path / "hurdlefree_gm" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text('row,where,value,unit,netlist\n'
+                                       'offset,"tt vicm=0.3, sigma of 50 samples",3.1205,mV,schematic\n'
+                                       'power,tt,79.6,uW,schematic\n')
+    body = "\n".join(results.row_section(tmp_path, "hurdlefree_gm", "offset", "Offset", "text"))
+    assert "   * - tt vicm=0.3, sigma of 50 samples\n     - 3.12 mV" in body
+    assert "79.6" not in body
+    with pytest.raises(results.ResultsError, match="no value of row noise"):
+        results.row_section(tmp_path, "hurdlefree_gm", "noise", "Noise", "text")
