@@ -41,10 +41,10 @@ let magnitude = mag(transfer)
 let lag = -180/pi*cph(transfer)
 meas ac lag_deg find lag at=1.273e6
 meas ac peak max magnitude
-let slope = deriv(magnitude)
-meas ac peak_hz when slope=0 fall=1
-let peak_mhz = peak_hz/1e6
-echo "peak_mhz = $&peak_mhz"
+* the transfer is near 1 at low frequency, so its -3 dB point is where it falls through 0.7071
+meas ac corner_hz when magnitude=0.7071 fall=1
+let corner_mhz = corner_hz/1e6
+echo "corner_mhz = $&corner_mhz"
 let gain_dc = magnitude[0]
 echo "mirror_dc = $&gain_dc"
 .endc
