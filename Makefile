@@ -55,10 +55,10 @@ plots: layout
 CROSSINGS := sf_cold,fs_cold,ff_hot_low,ss_cold_lowrc,ff_cold_highrc,ss_cold_high
 
 crossings: layout
-	signoff sim benches/crossings/crossings.toml trim follower startup --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings/crossings.toml trim follower startup startup_code63 --corner $(CROSSINGS) --out build/crossings
 
 mismatch: layout
-	signoff sim benches/mismatch/mismatch.toml trim startup --corner tt --samples 30 --out build/mismatch
+	signoff sim benches/mismatch/mismatch.toml trim startup startup_code63 --corner tt --samples 30 --out build/mismatch
 
 # gm_trim moves the code by one step while the low-pass settles
 code-step: layout

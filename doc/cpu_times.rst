@@ -6,8 +6,7 @@ Configurations
 
 CI runs the four configurations side by side on the machine's 8 cores, and ``make signoff``
 prints the CPU and wall time of each from ``/usr/bin/time``. The figures below are from the CI
-run of a2b0ddd on a clean clone with an empty HOME, the first with the whole specification
-built.
+run of f165433 on a clean clone with an empty HOME, the second revision of the cell.
 
 .. list-table:: CPU and wall time of each configuration
    :header-rows: 1
@@ -17,33 +16,55 @@ built.
      - Wall
      - What runs
    * - gm_inputs
+     - 288 s
+     - 200 s
+     - DRC, LVS, extraction, trim at 5 corners, the layout fault
+   * - gm_switch
+     - 379 s
+     - 238 s
+     - DRC, LVS, extraction, trim at 5 corners
+   * - gm_sum
+     - 46 s
+     - 29 s
+     - DRC, LVS, extraction, follower at 5 corners
+   * - hurdlefree_gm
+     - 2494 s
+     - 577 s
+     - every bench at its rows' corners with the core extracted, the two start-up decks
+       side by side, 150 offset samples, the model bench and the co-simulated lpf at 5
+       corners, the register's benches and flow, three planted faults (the spec stage took
+       330 s and the faults 247 s of wall time)
+   * - whole CI run
+     - 3223 s (user 3106 s, system 117 s)
+     - 590 s
+     - pytest, the layout, ``make matching``, the model, the four configurations
+
+On average 5.5 cores were busy. Against the first cut's CI run of a2b0ddd (5200 CPU-s in
+1071 s) the start-up deck now runs as one deck a code, so its two codes run side by side.
+gm_switch fell from 714 to 379 CPU-s on the revised cell, and the cause of that fall was not
+analysed. The first cut's figures follow for comparison.
+
+.. list-table:: CPU and wall time of each configuration, CI run of a2b0ddd
+   :header-rows: 1
+
+   * - Configuration
+     - CPU (user plus system)
+     - Wall
+   * - gm_inputs
      - 505 s
      - 402 s
-     - DRC, LVS, extraction, trim at 5 corners, the layout fault
    * - gm_switch
      - 714 s
      - 423 s
-     - DRC, LVS, extraction, trim at 5 corners
    * - gm_sum
      - 67 s
      - 61 s
-     - DRC, LVS, extraction, follower at 5 corners
    * - hurdlefree_gm
      - 3883 s
      - 1042 s
-     - every bench at its rows' corners with the core extracted, 150 offset samples, the
-       model bench and the co-simulated lpf at 5 corners, the register's benches and flow,
-       three planted faults (the spec stage took 834 s and the faults 207 s of wall time)
    * - whole CI run
-     - 5200 s (user 5128 s, system 72 s)
+     - 5200 s
      - 1071 s
-     - pytest, the layout, the model, the four configurations
-
-On average 4.9 cores were busy. The trim search no longer runs an operating point of its own
-before each .ac, which finds its own, so the configuration gm_switch fell from 1090 CPU-s in
-the 4f0ee47 run to 714 CPU-s with the same figures. The model fault of that run (one VREFP
-replica foot unit missing) was replaced afterwards (see the design failures), and the
-model_gm fault reruns the model bench at 5 corners.
 
 The benches that the whole specification added were timed one at a time by
 ``/usr/bin/time`` around ``signoff sim signoff/hurdlefree_gm.toml BENCH --corner CORNER -j 1``

@@ -8,12 +8,14 @@ runs from 1.62 V to 1.98 V over -40 C to 85 C, takes a 10 uA reference current, 
 5 pF cap_mim_m3_1 integrating capacitor, which places its unity-gain frequency near
 1.27 MHz.
 
-Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs cover the input range. Two constant-gm
-current switches, set by replica references VREFN and VREFP, steer each pair's tail into a
-1:5/4 mirror that feeds the other pair's tail as the first pair cuts off. Gm therefore neither
-doubles where both pairs conduct nor collapses near a rail. A cascoded PMOS current DAC scales
-both tails by the code, and a folded-cascode summing stage gives the single-ended current
-output.
+Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs cover the input range, each device with a
+res_high_po resistor of about 3 kOhm in its source. Two constant-gm current switches, set by
+replica references VREFN and VREFP and degenerated like the pairs, steer each pair's tail into
+a 1:5/4 mirror that feeds the other pair's tail as the first pair cuts off. Gm therefore
+neither doubles where both pairs conduct nor collapses near a rail. A cascoded PMOS current DAC
+scales both tails by the code and switches its unused units off, and a folded-cascode summing
+stage, whose top sources follow the code and whose bottom mirror is degenerated, gives the
+single-ended current output.
 
 Block diagram
 -------------
@@ -103,8 +105,8 @@ The trim procedure (gmcell/trim.py) measures Gm at VDD/2 common mode with OUT he
 and picks the code whose Gm lies nearest 40 uS by a successive-approximation search followed
 by a check of both neighbours, which also covers a non-monotonic carry. A target outside the
 DAC's range is reported as an error with the end code. Trim is made at the part's own
-temperature and supply. After reset gm_trim holds code 32, which gives 46.2 uS at typical
-before trim (extracted core, openloop bench in the CI run of a2b0ddd).
+temperature and supply. After reset gm_trim holds code 32, which gives 44.2 uS at typical
+before trim (extracted core, openloop bench in the CI run of f165433).
 
 A code is loaded by shifting its six bits MSB first into SDI while SEN is high, one bit on
 each rising edge of CLK. SEN is then taken low, and a rising edge of CLK that sees UPD high
@@ -156,9 +158,10 @@ conditions say otherwise. Min and max are taken over the five corners of the spe
 (tt at 1.80 V and 27 C, ss at 1.62 V and -40 C or 85 C, ff at 1.98 V and -40 C or 85 C, with
 the kit's R and C corners), and the tt column is typical. gm_inputs, gm_switch and gm_sum are
 simulated as netlists extracted from their layouts and gm_dac as its schematic with wire
-loads. The run column names what printed each figure: CI is the CI run of commit a2b0ddd,
-curves is ``make curves`` on the same tree (benches/curves, outside CI), and model is the
-model bench in that CI run.
+loads. The run column names what printed each figure: CI is the CI run of commit f165433,
+curves is ``make curves`` on the tree of 3b86ffa, whose cells and benches equal f165433's but
+for the mirror record (benches/curves, outside CI), and model is the model bench in that CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -173,185 +176,186 @@ model bench in that CI run.
      - Run
    * - Gm after trim
      - VDD/2 common mode, OUT at VDD/2
-     - 39.70
-     - 40.06
-     - 40.28
+     - 39.76
+     - 39.85
+     - 40.19
      - uS
      - CI, trim
    * - trimmed code
      -
-     - 13
-     - 22
-     - 29
+     - 15
+     - 24
+     - 33
      -
      - CI, trim
    * - Gm at code 0
      - VDD/2 common mode
-     - 22.78
-     - 25.57
-     - 29.36
+     - 22.52
+     - 25.35
+     - 28.96
      - uS
      - CI, openloop
    * - Gm at code 32 (after reset)
      - VDD/2 common mode
-     - 41.54
-     - 46.24
-     - 54.00
+     - 39.59
+     - 44.22
+     - 51.35
      - uS
      - CI, openloop
    * - Gm at code 63
      - VDD/2 common mode
-     - 57.98
-     - 64.15
-     - 75.62
+     - 53.54
+     - 59.48
+     - 69.59
      - uS
      - CI, openloop
    * - Gm step from one code to the next
      - codes 0 to 63
-     - 0.85
+     - 0.73
      -
-     - 2.78
+     - 2.66
      - %
      - curves, gm_code
    * - Gm over common mode
      - 0.1 V to VDD-0.1 V, trimmed code
-     - 38.00
+     - 34.62
      -
-     - 45.84
+     - 41.78
      - uS
      - CI, trim
    * - Gm ratio, max over min
      - 0.1 V to VDD-0.1 V, trimmed code
      -
-     - 1.053
-     - 1.172
+     - 1.150
+     - 1.181
      -
      - CI, trim
    * - open-loop DC gain
      - VDD/2, worst of codes 0, 32, 63
-     - 63.1
-     - 64.5
+     - 59.0
+     - 61.8
      -
      - dB
      - CI, openloop
    * - output resistance
      - codes 0, 32, 63
-     - 55
-     - 66
-     - 71
+     - 16.9
+     - 25.0 to 48.7
+     - 54.0
      - MOhm
      - CI, openloop
    * - output range with 50 dB gain
      - code 32, input at VDD/2, 50 mV grid, at tt, ss_hot and ff_cold
-     - 0.31 to 1.06 (ss_hot)
-     - 0.25 to 1.25
+     - 0.36 to 0.96 (ss_hot)
+     - 0.35 to 1.20
      -
      - V
      - curves, gain_out
    * - unity-gain frequency
      - follower on 5 pF, code 32
-     - 1.10
-     - 1.37
-     - 1.79
+     - 1.06
+     - 1.31
+     - 1.71
      - MHz
      - CI, follower
    * - phase margin
      - follower on 5 pF, worst of codes 0, 32, 63
-     - 83.2
-     - 84.5
+     - 85.9
+     - 86.5
      -
      - deg
      - CI, follower
    * - excess phase at 1.273 MHz
-     - follower loop gain, codes 0, 32, 63
-     - 2.7
-     - 3.7
-     - 4.6
+     - follower loop gain, codes 0, 32, 63 (tt: code 32)
+     - 1.76
+     - 3.03
+     - 4.94
      - deg
      - CI, follower
    * - f_3dB of the first-order gm-C low-pass
      - INN on OUT, 5 pF, code loaded by gm_trim
-     - 1.118
-     - 1.268
-     - 1.425
+     - 1.109
+     - 1.257
+     - 1.405
      - MHz
      - CI, lpf
    * - input offset, sigma
      - untrimmed, 50 samples, worst of 0.3 V, 0.9 V, 1.5 V
      -
-     - 3.67
+     - 3.12
      -
      - mV
      - CI, offset
    * - supply current into VDD
      - code 32, over the common mode, without IBIAS
      -
-     - 38.0 to 43.5
+     - 28.5 to 34.2
      -
      - uA
      - CI, power
    * - power, IBIAS counted at VDD
      - code 32, worst common mode
      -
-     - 96.2
+     - 79.6
      -
      - uW
      - CI, power
    * - start-up supply current error
      - 10 us supply ramp, codes 32 and 63
      -
-     - 0.0040
-     - 0.031
+     - 0.0062
+     - 0.0066
      - %
      - CI, startup
    * - input capacitance at INP
      - 1 kHz, INN at AC ground, code 32, at tt, VDD/2 and worst common mode
      -
-     - 306
-     - 523
+     - 317
+     - 533
      - fF
      - curves, cin_cm
    * - HD3 of the output current
      - 100 mVpp differential, 10 kHz, code 24
      -
-     - -36.2
+     - -38.05
      -
      - dBc
      - CI, hd3
    * - input noise
      - 100 kHz, follower, code 24
      -
-     - 71.3
+     - 54.3
      -
      - nV/rtHz
      - CI, noise
    * - Gm drift
      - code 32, -40 C to 85 C, against 27 C
      -
-     - -20.0
+     - -13.6
      -
      - %
      - curves, drift_temp
    * - model's Gm against the transistors
      - 0.1 V to VDD-0.1 V, trimmed code
-     - 0.85
-     - 1.26
+     - 1.09
+     - 1.75
      - 1.76
      - %
      - model
 
-The specification's rows hold at every corner (README.md, doc/results.rst). HD3 and noise
-miss their stretch limits of -40 dBc and 60 nV/rtHz. Gm at a fixed code falls with
-temperature because the reference current is fixed, and trim at the part's own temperature
-takes this out. The open-loop gain stays above 50 dB only over part of the output range
-(0.31 V to 1.06 V at ss_hot), so the cell is meant to drive filter nodes that sit near VDD/2.
+The specification's rows hold at every corner (README.md, doc/results.rst). Noise meets its
+stretch limit of 60 nV/rtHz, and HD3 misses its stretch limit of -40 dBc. Gm at a fixed code
+falls with temperature because the reference current is fixed, and trim at the part's own
+temperature takes this out. The open-loop gain stays above 50 dB only over part of the output
+range (0.36 V to 0.96 V at ss_hot), so the cell is meant to drive filter nodes that sit near
+VDD/2.
 
 Typical curves
 --------------
 
 Each plot is drawn by gmcell/plots.py (``make datasheet-plots``) from the run folders of the
-CI run of commit a2b0ddd (Gm against common mode, loop gain, low-pass step) and of ``make
-curves`` on the same tree (the others). The core is extracted in every run, and each PNG's
+CI run of commit f165433 (Gm against common mode, loop gain, low-pass step) and of ``make
+curves`` on the tree of 3b86ffa (the others). The core is extracted in every run, and each PNG's
 metadata names its generator and its input folder.
 
 .. figure:: plots/gm_cm.png
@@ -390,8 +394,9 @@ Layout
 
 gm_inputs, gm_switch and gm_sum are drawn by layout/draw_core.py and pass DRC (the kit's
 KLayout deck and Magic's rules) and LVS (Magic and netgen) in their own configurations.
-gm_dac is not drawn, so the core's area below leaves out the DAC and the bias. The areas
-and the wiring capacitance extracted by Magic come from the CI run of a2b0ddd.
+gm_dac is not drawn, so the core's area below leaves out the DAC and the bias. The areas,
+which include a 1.3 um border to each block's boundary, and the wiring capacitance extracted
+by Magic come from the CI run of f165433, and gm_trim's from that of a2b0ddd.
 
 .. list-table::
    :header-rows: 1
@@ -400,31 +405,33 @@ and the wiring capacitance extracted by Magic come from the CI run of a2b0ddd.
      - Area
      - Wiring capacitance
    * - gm_inputs
-     - 1629 um^2
-     - 245.7 fF
+     - 3296 um^2
+     - 350.8 fF
    * - gm_switch
-     - 3863 um^2
-     - 565.8 fF
+     - 6544 um^2
+     - 684.9 fF
    * - gm_sum
-     - 1869 um^2
-     - 215.2 fF
+     - 3318 um^2
+     - 283.8 fF
    * - gm_trim (stock flow, sky130hd)
      - 3600 um^2 block, 821 um^2 of cells
      -
 
 .. figure:: plots/gm_inputs.png
 
-   gm_inputs: the N pair (A B B A) and the P pair (A B B A A B B A) with dummies, and the
+   gm_inputs: the N pair (A A B B B B A A) and the P pair (A A B B B B A A A A B B B B A A)
+   in two-finger units with dummies, their source resistors interleaved beside them, and the
    tails.
 
 .. figure:: plots/gm_switch.png
 
-   gm_switch: the switches with their replica devices between their halves, the mirrors
-   and the replica tails.
+   gm_switch: the switches at the pairs' finger widths with their replica devices between
+   their halves and their source resistors, the mirrors and the replica tails.
 
 .. figure:: plots/gm_sum.png
 
-   gm_sum: the top sources, cascodes and bottom mirror as matched pairs on the block's axis.
+   gm_sum: the top sources, cascodes and bottom mirror with its resistors as matched pairs on
+   the block's axis.
 
 Model
 -----
@@ -435,14 +442,19 @@ VDD/2, and IBIAS is a 65 kOhm load whose current scales the tails. The tail curr
 I_B0 (32 + code)/56. The switch shares follow logistic functions of the common mode about
 thresholds linear in ln(32 + code), and the mirror factor k returns each steered current to
 the other pair through the switch loop's closed-loop share. Each pair's Gm is the EKV
-relation of one device at half its tail current, with a slope factor that moves with the
-common mode and a roll-off at the far rail. The output current is Gm V_id limited by a tanh
-against the steered current and the top sources' current, and it reaches OUT through one
+relation of one device at half its tail current, degenerated by its source resistance
+(r_n, r_p), with a slope factor that moves with the common mode and a roll-off at the far
+rail. The output current is Gm V_id limited by a tanh against the steered current and the
+top sources' current I_top = top_ratio 2 I_B + top_offset, and it reaches OUT through one
 pole f_p2, with an output conductance that follows the tail current. The inputs carry c_in
 each.
 
-gmcell/fit.py fits the parameters at each corner in the model bench. The figures below are
-the fit at tt on the extracted core (``make model-fit`` on the tree of a2b0ddd).
+gmcell/fit.py fits the parameters at each corner in the model bench from the transistors'
+Gm sweeps at codes 0, 32 and 63, the differential sweeps to 0.4 V at VDD/2 at those codes and
+at VDD-0.2 V at codes 0 and 63, the open-loop gain and the follower's loop gain. The source
+resistances are not fitted: the bench measures the schematic's own resistor at the corner.
+The figures below are the fit at tt on the extracted core (model bench in the CI run of
+f165433).
 
 .. list-table:: Fitted parameters at tt
    :header-rows: 1
@@ -452,37 +464,46 @@ the fit at tt on the extracted core (``make model-fit`` on the tree of a2b0ddd).
      - Parameter
      - Value
    * - i_b0
-     - 2.224 uA
+     - 2.374 uA
      - k
-     - 1.111
+     - 1.315
    * - n_n, dn_n
-     - 1.362, -0.377 /V
+     - 1.330, -0.011 /V
      - n_p, dn_p
-     - 1.912, 0.118 /V
+     - 2.007, -0.011 /V
    * - i_spec_n
-     - 1.389 uA
+     - 1.548 uA
      - i_spec_p
-     - 10.70 uA
+     - 6.511 uA
+   * - r_n
+     - 2953 Ohm
+     - r_p
+     - 2953 Ohm
    * - v_swn, dv_swn
-     - 0.756 V, -0.013 V
+     - 0.758 V, -0.039 V
      - v_swp, dv_swp
-     - 0.460 V, 0.086 V
+     - 0.519 V, 0.059 V
    * - w_n
-     - 60.4 mV
+     - 38.3 mV
      - w_p
-     - 53.1 mV
+     - 44.3 mV
    * - v_hn, v_hp, w_h
-     - -0.303 V, -0.632 V, 0.156 V
-     - i_top
-     - 6.81 uA
+     - -0.108 V, -0.113 V, 18 mV
+     - top_ratio, top_offset
+     - 0.037, 7.54 uA
    * - g_out0, g_out1
-     - 15.46 nS, -0.375 nS
+     - 9.96 nS, 17.4 nS
      - f_p2, c_in
-     - 19.4 MHz, 0.361 pF
+     - 25.4 MHz, 0.351 pF
 
 At the trimmed code the model's Gm stays within 1.76% of the transistors' over the whole
-common-mode range at every corner (model_gm). Its HD3 at 100 mVpp is -35.2 dBc at tt against
--36.2 dBc from the transistors, and its low-pass f_3dB at code 22 is 1.263 MHz against 1.268
-MHz (doc/records.rst). Its large-signal current follows the differential sweeps to 0.4 V
-within 6.2% to 7.3% over the corners (CI run of a2b0ddd), because a tanh describes a pair in
-weak inversion, so slew and distortion at amplitudes beyond 100 mVpp are estimates.
+common-mode range at every corner (model_gm). Its large-signal current follows the
+differential sweeps within 10.9% to 14.0% over the corners (fit_difference_max_pct, CI run of
+f165433). The fitted top_ratio of 0.04 is far below the 0.8 that the summing stage's VBP leg
+sets, because the sweeps at VDD-0.2 V do not fix the top sources' line (see the design
+failures), so slew and distortion at amplitudes beyond 100 mVpp from the model are
+estimates.
+
+On the tree of f165433 (``make records-model``, doc/records.rst) the model's HD3 at 100 mVpp
+is -36.8 dBc at tt against -38.05 dBc from the transistors, and its first-order low-pass at
+code 24 has its f_3dB at 1.241 MHz against 1.257 MHz from the lpf bench.

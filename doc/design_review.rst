@@ -9,7 +9,7 @@ DR28 come from a third review of the built cell and of the plan's second revisio
 column names what covers the finding in the project as it stands, or says that nothing does
 yet.
 The figures in that column for DR1 to DR13 were printed by the CI run of commit a2b0ddd at
-the five corners, and those for DR14 to DR28 by the CI run of commit @CI@, each with
+the five corners, and those for DR14 to DR28 by the CI run of commit f165433, each with
 gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says otherwise.
 
 .. list-table::
@@ -147,14 +147,19 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - the real sources named; the excess phase must be nearly constant over corners and
        codes
      - follower bench figures excess_code0_deg, excess_code32_deg and excess_code63_deg at
-       every corner: @EXCESS@. ``make mirror`` records the mirror's own current transfer
-       (benches/curves/mirror.sp) at tt and ff_cold, code 63: @MIRROR@
+       every corner: from 1.76 deg (ss_cold, code 63) to 4.94 deg (ss_hot, code 0), and 3.03 deg at tt,
+       code 32, so the excess phase still spreads by more than the 1 deg that the low-pass's
+       series resistor needs. ``make mirror`` records the mirror's own current transfer
+       (benches/curves/mirror.sp) at tt and ff_cold, code 63: 1.91 deg of lag at 1.273 MHz at tt and 1.59 deg at ff_cold, no peaking (largest
+       magnitude 1.002) and the -3 dB point at 63 MHz and 77 MHz (extracted gm_sum, tree of
+       f165433)
    * - DR16
      - the noise row was left as out of reach on a wrong bound, after one attempt
      - a stretch row abandoned on a wrong bound
      - degenerated mirror, code-following top sources, three attempts before a row may
        stand as out of reach
-     - noise bench with its contributors at tt, poly resistors included: @NOISE@, so the
+     - noise bench with its contributors at tt, poly resistors included: 54.3 nV/rtHz, with the bottom mirror's devices 42.2% of the output noise power,
+       the N pair 20.2% and the top sources 17.1%, so the
        stretch row is met
    * - DR17
      - gain stays above 50 dB only for OUT from 0.31 V to 1.06 V at ss_hot, so a
@@ -167,7 +172,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - eats the Gm ratio's margin
      - tails, master and sink agree within 2% at every corner
      - trim bench figures tail_n_ua and tail_p_ua at every corner. Not met: the P tail is
-       @TAILS@ above the N tail. The PBIAS sink now runs at I_DAC / 4. Longer NMOS units
+       3% (ss_cold) to 10% (ff_hot) above the N tail. The PBIAS sink now runs at I_DAC / 4. Longer NMOS units
        still move 2% to 3% over the drain voltages that they see, and a cascode on the sink
        has no headroom under PBIAS at ss_cold (see the design failures)
    * - DR19
@@ -176,21 +181,21 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - budget and power
      - budget restated, unused units switched off
      - unused units are switched off at their cascode gates, and the steering and dump
-       switches are gone. gm_mid holds at every corner (@GMMID@), and the power row gives
-       @POWER@ at tt
+       switches are gone. gm_mid holds at every corner (39.76 uS to 40.19 uS), and the power row gives
+       79.6 uW against 96.2 uW before at tt
    * - DR20
      - gm_inputs' pair chains began at a drain, so DP1 had 11.15 fF to SP against DP2's
        4.14 fF
      - systematic offset and Gm skew
      - chains at the shared source in two-finger units, dummies on the body's diffusion
      - ``make matching``, run by CI: every matched pair of nets in the three drawn blocks
-       within 10% or 1 fF (@MATCHING@)
+       within 10% or 1 fF (the closest pair, SP1 and SP2, at 82% of its limit)
    * - DR21
      - metal-2 tracks stacked in the order that nets first appear, so INN's straps crossed
        INP's track
      - systematic input imbalance
      - explicit track order, matched tracks swapped at the axis
-     - ``make matching``: INP and INN @INPINN@
+     - ``make matching``: INP and INN 45.50 fF against 44.39 fF
    * - DR22
      - pins inside the blocks, no common boundary or origin, power only on metal-1 rings
      - no whole cell, no macro
@@ -202,7 +207,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - systematic threshold error
      - the same finger width as the pair
      - drawn at the pairs' finger widths; gm_switch's configuration runs the trim bench on
-       the extracted gm_switch (gm_ratio @SWRATIO@, gap at code 63 at least @GAP@)
+       the extracted gm_switch (gm_ratio at most 1.164, gap at code 63 at least 137.6 mV at ss_cold)
    * - DR24
      - at wake from power-down VREFP floats low and the switch loop can pass a gain of 1
      - hand-over wrong for microseconds after wake
@@ -213,7 +218,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - lpf2_q fails
      - capacitors sized net of the cells, I_u raised
      - not yet built: the second-order low-pass is later work. I_u is about 7% higher
-       than the first cut's, and code 63 gives at least @CODE63@
+       than the first cut's, and code 63 gives at least 53.6 uS at ss_hot
    * - DR26
      - lpf2_flat at 5% had no margin
      - a row that fails by design
@@ -223,13 +228,14 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - the noise budget left 29 nV/rtHz unexplained
      - stretch row planned as met when it is not
      - every contributor budgeted from the noise bench's list
-     - noise bench contributors at tt (@NOISE@); the attempts are in the design failures
+     - noise bench contributors at tt (54.3 nV/rtHz, with the bottom mirror's devices 42.2% of the output noise power,
+       the N pair 20.2% and the top sources 17.1%); the attempts are in the design failures
    * - DR28
      - with the top sources following the code, near the top rail one N device can take
        more than the top-source current, while the model's limit was fitted at VDD/2
      - model records wrong
      - I_top = a I_DAC + b, fitted from the differential sweep at VDD-0.2 V at codes 0 and 63
      - the model bench repeats the differential sweep at VDD-0.2 V at codes 0 and 63 and
-       fits top_ratio and top_offset (model_gm at every corner: @MODELGM@). The fit's tests
+       fits top_ratio and top_offset (model_gm at every corner: 1.09% to 1.76%). The fit's tests
        recover both from a synthetic curve set, and reject a missing or garbled sweep near
        VDD

@@ -451,6 +451,25 @@ rows are listed first.
        which the fit can follow with another share of k and slope factor.
      - Open: model_gm compares Gm only. Records that lean on k (large steps near a
        hand-over) should be read with this in mind.
+   * - model fit (f165433)
+     - The fitted top-source line is top_ratio 0.037 and top_offset 7.54 uA at tt, where the
+       summing stage's VBP leg sets about 0.8 I_DAC + 0.5 uA, and the differential sweeps
+       are followed only within 10.9% to 14.0% (CI run of f165433).
+     - At VDD-0.2 V the transistors' current at 0.4 V reaches 3.15 uA at code 0 and 6.7 uA to
+       7.0 uA at code 63 (fit_differences.csv of the tt run). The fit places its nearly flat
+       top line at 7.6 uA to 7.8 uA, above both, so its limit there is the steered current,
+       and the sweeps do not fix the line. Which current binds in the transistors was not
+       analysed.
+     - Open. model_gm, which compares Gm only, is met at every corner (1.09% to 1.76%).
+   * - trim bench (97ede82)
+     - tail_n_ua and tail_p_ua read 1.117 uA and 1.197 uA at tt in the CI run, half of the
+       2.23 uA and 2.39 uA of the schematic.
+     - Magic names either end of each extracted finger as its drain, and the probe took only
+       the fingers whose drain was the tail. A trial that signed each finger by its order
+       read 0, since ngspice gives each finger's current with the same sign whatever the order.
+     - The probe takes every finger gated by the bias between the tail and the rail, in
+       either order, and adds their magnitudes: 2.234 uA and 2.394 uA at tt, extracted
+       (9643280).
    * - gm_inputs, gm_switch, gm_sum drawing
      - Two series pieces of a resistor simulated 7% high.
      - The kit's res_high_po model adds its contact resistance (about 590 Ohm) to each

@@ -5,6 +5,51 @@ These runs are too long for CI and were made once, by the make targets named bel
 crossings and the mismatch run simulated the schematic, and the later records the core
 extracted from its layout. Each section names the tree that it ran on.
 
+Second revision
+---------------
+
+The records below ran on the tree of f165433 (the curves on that of 3b86ffa, whose cells and
+benches equal f165433's but for the mirror record), with gm_inputs, gm_switch and gm_sum
+extracted and gm_dac as its schematic. The sections after this one ran on the first cut and
+were not run again, except where this section says so: the mismatch of the hand-over and
+the code step were not rerun on the second revision.
+
+.. list-table:: Records of the second revision
+   :header-rows: 1
+
+   * - Record
+     - Command
+     - Figures
+   * - crossings
+     - ``make crossings`` (trim, follower and both start-up decks at sf_cold, fs_cold,
+       ff_hot_low, ss_cold_lowrc, ff_cold_highrc and ss_cold_high)
+     - every row met at all six: gm_mid 39.78 uS to 40.28 uS, gm_ratio at most 1.192
+       (ff_cold_highrc), smallest switch gap 138.4 mV (sf_cold, code 63), phase margin at
+       least 85.97 deg (ff_hot_low), start-up error at most 0.0091% (code 32) and 0.0048%
+       (code 63)
+   * - bottom mirror's transfer
+     - ``make mirror`` (benches/curves/mirror.sp, code 63, OUT held at VDD/2)
+     - lag at 1.273 MHz 1.91 deg at tt and 1.59 deg at ff_cold, largest magnitude 1.002 (no
+       peaking), -3 dB at 63 MHz and 77 MHz. The first cut's mirror peaked to 1.30 near
+       32 MHz (design review DR15)
+   * - model HD3 against amplitude
+     - ``make records-model`` (records-hd3), tt, code 24
+     - HD3 -64.4, -48.6, -36.8, -30.3 and -25.8 dBc at 20, 50, 100, 150 and 200 mVpp, against
+       -38.05 dBc from the hd3 bench at 100 mVpp (CI run of f165433)
+   * - model code map
+     - ``make records-model`` (records-map), tt
+     - Gm at VDD/2 25.69 uS at code 0 and 58.83 uS at code 63 (transistors 25.35 uS and
+       59.48 uS), Gm ratio 1.147 at code 24 (transistors 1.150) and at most 1.201 (code 63)
+   * - model low-pass
+     - ``make records-model`` (records-lowpass), tt
+     - f_3dB 0.786 MHz at code 0, 1.852 MHz at code 63, 1.241 MHz at code 24 (lpf bench
+       1.257 MHz)
+   * - datasheet curves
+     - ``make curves``
+     - first code step at most 2.66% of Gm (ff_cold), output range with 50 dB gain 0.35 V to
+       1.20 V at tt and 0.36 V to 0.96 V at ss_hot, Cin 317 fF at VDD/2 and 533 fF at most,
+       Gm drift -13.6% from -40 C to 85 C at code 32
+
 Crossings
 ---------
 

@@ -1,7 +1,7 @@
 Results by corner
 =================
 
-Every figure below was printed by the CI run of commit 97ede82 on a clean clone with an empty HOME, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
+Every figure below was printed by the CI run of commit f165433 on a clean clone with an empty HOME, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
 
 Trim and common-mode sweep
 --------------------------
@@ -102,17 +102,17 @@ The trim bench searches the code at VDD/2 at each corner's own temperature, then
      - 143.2
      - 129
    * - tail_n_ua
-     - 1.117
-     - 1.016
-     - 1.259
-     - 0.961
-     - 1.194
+     - 2.234
+     - 2.032
+     - 2.519
+     - 1.922
+     - 2.388
    * - tail_p_ua
-     - 1.197
-     - 1.045
-     - 1.337
-     - 1.041
-     - 1.312
+     - 2.393
+     - 2.09
+     - 2.674
+     - 2.082
+     - 2.625
    * - idd_max_ua
      - 30.48
      - 27.7
@@ -461,17 +461,17 @@ The trim bench with gm_inputs extracted and the other blocks as schematics.
      - 1.123
      - 1.159
    * - tail_n_ua
-     - 1.117
-     - 0.9978
-     - 1.24
-     - 0.961
-     - 1.194
+     - 2.234
+     - 1.996
+     - 2.481
+     - 1.922
+     - 2.388
    * - tail_p_ua
-     - 1.197
-     - 1.027
-     - 1.317
-     - 1.041
-     - 1.312
+     - 2.393
+     - 2.054
+     - 2.634
+     - 2.082
+     - 2.625
 
 gm_switch drawn alone
 ---------------------

@@ -119,8 +119,9 @@ def tail_probes(paths):
 def tail_currents(session, probes, code, vdd):
     """N and P tail currents in uA at VDD/2 common mode.
 
-    ngspice gives a finger's drain current with the sign of its own orientation, which an
-    extracted netlist sets finger by finger, so the fingers' magnitudes are added.
+    An extracted netlist sets each finger's drain and source in either order, and a sign
+    taken from that order cancelled the fingers in a trial, so the fingers' magnitudes are
+    added.
     """
     set_code(session, code, vdd)
     session.command("op")
