@@ -444,13 +444,13 @@ rows are listed first.
        with g_out0 + g_out1 I_B/i_b0 positive over the code range, which it checks.
      - g_out0 takes either sign. The fault then gives a value at every corner and fails at
        tt (7.5%) and ff_cold (10.1%), with the blocks extracted.
-   * - model fit
-     - At tt, ss_hot and ff_cold the fitted k (0.03 to 0.14) and n_n (2.2 to 5.5) are not
-       physical, though model_gm is met (2.9% to 3.3%).
+   * - model fit (8cb7294)
+     - On the schematic at tt, ss_hot and ff_cold the fitted k (0.03 to 0.14) and n_n (2.2 to
+       5.5) were not physical, though model_gm was met (2.9% to 3.3%).
      - With degenerated pairs and k = 5/4 the hand-over changes Gm by only a few percent,
        which the fit can follow with another share of k and slope factor.
-     - Open: model_gm compares Gm only. Records that lean on k (large steps near a
-       hand-over) should be read with this in mind.
+     - Open. On the extracted core (CI run of f165433) the fit gives k = 1.32 at four
+       corners and 1.66 at ff_hot, but nothing holds it there. model_gm compares Gm only.
    * - model fit (f165433)
      - The fitted top-source line is top_ratio 0.037 and top_offset 7.54 uA at tt, where the
        summing stage's VBP leg sets about 0.8 I_DAC + 0.5 uA, and the differential sweeps
