@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gmcell import cosim, measure, trim
-from gmcell.ngspice import Session, SimulationError
+from gmcell.ngspice import Session, SimulationError, netlist_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "hurdlefree_gm"
@@ -67,15 +67,9 @@ def subcircuit_devices(paths, name):
             text = Path(path).read_text()
         except OSError as error:
             raise SystemExit(f"bench: cannot read {path} ({error})")
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
         inside = False
         devices = []
-        for line in lines:
+        for line in netlist_lines(text):
             words = line.split()
             if not words:
                 continue

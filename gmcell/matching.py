@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from gmcell.ngspice import netlist_lines
+
 PAIRS = {
     "gm_inputs": [("INP", "INN"), ("DP1", "DP2"), ("DN1", "DN2"), ("SN1", "SN2"), ("SP1", "SP2")],
     "gm_switch": [("SWN1", "SWN2"), ("SWP1", "SWP2")],
@@ -35,12 +37,7 @@ def wiring(path, cell):
     path = Path(path)
     if not path.is_file():
         raise MatchingError(f"{path}: no extracted netlist")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = netlist_lines(path.read_text())
 
     totals = {}
     inside = found = False

@@ -86,11 +86,10 @@ RESISTOR_PROBE = 0.01
 def source_resistors(path=ROOT / "cells" / "gm_inputs.spice"):
     """Model name and parameters of each pair's first source resistor."""
     found = {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() in SOURCE_RESISTORS.values():
-            side = next(key for key, name in SOURCE_RESISTORS.items() if name == fields[0].lower())
-            found[side] = (fields[4], [field for field in fields[5:] if "=" in field])
+    for fields in bench.subcircuit_devices([path], "gm_inputs") or []:
+        for side, name in SOURCE_RESISTORS.items():
+            if fields[0].lower() == name:
+                found[side] = (fields[4], [field for field in fields[5:] if "=" in field])
     missing = set(SOURCE_RESISTORS) - set(found)
     if missing:
         raise BenchError(f"{path}: no source resistor {', '.join(SOURCE_RESISTORS[side] for side in sorted(missing))}")

@@ -39,6 +39,17 @@ FAILURE_MARKS = (
 )
 
 
+def netlist_lines(text):
+    """The lines of a SPICE netlist with each continuation line (+) joined to the one before."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def _library_path():
     for candidate in (os.environ.get("NGSPICE_LIBRARY"), ctypes.util.find_library("ngspice"),
                       "/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0"):
