@@ -13,7 +13,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 BITS = 6
 FIXED_UNITS = 32
-REFERENCE_UNITS = 12
+REFERENCE_UNITS = 11
 MASTER_UNITS = 8
 PBIAS_SINK_UNITS = 2
 PBIAS_UNITS = 4
@@ -21,10 +21,11 @@ PBIAS_UNITS = 4
 # summing-stage bias: every leg follows the code through NBIAS, the VBP leg has an IBIAS floor
 SUM_BIAS = """\
 * summing-stage bias begin
-* vbp leg, a quarter of a top source at 0.2 I_DAC + 0.125 uA, so a top source carries 0.8 I_DAC + 0.5 uA
-* copy of the tail master, 2 units of 4/5 its unit width
-XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbp leg, a quarter of a top source at 0.25 I_DAC + 0.125 uA, so a top source carries 1.0 I_DAC + 0.5 uA
+* and the n pair can always pass the clamped (1 + 1.25 k) I_B near VDD
+* copy of the tail master, 2 units
+XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * floor, four IBIAS units of a quarter width and four times the length in series
 XSB1 sb_p1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB2 sb_p2 IBIAS sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,7 +120,7 @@ def main():
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
-    emit(f"* {REFERENCE_UNITS} units set I_u near 83 nA, which puts 40 uS near code 23 at tt with the degenerated pairs")
+    emit(f"* {REFERENCE_UNITS} units set I_u near 91 nA, which puts 40 uS near code 25 at tt with the 6.4 kOhm pairs")
     emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
