@@ -1,4 +1,4 @@
-.subckt gm_switch VDD VSS NBIAS PBIAS SN SP
+.subckt gm_switch VDD VSS NBIAS PBIAS SN SP PD PDB
 
 * n switch, two n pair devices so it carries the whole tail at the pair's density
 XSN1 PMIRROR VREFN SWN1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -101,5 +101,11 @@ XRPT4 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.5
 XRPT5 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT6 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPT7 PFOOT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down: the references start from their safe sides, so neither switch conducts while the tails wake
+* L = 0.5 keeps the off leakage in pA where a minimum-length device leaks tens of nA at ff_hot
+XPDP VREFP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN VREFN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDF NFOOT PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends gm_switch

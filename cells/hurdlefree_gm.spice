@@ -1,7 +1,7 @@
 .subckt hurdlefree_gm VDD VSS INP INN OUT IBIAS D0 D1 D2 D3 D4 D5
 xdac VDD VSS IBIAS D0 D1 D2 D3 D4 D5 NBIAS PBIAS VBP VBPC VBNC gm_dac
 xin VDD VSS INP INN NBIAS PBIAS SN SP DN1 DN2 DP1 DP2 gm_inputs
-xsw VDD VSS NBIAS PBIAS SN SP gm_switch
+xsw VDD VSS NBIAS PBIAS SN SP VSS VDD gm_switch
 xsum VDD VSS DN1 DN2 DP1 DP2 VBP VBPC VBNC OUT gm_sum
 
 * wire load
