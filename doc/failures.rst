@@ -475,3 +475,88 @@ rows are listed first.
      - The kit's res_high_po model adds its contact resistance (about 590 Ohm) to each
        instance.
      - Every resistor is one poly bar of the schematic's length.
+
+Third revision
+--------------
+
+Each failure met while the switch loop was clamped, the mirrors raised to k near 2 and the
+source resistors lengthened. Unless a row says otherwise, the figures come from ``signoff sim
+signoff/hurdlefree_gm.toml BENCH --corner CORNER --schematic`` on copies of the tree of
+b842b07 in which only the resistors' length (L, res_high_po_0p35), the number of output units
+of both mirrors (k in quarters) and the DAC's reference units were changed as the row says.
+The trim search finds each copy's code, so the reference units move only the trimmed code.
+The hd3 deck runs at code 24 whatever the trim finds. The Gm ratio is the trim bench's
+gm_ratio, worst of tt, ss_cold, ss_hot, ff_cold and ff_hot unless a corner is named. The attempts
+on the Gm ratio's 1.10 target and on HD3 are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - hd3 and Gm ratio, attempt 1 (L 7.5, 8.4 kOhm)
+     - At k = 9/4 HD3 reached -42.4 dBc at tt (code 24, the trimmed code 23), but the Gm
+       ratio was 1.233 at ss_hot, 1.179 at ff_hot and 1.138 at tt. At k = 5/2 HD3 was
+       -42.4 dBc and the ratio 1.233 (ss_hot), 1.164 (ff_hot), 1.156 (ff_cold). At k = 2
+       the rails were 8.8% below mid-supply at tt. At L 9.3 (10.2 kOhm) and k = 5/2 the
+       ratio was 1.176 at tt.
+     - The rails' Gm spreads over the corners whatever k is: at k = 9/4 the top rail, where
+       the N pair carries (1 + k) I_B alone, was 15.1% below mid-supply at ss_hot and 5.9%
+       above it at ff_cold. At ss_hot and 85 C the N pair (W 6 / L 3, lvt) runs in moderate
+       inversion at about 5 uA a device (V_DSAT 0.17 V, gm/I near 11.5 /V), so with its
+       resistor its Gm grows only as about I^0.45 there, while at ff_cold it is near weak
+       inversion. Raising k from 9/4 to 5/2 moved the ss_hot top rail by 1%.
+     - Not kept: the resistance is lowered in attempt 3.
+   * - Gm ratio, attempt 2 (L 7.5, k = 9/4, N pair W 12)
+     - With the N pair, both N switch halves and the VREFN replica at W 12 / L 3, the
+       ratio was 1.283 at ff_hot, 1.234 at ss_hot and 1.211 at ff_cold, with the top rail
+       17% above mid-supply at ff_cold and 3.8% below it at ss_hot.
+     - A wider N pair lifts the top rail at every corner but leaves its spread over the
+       corners (about 21%) as it was.
+     - Not kept.
+   * - hd3 and Gm ratio, attempt 3 (L 5.5, 6.4 kOhm, k = 2)
+     - Gm ratio 1.188 at ss_hot, 1.146 at ff_hot, 1.127 at ff_cold, 1.106 at tt and 1.092
+       at ss_cold. The top rail is 11.0% below mid-supply at ss_hot and 9.4% above it at
+       ff_cold. HD3 -40.6 dBc at tt (code 24 with 11 reference units, where the trim finds
+       code 25), against -41.2 dBc at L 6.5 (7.4 kOhm), which gave a ratio of 1.216 at
+       ss_hot. k = 9/4 at L 5.5 gave 1.186 at ss_hot and 1.162 at ff_cold.
+     - With a Gm that grows as I^a and a linear hand-over, where one pair keeps (1 - s) I_B
+       while the other gets (1 + k s) I_B, Gm at the half-steered point exceeds the plateau
+       whatever k is. The lowest max/min over the hand-over alone is 1.117 at a = 0.6 (at k
+       near 2.15) and 1.097 at a = 0.65, so the 1.10 target needs less degeneration than
+       HD3 needs, before the rails' spread over the corners is counted.
+     - Kept: L 5.5, k = 2 on both mirrors, 11 reference units. HD3 meets the stretch row but
+       misses the -41 dBc target by 0.4 dB, and the 1.10 Gm ratio target and the rails'
+       5% target are missed at ss_hot, ff_hot and ff_cold. The locked gm_ratio row (at most
+       1.4) is met at every corner.
+   * - gm_switch clamp, output only
+     - A clamp on each mirror output alone, a tail copy in series with a saturated mirror,
+       would pass the mirrored current only while the clamp's source stays near the rail.
+     - In weak inversion two stacked devices pass about I_1 I_2 / (I_1 + I_2), so a clamp
+       sized at 1.1 k I_B under a mirror that wants k I_B halves the mirror's ratio. A
+       clamp large enough to leave the mirror saturated bounds nothing (about 50 times k
+       I_B at 100 mV of V_DS).
+     - A clamp unit is stacked under every mirror unit, input leg and output leg alike, so
+       both stacks sit at one middle voltage and the ratio stays k. The input leg's clamps
+       bound the switch's current (5/4 of the N tail in the NMOS mirror, 9/8 of the P tail
+       in the PMOS mirror), and the output's bound is k times that.
+   * - gm_switch without clamps (k = 2, L 5.5)
+     - loop_recovery missed at ff_cold, code 32, input at VDD-0.1 V: the supply current
+       rose from 32.6 uA to 52.5 uA after the 30 uA pull out of SN and stayed there
+       (61.1%). At code 63 and VDD-0.1 V the operating point itself was latched before any
+       pull at ff_cold (66.2 uA against 46.7 uA with the clamps) and at ss_cold (48.9 uA
+       against 39.6 uA).
+       At k = 9/4 and L 7.5 the same copy latched after the pull at ff_hot, code 63
+       (32.0%), and nine of its ten cases at VDD-0.1 V started latched.
+     - The switch loop's gain is k_P k_N = 4 once SN has fallen below VREFN - V_GS with the P
+       switch on, and nothing bounds the mirrored current.
+     - The clamps. With them loop_recovery is at most 0.0022% at every corner (ss_hot, code
+       32, VDD-0.1 V), and the slip is kept as a planted fault.
+   * - lpf bench, lag
+     - The first lag figure read 7.11 deg at tt against about 2.3 deg for the cell.
+     - It was taken against the sources behind the bench's 1 kOhm and 10 pF, whose pole at
+       15.9 MHz adds 4.6 deg at 1.273 MHz.
+     - The lag is taken against the voltage across INP and INN: 2.31 deg at tt.

@@ -17,6 +17,7 @@ CM_STEP = 0.01
 RESET_CODE = 32
 LPF_STEP_AT = 3e-6
 LPF_TIMEOUT = 540
+F_UNITY = 1.273e6
 
 
 class Environment:
@@ -182,6 +183,21 @@ def gm_at_mid(session, code, vdd):
     return float(current.real) * 1e6
 
 
+def gm_lag(session, code, vdd, frequency=F_UNITY):
+    """Lag in degrees of the output current behind the voltage across INP and INN at frequency,
+    OUT held at VDD/2. The pins' own voltage is the reference, so the bench's 1 kOhm and
+    10 pF source (4.6 deg at 1.273 MHz) is not counted."""
+    set_code(session, code, vdd)
+    transfers = []
+    for point in (1e3, frequency):
+        session.command(f"ac lin 1 {point} {point}")
+        difference = complex(session.vector("inp")[0]) - complex(session.vector("inn")[0])
+        if difference == 0:
+            raise measure.MeasurementError("no voltage across the inputs in the .ac")
+        transfers.append(complex(session.vector("vout#branch")[0]) / difference)
+    return measure.lag_deg(*transfers)
+
+
 def switch_gap(session, code, vdd):
     """VREFP - VREFN at VDD/2 common mode."""
     set_code(session, code, vdd)
@@ -295,16 +311,17 @@ def code_at(time, pins, instant, vdd):
     return cosim.code_from_pins(pins[:, index], vdd)
 
 
-def trimmed_code(env):
+def trimmed_code(env, lag=False):
     search = Session(env.lines("trim search", held_output_circuit()), env.folder / "ngspice_trim.log")
     code, gm_mid = run_trim(search, env.vdd)
+    lag_deg = gm_lag(search, code, env.vdd) if lag else None
     search.save_log()
-    return code, gm_mid
+    return (code, gm_mid, lag_deg) if lag else (code, gm_mid)
 
 
 def lpf_bench():
     env = Environment()
-    code, gm_mid = trimmed_code(env)
+    code, gm_mid, lag = trimmed_code(env, lag=True)
 
     # the register loads the code serially after its reset, the DAC and OUT settle, then the step
     load = cosim.SerialLoad(code)
@@ -323,6 +340,7 @@ def lpf_bench():
     figure("code", code)
     figure("loaded_code", loaded)
     figure("gm_mid_us", gm_mid)
+    figure("lag_deg", lag)
     figure("f3db_mhz", f3db * 1e-6)
 
 

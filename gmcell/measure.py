@@ -1,5 +1,6 @@
 """Measurements taken from simulation results. Each raises MeasurementError rather than guess."""
 
+import cmath
 import math
 
 import numpy as np
@@ -259,3 +260,23 @@ def noise_groups(shares):
         groups[key] = (total + share, flickering + share * flicker)
     ranked = [(key, total, flickering / total if total > 0 else 0.0) for key, (total, flickering) in groups.items()]
     return sorted(ranked, key=lambda item: -item[1])
+
+
+def lag_deg(reference, value):
+    """Phase lag in degrees of value behind reference, two complex samples of one transfer.
+
+    The lag of a transconductor is taken against its own low-frequency response, so a
+    response whose sign differs from the reference's reads as a failure, not as 180 degrees.
+    """
+    try:
+        reference, value = complex(reference), complex(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"lag: not complex numbers ({error})") from None
+    if not all(math.isfinite(part) for part in (reference.real, reference.imag, value.real, value.imag)):
+        raise MeasurementError("lag: a sample is not finite")
+    if reference == 0 or value == 0:
+        raise MeasurementError("lag: a sample is zero")
+    lag = math.degrees(cmath.phase(reference / value))
+    if not -90 < lag < 90:
+        raise MeasurementError(f"lag of {lag:.1f} deg: the response has turned over or changed sign")
+    return lag

@@ -236,3 +236,19 @@ def test_noise_groups_sum_fingers_both_orders():
 def test_noise_groups_bad_input(shares):
     with pytest.raises(MeasurementError):
         measure.noise_groups(shares)
+
+
+def test_lag_of_a_pole_both_signs():
+    reference = 40e-6 + 0j
+    for pole, expected in ((20e6, math.degrees(math.atan(1.273e6 / 20e6))), (10e6, 7.255)):
+        value = reference / (1 + 1j * 1.273e6 / pole)
+        assert measure.lag_deg(reference, value) == pytest.approx(expected, abs=0.01)
+    assert measure.lag_deg(reference, reference * (1 + 0.05j)) == pytest.approx(-2.862, abs=0.01)
+    assert measure.lag_deg(-reference, -reference / (1 + 0.05j)) == pytest.approx(2.862, abs=0.01)
+
+
+@pytest.mark.parametrize("reference, value", [(40e-6, -40e-6), (40e-6, 0.0), (0.0, 1e-6),
+                                              (float("nan"), 1e-6), ("garbled", 1e-6), (None, 1e-6)])
+def test_lag_bad_input(reference, value):
+    with pytest.raises(MeasurementError):
+        measure.lag_deg(reference, value)
