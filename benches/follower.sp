@@ -25,7 +25,9 @@ rd5 d5s d5 10k
 vinp inps 0 dc {vdd/2}
 rinp inps inp 1k
 cinp inp 0 10p
-x1 vdd 0 inp back out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
+vpd pds 0 dc 0
+rpd pds pd 10k
+x1 vdd 0 inp back out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * break at INN: the loop stays closed at DC

@@ -34,7 +34,9 @@ cinp inp 0 10p
 rinn cm inn 1k
 cinn inn 0 10p
 vout out 0 dc {vdd/2}
-x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
+vpd pds 0 dc 0
+rpd pds pd 10k
+x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 
 * 10 us pulses with 100 ns edges: the pull out of SN first, the push into SP once the pull is over
 ipull x1.sn 0 dc 0 pulse(0 30u 20u 100n 100n 10u 1)

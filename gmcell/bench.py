@@ -135,6 +135,8 @@ def _common_sources(code_sources=True):
         "ibias 0 ib 10u",
         "rib ib 0 10meg",
         "cib ib 0 1p",
+        "vpd pds 0 dc 0",
+        "rpd pds pd 10k",
     ]
     if code_sources:
         for bit in range(trim.BITS):
@@ -153,7 +155,7 @@ def held_output_circuit():
         "rinn inns inn 1k",
         "cinn inn 0 10p",
         "vout out 0 dc {vdd/2}",
-        "x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm",
+        "x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm",
     ]
 
 
@@ -163,7 +165,7 @@ def lowpass_circuit(step_mv=20.0, step_at=1e-6, code_sources=True):
         f"vinp inps 0 pwl(0 {{vdd/2}} {step_at} {{vdd/2}} {step_at + 1e-9} {{vdd/2+{step_mv * 1e-3}}})",
         "rinp inps inp 1k",
         "cinp inp 0 10p",
-        "x1 vdd 0 inp out out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm",
+        "x1 vdd 0 inp out out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm",
         "xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85",
     ]
 

@@ -30,7 +30,9 @@ vinn inns cm dc 0 ac 0.5 180
 rinn inns inn 1k
 cinn inn 0 10p
 vout out 0 dc {vdd/2}
-x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
+vpd pds 0 dc 0
+rpd pds pd 10k
+x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 
 .control
 let vsup = @vdd[dc]

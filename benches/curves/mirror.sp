@@ -23,7 +23,9 @@ cinp inp 0 10p
 rinn cm inn 1k
 cinn inn 0 10p
 vout out 0 dc {vdd/2}
-x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 hurdlefree_gm
+vpd pds 0 dc 0
+rpd pds pd 10k
+x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 
 * test currents into the p pair's drains; the one into DP1 passes the mirror, the one into DP2 does not
 iside 0 x1.dp1 dc 0 ac 0
