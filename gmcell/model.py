@@ -43,7 +43,7 @@ PARAMETERS = {
     "c_in": (0.3e-12, "F", "capacitance of each input to VSS"),
     "i_ref": (10e-6, "A", "IBIAS current at which the tails carry i_b0"),
     "r_ibias": (65e3, "Ohm", "load that IBIAS presents to VSS"),
-    "v_logic": (0.02, "V", "width of the code pins' logic threshold at VDD/2"),
+    "v_logic": (0.02, "V", "width of the logic threshold of the code pins and PD at VDD/2"),
 }
 
 
@@ -182,6 +182,11 @@ def output_conductance(p, code, ratio=1.0):
 def code_from_pins(p, levels, vdd):
     """Code from the pin voltages D0..D5, read smoothly against VDD/2."""
     return sum((1 << bit) * logistic((level - vdd / 2) / p["v_logic"]) for bit, level in enumerate(levels))
+
+
+def awake(p, v_pd, vdd):
+    """1 while PD is low and 0 while it is high, read smoothly against VDD/2; it scales Gm and the output conductance."""
+    return 1.0 - logistic((np.asarray(v_pd, dtype=float) - vdd / 2) / p["v_logic"])
 
 
 def ibias_ratio(p, v_ibias):

@@ -4,9 +4,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
-    inout VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5;
-    electrical VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5;
+module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5, PD);
+    inout VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5, PD;
+    electrical VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5, PD;
     electrical pole;
 
     // tails and switches
@@ -50,7 +50,7 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
     localparam real loop_floor = 0.01;
     localparam real top_sharpness = 6.0;
 
-    real vdd, vcm, vid, ut, ratio, code, level, i_b;
+    real vdd, vcm, vid, ut, ratio, code, level, i_b, awake;
     real v_sw_n, v_sw_p, s_n, s_p, loop, denominator, total_n, total_p, i_n, i_p;
     real slope_n, slope_p, h_n, h_p, gm_n, gm_p, gm;
     real steered, i_top, source, sink, limit, core;
@@ -98,6 +98,7 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
              + 8.0 * logistic((V(D3, VSS) - 0.5 * vdd) / v_logic)
              + 16.0 * logistic((V(D4, VSS) - 0.5 * vdd) / v_logic)
              + 32.0 * logistic((V(D5, VSS) - 0.5 * vdd) / v_logic);
+        awake = 1.0 - logistic((V(PD, VSS) - 0.5 * vdd) / v_logic);
         level = ln((32.0 + code) / 56.0);
         i_b = i_b0 * ratio * (32.0 + code) / 56.0;
 
@@ -133,12 +134,13 @@ module hurdlefree_gm(VDD, VSS, INP, INN, OUT, IBIAS, D0, D1, D2, D3, D4, D5);
             limit = source;
         else
             limit = sink;
-        core = limit * tanh(gm * vid / limit);
+        // power-down opens the output
+        core = awake * limit * tanh(gm * vid / limit);
 
         // non-dominant pole, then the output with its resistance about VDD/2
         I(pole, VSS) <+ g_pole * V(pole, VSS) - core;
         I(pole, VSS) <+ ddt(g_pole / (2.0 * `M_PI * f_p2) * V(pole, VSS));
         I(OUT, VSS) <+ -g_pole * V(pole, VSS);
-        I(OUT, VSS) <+ (g_out0 + g_out1 * i_b / i_b0) * (V(OUT, VSS) - 0.5 * vdd);
+        I(OUT, VSS) <+ awake * (g_out0 + g_out1 * i_b / i_b0) * (V(OUT, VSS) - 0.5 * vdd);
     end
 endmodule

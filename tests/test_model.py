@@ -160,6 +160,34 @@ def test_compiled_large_signal_and_output_conductance_match(library):
     assert conductance == pytest.approx(model.output_conductance(p, code, ratio), rel=1e-4)
 
 
+def test_compiled_power_down_opens_the_output(library):
+    p = truth()
+    vdd, temperature, code = 1.8, 27.0, 40
+    ratio = model.bench_ratio(p)
+    session = library.session("model power-down", model_bench.model_circuit(p, model_bench.held_circuit()),
+                              temperature, vdd, options="reltol=1e-6")
+    bench.set_code(session, code, vdd)
+    vid, awake_current = model_bench.difference_sweep(session)
+    expected = model.output_current(p, vdd / 2 + vid / 2, vdd / 2 - vid / 2, vdd, code, temperature, ratio)
+    np.testing.assert_allclose(awake_current, expected, rtol=1e-4, atol=1e-12)
+    assert model_bench.output_conductance(session) == pytest.approx(model.output_conductance(p, code, ratio), rel=1e-4)
+
+    session.command(f"alter vpd dc={vdd}")
+    _, asleep_current = model_bench.difference_sweep(session)
+    np.testing.assert_allclose(asleep_current, 0.0, atol=1e-15)
+    session.command("alter @vdm[acmag]=0")
+    session.command("alter @vout[acmag]=1")
+    session.command("ac lin 1 1 1")
+    assert abs(complex(session.vector("vout#branch")[0])) < 1e-18
+
+
+def test_power_down_reads_against_half_the_supply():
+    p = truth()
+    assert model.awake(p, 0.0, 1.8) == pytest.approx(1.0, abs=1e-9)
+    assert model.awake(p, 1.8, 1.8) == pytest.approx(0.0, abs=1e-9)
+    assert model.awake(p, 0.9, 1.8) == pytest.approx(0.5)
+
+
 def test_compiled_pole(library):
     p = truth()
     body = [line for line in model_bench.held_circuit()
