@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step
+.PHONY: all lpf test pytest signoff layout plots crossings mismatch code-step powerdown-records
 
 all: lpf
 
@@ -101,3 +101,10 @@ records-model: records-hd3 records-map records-lowpass
 
 records-hd3 records-map records-lowpass: records-%: model $(MODEL_RUN)/params.json
 	$(PYTHON) -m gmcell.records $* $(MODEL_RUN) build/records
+
+# charge into OUT at wake at every corner, and the low-pass's droop in power-down at ff_hot
+.PHONY: powerdown-records
+
+powerdown-records: layout
+	signoff sim benches/powerdown/records.toml wake_charge --out build/powerdown_charge
+	signoff sim benches/powerdown/records.toml droop --corner ff_hot --out build/powerdown_droop

@@ -149,6 +149,38 @@ def f3db_from_step(time, value, step_time):
     return 1.0 / (2 * math.pi * tau)
 
 
+def settling_time(time, value, start, band, tail):
+    """Time after start from which value stays within band of its final value, the mean of the last tail seconds.
+
+    A record still outside the band at its last point gives its whole length after start, which is only
+    a lower bound.
+    """
+    time = _array(time, "time", minimum=4)
+    value = _array(value, "value", minimum=4)
+    if time.shape != value.shape:
+        raise MeasurementError("time and value differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if not time[0] <= start < time[-1] - tail:
+        raise MeasurementError("the record does not run a whole tail past the start")
+    if not band > 0:
+        raise MeasurementError(f"band of {band} is not positive")
+    final = float(np.mean(value[time >= time[-1] - tail]))
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - final) > band))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last == time.size - 1:
+        return float(time[-1] - start), final
+
+    # the crossing back into the band, between the last point outside and the next
+    distance = np.abs(value[last:last + 2] - final)
+    share = (distance[0] - band) / (distance[0] - distance[1])
+    crossing = time[last] + share * (time[last + 1] - time[last])
+    return float(max(crossing, start) - start), final
+
+
 def harmonic_dbc(time, value, fundamental, order=3):
     """Level of a harmonic against the fundamental over whole periods at the end of a record."""
     time = _array(time, "time", minimum=16)

@@ -12,6 +12,10 @@ from gmcell.measure import MeasurementError
 CODES = (0, 32, 63)
 F_UNITY = 1.273e6
 NOISE_RANKED = 3
+WAKE_TAIL = 1e-6
+WAKE_IDD_SHARE = 0.01
+WAKE_VOLTAGE_BAND = 5e-3
+WAKE_LPF_BAND = 1e-3
 
 
 def read_columns(path, columns):
@@ -106,8 +110,55 @@ def hd3(folder):
     print(f"hd3_dbc = {measure.harmonic_dbc(record[:, 0], record[:, 1], 10e3):.6g}")
 
 
+def wake(folder):
+    """Wake time: the supply current within 1 % and VREFP, VREFN, SN and SP within 5 mV of their final values."""
+    start = read_named(folder / "wake_window.txt", ("fall",))["fall"]
+    record = read_columns(folder / "wake.txt", 6)
+    time = record[:, 0]
+    times = {}
+    final_idd = float(np.mean(record[time >= time[-1] - WAKE_TAIL, 1]))
+    times["idd"], _ = measure.settling_time(time, record[:, 1], start, WAKE_IDD_SHARE * abs(final_idd), WAKE_TAIL)
+    for column, name in enumerate(("vrefp", "vrefn", "sn", "sp"), 2):
+        times[name], _ = measure.settling_time(time, record[:, column], start, WAKE_VOLTAGE_BAND, WAKE_TAIL)
+    print(f"idd_final_ua = {-1e6 * final_idd:.6g}")
+    for name, value in times.items():
+        print(f"wake_{name}_us = {1e6 * value:.6g}")
+    print(f"wake_us = {1e6 * max(times.values()):.6g}")
+
+
+def wake_lpf(folder):
+    """Wake time of the first-order low-pass: OUT within 1 mV of its final value."""
+    start = read_named(folder / "wake_window.txt", ("fall",))["fall"]
+    record = read_columns(folder / "wake_lpf.txt", 2)
+    settle, final = measure.settling_time(record[:, 0], record[:, 1], start, WAKE_LPF_BAND, WAKE_TAIL)
+    print(f"out_final_v = {final:.6g}")
+    print(f"wake_lpf_us = {1e6 * settle:.6g}")
+
+
+def wake_charge(folder):
+    """Charge into the held OUT after PD falls, less the settled output current, in pC and as a step on 5 pF."""
+    start = read_named(folder / "wake_window.txt", ("fall",))["fall"]
+    record = read_columns(folder / "wake_charge.txt", 2)
+    time, current = record[:, 0], record[:, 1]
+    after = time >= start
+    if np.count_nonzero(after) < 4 or time[-1] - start < 2 * WAKE_TAIL:
+        raise MeasurementError("the record ends too soon after PD falls")
+    settled = float(np.mean(current[time >= time[-1] - WAKE_TAIL]))
+    excess = current[after] - settled
+    steps = np.diff(time[after]) * 0.5 * (excess[1:] + excess[:-1])
+    charge = np.concatenate([[0.0], np.cumsum(steps)])
+    peak = charge[np.argmax(np.abs(charge))]
+    print(f"settled_out_na = {1e9 * settled:.6g}")
+    print(f"current_max_ua = {1e6 * float(np.max(excess)):.6g}")
+    print(f"current_min_ua = {1e6 * float(np.min(excess)):.6g}")
+    print(f"charge_pc = {1e12 * charge[-1]:.6g}")
+    print(f"charge_peak_pc = {1e12 * peak:.6g}")
+    print(f"step_on_5pf_mv = {1e3 * peak / 5e-12:.6g}")
+
+
 def main(argv):
-    steps = {"follower": follower, "offset": offset, "hd3": hd3, "noise": noise}
+    steps = {"follower": follower, "offset": offset, "hd3": hd3, "noise": noise, "wake": wake,
+             "wake_lpf": wake_lpf, "wake_charge": wake_charge}
     if len(argv) != 2 or argv[1] not in steps:
         print(f"usage: python3 -m gmcell.post {'|'.join(steps)}", file=sys.stderr)
         return 2

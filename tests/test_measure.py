@@ -236,3 +236,37 @@ def test_noise_groups_sum_fingers_both_orders():
 def test_noise_groups_bad_input(shares):
     with pytest.raises(MeasurementError):
         measure.noise_groups(shares)
+
+
+# settling after a wake
+
+def test_settling_time_of_a_decaying_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    start, tau = 1e-6, 1e-6
+    value = np.where(time < start, 0.0, 1.0 - np.exp(-(time - start) / tau))
+    settle, final = measure.settling_time(time, value, start, 0.01, 1e-6)
+    assert final == pytest.approx(1.0, abs=1e-6)
+    assert settle == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settling_time_waits_for_the_last_excursion():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.zeros_like(time)
+    value[(time > 4e-6) & (time < 4.5e-6)] = 0.1
+    settle, _ = measure.settling_time(time, value, 1e-6, 0.005, 1e-6)
+    assert settle == pytest.approx(3.5e-6, abs=2e-9)
+
+
+def test_settling_time_already_settled_and_never_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    assert measure.settling_time(time, np.ones_like(time), 1e-6, 1e-3, 1e-6) == (0.0, 1.0)
+    ramp = time / time[-1]
+    settle, _ = measure.settling_time(time, ramp, 1e-6, 1e-3, 1e-6)
+    assert settle == pytest.approx(9e-6)
+
+
+@pytest.mark.parametrize("start, band, tail", [(9.5e-6, 1e-3, 1e-6), (1e-6, 0.0, 1e-6), (-1.0, 1e-3, 1e-6)])
+def test_settling_time_bad_window(start, band, tail):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, np.ones_like(time), start, band, tail)

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -111,3 +113,38 @@ def test_follower_excess_phase(tmp_path, capsys, write_follower):
     excess = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("excess")]
     assert len(excess) == 3
     assert excess == pytest.approx([0.0] * 3, abs=0.5)
+
+
+def _write_wake(folder, delay=3e-6):
+    time = np.linspace(0, 21e-6, 4201)
+    rising = np.where(time < 1e-6 + delay, 0.0, 1.0)
+    columns = [time, -30e-6 * rising, 1.8 - 0.2 * rising, 0.8 * rising, 0.4 * rising, 1.2 * rising]
+    np.savetxt(folder / "wake.txt", np.column_stack(columns))
+    (folder / "wake_window.txt").write_text("fall 1e-06\n")
+
+
+def test_wake_files(tmp_path, capsys):
+    _write_wake(tmp_path)
+    post.wake(tmp_path)
+    out = capsys.readouterr().out
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    assert values["wake_us"] == pytest.approx(3.0, abs=0.01)
+    assert values["idd_final_ua"] == pytest.approx(30.0)
+
+
+def test_wake_without_window(tmp_path):
+    _write_wake(tmp_path)
+    (tmp_path / "wake_window.txt").unlink()
+    with pytest.raises(MeasurementError, match="not written"):
+        post.wake(tmp_path)
+
+
+def test_wake_lpf_file(tmp_path, capsys):
+    time = np.linspace(0, 21e-6, 4201)
+    out = np.where(time < 2e-6, 0.6, 0.9 - 0.3 * np.exp(-(time - 2e-6) / 125e-9))
+    np.savetxt(tmp_path / "wake_lpf.txt", np.column_stack([time, out]))
+    (tmp_path / "wake_window.txt").write_text("fall 1e-06\n")
+    post.wake_lpf(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    settle = float(lines[-1].split(" = ")[1])
+    assert settle == pytest.approx(1.0 + 0.125 * math.log(300), abs=0.01)
