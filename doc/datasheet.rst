@@ -30,10 +30,10 @@ Block diagram
        |          | code register  |
        |          +-------+--------+
        |                  | D5..D0
-    +--v------------------v--+   NBIAS, PBIAS: tails, scaled by the code
-    | gm_dac                 |-----------------+--------------------+
-    | bias, 6-bit IDAC       |                 |                    |
-    +-------+----------------+        +--------v-------+   +--------v--------+
+    +--v------------------v-------+   NBIAS, PBIAS: tails, scaled by the code
+PD->| gm_dac                      |------------+--------------------+
+    | bias, 6-bit IDAC, PD        |            |                    |
+    +-------+---------------------+   +--------v-------+   +--------v--------+
             |                         | gm_inputs      |SN | gm_switch       |
     INP, INN ------------------------>| N pair, tail   |<->| VREFN, VREFP    |
             |                         | P pair, tail   |SP | switches, 1:5/4 |
@@ -69,6 +69,10 @@ Pins
    * - D5..D0
      - input
      - trim code, D5 the MSB, CMOS levels, from gm_trim
+   * - PD
+     - input
+     - power-down, CMOS level, high turns every branch off, opens the IBIAS path and leaves
+       OUT open
 
 .. list-table:: Trim register gm_trim
    :header-rows: 1
@@ -148,6 +152,56 @@ slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. In the fl
 the CI run of a2b0ddd gm_trim holds 821 um^2 of sky130_fd_sc_hd cells in a 60 um by 60 um
 block (34% utilisation), routed with no violation, and the slacks above come from the same
 run.
+
+Power-down
+----------
+
+PD high turns the cell off. A series switch opens the path from IBIAS to the input diode and
+the diode's side is held at VSS, so the chip's reference sees an open pin and delivers no
+current. NBIAS and VBNC are held at VSS, and PBIAS, VBP, VBPC and the DAC's unit and cascode
+gates at VDD, so every tail, replica, mirror, clamp, source and cascode is off. gm_switch holds
+VREFP at VDD and VREFN and NFOOT at VSS. OUT is left open between two cascodes that are off.
+The trim code pins keep their levels, and gm_trim keeps its code. PD and the code pins enter
+gm_dac through inverters at L = 0.5 um.
+
+When PD falls the input diode charges within a fraction of a microsecond, the DAC's common
+gate slews down from VDD on the reference sink, and the tails and the switch references
+follow. The cell is on its operating point 4 us to 8 us after PD falls. The settling of the
+biases drives a charge into OUT, so a gm-C filter does not keep its state across power-down
+and settles again after wake within a few of its time constants.
+
+.. list-table:: Power-down, schematic of the whole cell at the five corners
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Worst corner
+   * - current from VDD and the reference
+     - PD high, inputs at VDD/2 and at both rails, codes 32 and 63
+     - 0.24 nA to 0.97 nA
+     - ff_hot
+   * - OUT current
+     - PD high, OUT at 0.3 V and VDD-0.3 V
+     - 29 pA at most
+     - ff_hot
+   * - wake time
+     - supply current within 1%, VREFP, VREFN, SN and SP within 5 mV, codes 32 and 63,
+       input at VDD/2 and at each half-steered point
+     - 3.9 us to 8.3 us
+     - ff_hot, code 32, input at VREFN
+   * - wake time of a first-order low-pass
+     - output 0.3 V below VDD/2 in power-down, within 1 mV, code 32
+     - 3.9 us to 5.4 us
+     - ss_cold
+   * - largest charge into OUT after wake
+     - OUT held at VDD/2, code 32, input at VDD/2
+     - 0.59 pC to 0.86 pC (119 mV to 171 mV on 5 pF)
+     - ss_cold
+   * - droop of a first-order low-pass
+     - 100 us in power-down, code 32, ff_hot
+     - 17 mV, after a 12 mV step as PD rises
+     - ff_hot
 
 Electrical characteristics
 --------------------------
@@ -437,8 +491,8 @@ Model
 -----
 
 model/hurdlefree_gm.va is the cell's Verilog-A model for system simulation, compiled by
-OpenVAF (``make model``), with the cell's pins. The code pins read as logic levels against
-VDD/2, and IBIAS is a 65 kOhm load whose current scales the tails. The tail current is
+OpenVAF (``make model``), with the cell's pins. The code pins and PD read as logic levels
+against VDD/2, PD high takes Gm and the output conductance to zero, and IBIAS is a 65 kOhm load whose current scales the tails. The tail current is
 I_B0 (32 + code)/56. The switch shares follow logistic functions of the common mode about
 thresholds linear in ln(32 + code), and the mirror factor k returns each steered current to
 the other pair through the switch loop's closed-loop share. Each pair's Gm is the EKV

@@ -212,7 +212,11 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - at wake from power-down VREFP floats low and the switch loop can pass a gain of 1
      - hand-over wrong for microseconds after wake
      - VREFP, VREFN and NFOOT held at their safe sides in power-down
-     - not yet built: power-down is later work
+     - built, and pd_wake at every corner (3.9 us to 8.3 us on the schematic). At wake the
+       VREFP replica's NBIAS-gated sinks pull VREFP down before PBIAS arrives, so the hold
+       does not keep VREFP on its safe side, and a fault without it is not caught (see the
+       design failures). The clamped switch loop recovers, and the wake cases of the start-up
+       decks land within 0.014% of the continuation's current
    * - DR25
      - the low-pass's Q cell needs more Gm than code 63 gives at ss_hot
      - lpf2_q fails

@@ -99,6 +99,29 @@ Circuit
      - Open. Each step is 1/(32 + code) of the tail, so the steps shrink as the code
        rises (the smallest is 0.85% to 0.89%), and half of the largest step is still
        below 1.4%, well inside the 3% of the gm_mid row.
+   * - gm_switch, gm_dac (powerdown_wake bench)
+     - VREFP falls to within a few millivolts of VSS at wake at every corner but ff_hot, where it
+       falls to 0.02 V to 0.46 V, although gm_switch holds it at VDD in power-down, so the P
+       switch conducts for about a microsecond while the tails come up. VREFN overshoots its final value by up to
+       73 mV at ff_cold with the input at the VREFN point. A planted fault without the VREFP
+       hold was not caught: pd_wake read 9.22 us at worst (ff_hot, code 32, input at the VREFN
+       point) against 8.33 us with the hold, and faults without the VREFN or NFOOT hold moved
+       pd_wake by at most 0.01 us.
+     - The VREFP replica's sinks are gated by NBIAS, and its foot units by PBIAS. NBIAS comes
+       up first, while PBIAS must still be pulled down from VDD by the PBIAS sink at I_DAC/4
+       against about 2 pF of tail, replica and clamp gates, so the sinks empty VREFP before its
+       foot units conduct. The clamped switch loop then recovers within about 2 us.
+     - Open. Without the hold the worst wake of a corner moves by -0.4 us (ss_cold) to +0.9 us
+       (ff_hot), so the hold does not keep VREFP on its safe side. A sink for the VREFP replica that follows PBIAS instead of NBIAS would keep it
+       there, and is a change to gm_switch's devices. pd_wake is met at every corner, and the
+       planted power-down fault is the grounded IBIAS pin, which pd_idd catches.
+   * - gm_switch (powerdown_wake bench)
+     - After wake with the input at the VREFN point the supply current and the switch
+       references ring at about 1 MHz and decay by e within about 1.3 us at ff_hot, code 32,
+       which sets the worst pd_wake figure. Time steps of 20 ns and 5 ns give 8.33 us and
+       8.31 us.
+     - The switch loop at its hand-over point, with the N switch half on.
+     - Open. pd_wake holds 1.7 us of margin at ff_hot.
 
 Benches and measurements
 ------------------------

@@ -5,6 +5,55 @@ These runs are too long for CI and were made once, by the make targets named bel
 crossings and the mismatch run simulated the schematic, and the later records the core
 extracted from its layout. Each section names the tree that it ran on.
 
+Power-down
+----------
+
+``make powerdown-records`` runs two decks of benches/powerdown/records.toml. They ran once on
+the schematic of the whole cell (``--schematic``), on the tree that added the power-down.
+wake_charge holds OUT at VDD/2 at code 32 with the input at VDD/2 and integrates the current
+into OUT from PD falling, less the settled output current. The running charge swings out and
+back as VBNC, VBPC and the tails settle, so its largest value is the one that a 5 pF
+capacitor would see.
+
+.. list-table:: Charge into OUT at wake
+   :header-rows: 1
+
+   * - Corner
+     - Largest charge
+     - On 5 pF
+     - Charge at the end
+     - Current peaks
+   * - tt
+     - 0.727 pC
+     - 145 mV
+     - 0.436 pC
+     - +2.56 uA, -5.33 uA
+   * - ss_cold
+     - 0.857 pC
+     - 171 mV
+     - 0.618 pC
+     - +2.75 uA, -4.97 uA
+   * - ss_hot
+     - 0.738 pC
+     - 148 mV
+     - 0.505 pC
+     - +2.30 uA, -3.84 uA
+   * - ff_cold
+     - 0.741 pC
+     - 148 mV
+     - 0.395 pC
+     - +2.81 uA, -7.40 uA
+   * - ff_hot
+     - 0.593 pC
+     - 119 mV
+     - 0.252 pC
+     - +2.62 uA, -5.53 uA
+
+droop runs the first-order low-pass on 5 pF awake at code 32 with the input at VDD/2, raises PD
+at 1 us and holds it for 100 us. At ff_hot OUT steps by -12.4 mV as PD rises, then droops by
+17.1 mV over 100 us, 13.7 mV of it in the first 50 us, since the floating nodes of the summing
+stage are still settling. At tt the same figures are -10.0 mV and 12.3 mV.
+
 Second revision
 ---------------
 

@@ -34,8 +34,9 @@ SECTIONS = [
      ["pm_deg", "unity_code0_mhz", "unity_code32_mhz", "unity_code63_mhz", "excess_code0_deg",
       "excess_code32_deg", "excess_code63_deg"]),
     ("hurdlefree_gm", "startup", "Start-up, code 32",
-     "Supply current after a 10 us power-up ramp with the input parked at VDD/2 and at each "
-     "half-steered point, against the .dc continuation from VDD/2, in %.",
+     "Supply current after a 10 us power-up ramp, and after a wake from power-down, with the "
+     "input parked at VDD/2 and at each half-steered point, against the .dc continuation from "
+     "VDD/2, in %.",
      ["idd_error_pct", "idd_dc_ua"]),
     ("hurdlefree_gm", "startup_code63", "Start-up, code 63",
      "The same at code 63, in its own deck so that the two codes run side by side.",
