@@ -9,7 +9,7 @@ hurdlefree_gm supply, reference and output current in power-down
 .param code=32
 vdd vdd 0 {vdd}
 
-* chip reference: a pmos mirror whose output on VDD feeds IBIAS, so its current is counted in I(vdd)
+* chip reference as a pmos mirror whose output on VDD feeds IBIAS, so its current is counted in I(vdd)
 vref_supply ref_supply 0 {vdd}
 iref ref_gate 0 10u
 xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -49,7 +49,7 @@ set vmid = "$&middle"
 set vtop = "$&supply"
 set vout_high = "$&out_high"
 
-* every case starts from its own operating point; the figures come from the transient after it
+* each case starts from its own operating point, and its figures come from the transient
 foreach vin $vmid 0 $vtop
   foreach vheld 0.3 $vout_high
     alter vcm dc=$vin

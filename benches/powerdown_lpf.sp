@@ -8,7 +8,7 @@ hurdlefree_gm first-order low-pass waking from power-down, code 32, input at VDD
 
 vdd vdd 0 {vdd}
 
-* chip reference: a pmos mirror on its own supply
+* chip reference as a pmos mirror on its own supply
 vref_supply ref_supply 0 {vdd}
 iref ref_gate 0 10u
 xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -33,7 +33,7 @@ rpd pds pd 10k
 x1 vdd 0 inp out out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* the capacitor keeps a level 0.3 V below the settled output while PD is high
+* the capacitor holds 0.3 V below VDD/2 while PD is high
 .ic v(out)={vdd/2-0.3}
 
 .control

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vpark_select park_select 0 dc {park}
 rpark_select park_select 0 1k
 
-* chip reference: a pmos mirror on its own supply, so that I(vdd) is the cell's current alone
+* chip reference as a pmos mirror on its own supply, so that I(vdd) is the cell's current alone
 vref_supply ref_supply 0 {vdd}
 iref ref_gate 0 10u
 xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -80,7 +80,8 @@ foreach vpark $park0 $park1 $park2
   echo "idd_error_pct = $&error"
   set idd_dc_value = "$&idd_dc"
 
-  * wake: supply up, PD high until 0.5 us; the reference starts with PD, since the pin has no load in power-down
+  * wake with the supply up and PD high until 0.5 us
+  * the reference current starts as PD falls, since the pin has no load in power-down
   alter @vdd[pwl] = [ 0 $vsupply 1 $vsupply ]
   alter @vhigh[pwl] = [ 0 $vsupply 1 $vsupply ]
   alter @ibias[pwl] = [ 0 0 0.5u 0 0.51u 10u ]

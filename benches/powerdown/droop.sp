@@ -8,7 +8,7 @@ hurdlefree_gm first-order low-pass held in power-down for 100 us, code 32, input
 
 vdd vdd 0 {vdd}
 
-* chip reference: a pmos mirror on its own supply
+* chip reference as a pmos mirror on its own supply
 vref_supply ref_supply 0 {vdd}
 iref ref_gate 0 10u
 xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
