@@ -1,10 +1,13 @@
-"""Layout of gm_switch: the two current switches with their replicas, their resistors, the mirrors and the replica feet."""
+"""Layout of gm_switch: the two current switches with their replicas and resistors, the clamped mirrors, the replica
+feet and the power-down switches."""
 
+import math
 from pathlib import Path
 
 import draw_inputs
-from parts import (PITCH, RES_PITCH, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, StackPlan,
-                   devices, finger_count, finish, group, join, kind_of, matched, snap, split, spread, tie, unit_plan)
+from parts import (FINGER_LIMIT, ISLAND_GAP, PITCH, RES_PITCH, SD, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan,
+                   Risers, Slot, StackPlan, chain, devices, dummy, finger_count, finish, group, join, kind_of, matched,
+                   snap, split, spread, tie, unit_plan)
 
 # from the lower shelf's rings to the first bus line, and from the last one to the upper shelf's wells
 BUS_START = 0.6
@@ -14,15 +17,6 @@ BUS_CLEAR = 0.6
 OUTER = 1.85
 MIDDLE = 1.05
 INNER = 0.25
-
-
-def mirror_island(body, inputs, outputs, diode, output, gate):
-    """Units of two fingers around their own drain, sharing sources, inputs spread among the
-    outputs, with a dummy at each end."""
-    strips = [body, body]
-    for place in spread(inputs, outputs):
-        strips += [diode if place == "in" else output, body]
-    return strips + [body], [body] + [gate] * (2 * (inputs + outputs)) + [body]
 
 
 def stack_rows(resistors, body):
@@ -61,14 +55,57 @@ def feet(sources, foot):
                  units_right(body, foot[0].nets[0], len(foot) * fingers, gate)], order=[body])
 
 
-def mirror(inputs, outputs):
-    diode, gate, source, body = inputs[0].nets
-    if inputs[0].nets[1:] != outputs[0].nets[1:] or diode != gate or source != body:
+def mirror(inputs, outputs, input_clamps, output_clamps):
+    """A mirror's units in a row over a row of their clamps' units, in one order (inputs spread
+    among the outputs), each clamp unit under its own mirror unit. A mirror unit is two fingers
+    around its drain on its own diffusion; a clamp unit is an even count of fingers on the supply,
+    on its own diffusion where that fits in the mirror's pitch, else sharing the supply with its
+    neighbours. Dummies on the body close both rows."""
+    diode, gate, in_source, body = inputs[0].nets
+    output, _, out_source, _ = outputs[0].nets
+    bias, supply = input_clamps[0].nets[1:3]
+    if diode != gate or outputs[0].nets[1:4:2] != [gate, body] or supply != body:
         raise ValueError(f"{inputs[0].name} and {outputs[0].name} are no mirror on its body")
-    if (inputs[0].width, inputs[0].length) != (outputs[0].width, outputs[0].length):
-        raise ValueError(f"{inputs[0].name} and {outputs[0].name} differ in size")
-    return Plan(kind_of(inputs[0]), inputs[0].width / 2, inputs[0].length,
-                [mirror_island(body, len(inputs), len(outputs), diode, outputs[0].nets[0], gate)], order=[body])
+    if [input_clamps[0].nets, output_clamps[0].nets] != [[in_source, bias, body, body], [out_source, bias, body, body]]:
+        raise ValueError(f"{input_clamps[0].name} and {output_clamps[0].name} are no clamps under the mirror")
+    if (len(input_clamps), len(output_clamps)) != (len(inputs), len(outputs)):
+        raise ValueError("each mirror unit needs its own clamp unit")
+    matched(inputs[0], outputs[0])
+    matched(input_clamps[0], output_clamps[0])
+    device, clamp = inputs[0], input_clamps[0]
+    order = [(in_source, diode) if place == "in" else (out_source, output)
+             for place in spread(len(inputs), len(outputs))]
+
+    pitch = 3 * SD + 2 * device.length + ISLAND_GAP
+    fingers = 2 * math.ceil(clamp.width / (2 * FINGER_LIMIT) - 1e-9)
+    own = fingers * (SD + clamp.length) + SD
+    clamp_units = [[body] + [source, body] * (fingers // 2) for source, _ in order]
+    clamp_gates = [bias] * fingers
+    if own + ISLAND_GAP <= pitch:
+        islands = [(strips, clamp_gates) for strips in clamp_units]
+        clamp_islands, gap = [dummy(body)] + islands + [dummy(body)], snap(pitch - own)
+    else:
+        strips = [body, body] + [net for unit in clamp_units for net in unit[1:]] + [body]
+        clamp_islands, gap = [(strips, [body] + clamp_gates * len(order) + [body])], ISLAND_GAP
+    kind = kind_of(device)
+    clamp_row = Plan(kind, snap(clamp.width / fingers), clamp.length, clamp_islands, clamp.lvt,
+                     order=[body, in_source, out_source, bias], gap=gap)
+    units = [([source, drain, source], [gate, gate]) for source, drain in order]
+    mirror_row = Plan(kind, device.width / 2, device.length, [dummy(body)] + units + [dummy(body)], device.lvt,
+                      order=[body, in_source, out_source, diode, output], local=[body])
+    return [clamp_row, mirror_row]
+
+
+def switches(members):
+    """Power-down switches of one kind in one island from the first's drain, with a dummy on the body at each end."""
+    body = members[0].nets[3]
+    if {(device.model, device.width, device.length, device.nets[3]) for device in members} != {
+            (members[0].model, members[0].width, members[0].length, body)}:
+        raise ValueError(f"{', '.join(device.name for device in members)} differ")
+    letters = "".join(chr(ord("A") + index) for index in range(len(members)))
+    island = chain(members[0].nets[0], letters, dict(zip(letters, members)))
+    return Plan(kind_of(members[0]), members[0].width, members[0].length, [dummy(body), island, dummy(body)],
+                members[0].lvt, order=[body])
 
 
 def draw(layout, netlist):
@@ -82,8 +119,11 @@ def draw(layout, netlist):
     n_replica, p_replica = found["XRN"], found["XRP"]
     n_in, n_out = group(found, "XMND"), group(found, "XMNO")
     p_in, p_out = group(found, "XMPD"), group(found, "XMPO")
+    n_clamps = group(found, "XKND"), group(found, "XKNO")
+    p_clamps = group(found, "XKPD"), group(found, "XKPO")
     vrefn_source, vrefn_foot = group(found, "XRNS"), group(found, "XRNT")
     vrefp_source, vrefp_foot = group(found, "XRPS"), group(found, "XRPT")
+    n_down, p_down = [found["XPDN"], found["XPDF"]], [found["XPDP"]]
     n_halves = [found["XSN1"], found["XSN2"]]
     p_halves = [found["XSP1"], found["XSP2"]]
     matched(*n_halves)
@@ -95,10 +135,12 @@ def draw(layout, netlist):
     if len(n_switch) != 2 or len(p_switch) != 2:
         raise ValueError("each switch has two halves")
 
-    vss, vdd = n_in[0].nets[2], p_in[0].nets[2]
+    vss, vdd = n_clamps[0][0].nets[2], p_clamps[0][0].nets[2]
     pmirror, vrefn, vrefp = n_halves[0].nets[0], n_halves[0].nets[1], p_halves[0].nets[1]
     nmirror, sp, sn = p_halves[0].nets[0], p_halves[0].nets[3], n_res[0].nets[1]
     nfoot, pfoot = n_res[1].nets[1], p_replica.nets[3]
+    nbias, pbias = vrefp_source[0].nets[1], vrefn_source[0].nets[1]
+    pd, pdb = n_down[0].nets[1], p_down[0].nets[1]
     swn = [device.nets[2] for device in n_halves]
     swp = [device.nets[2] for device in p_halves]
     rns, rps = n_replica.nets[2], p_replica.nets[2]
@@ -118,34 +160,38 @@ def draw(layout, netlist):
     p_slots = [Slot(unit_plan("A" * units, {"A": device}, order=[device.nets[2], device.nets[0], vrefp]))
                for units, device in zip(p_units, (p_halves[0], p_replica, p_halves[1]))]
     p_resistors = Slot(StackPlan(p_res[0], stack_rows(p_res, vss)))
-    n_mirror = Slot(mirror(n_in, n_out))
-    p_mirror = Slot(mirror(p_in, p_out))
+    n_mirror = Slot(mirror(n_in, n_out, *n_clamps))
+    p_mirror = Slot(mirror(p_in, p_out, *p_clamps))
     n_feet = Slot(feet(vrefp_source, vrefn_foot))
     p_feet = Slot(feet(vrefn_source, vrefp_foot))
+    n_off, p_off = Slot(switches(n_down)), Slot(switches(p_down))
 
-    # lower shelf: the n switch row with its resistors, the two mirrors beside it
-    width = n_core.w + SPACE + max(n_mirror.w, p_mirror.w + WELL)
-    top = max(n_core.h, n_mirror.h + SPACE + 2 * WELL + p_mirror.h)
-    n_core.place(c, -width / 2, top - n_core.h)
-    n_mirror.place(c, n_core.outer[2] + SPACE, top - n_mirror.h)
-    p_mirror.place(c, n_core.outer[2] + SPACE + WELL, n_mirror.outer[1] - SPACE - WELL - p_mirror.h)
-    join(c, n_core, n_mirror, "psdm")
+    # lower shelf, bottom up: the p mirror, the n mirror, then the n switch row between the replica feet
+    p_mirror.place(c, -p_mirror.w / 2, 0)
+    n_mirror.place(c, -n_mirror.w / 2, p_mirror.outer[3] + WELL + SPACE)
+    top = snap(n_mirror.outer[3] + SPACE + max(p_feet.h + WELL, n_core.h, n_feet.h))
+    x = snap(-(p_feet.w + WELL + SPACE + n_core.w + SPACE + n_feet.w) / 2)
+    p_feet.place(c, x, top - p_feet.h)
+    n_core.place(c, p_feet.outer[2] + WELL + SPACE, top - n_core.h)
+    n_feet.place(c, n_core.outer[2] + SPACE, top - n_feet.h)
+    join(c, n_core, n_feet, "psdm")
+    join(c, n_mirror, n_core, "psdm")
 
     # the bus, VSS and VDD outermost
-    bus = [vss, vrefn, nfoot, sn, pmirror, vrefp, nmirror, sp, pfoot, swp[0], vdd]
+    bus = [vss, vrefn, nfoot, sn, pmirror, nbias, pbias, vrefp, nmirror, sp, pfoot, swp[0], vdd]
     bus_y = {net: snap(top + BUS_START + PITCH * index) for index, net in enumerate(bus)}
     bus_y[swp[1]] = bus_y[swp[0]]
 
-    # upper shelf: the p resistors on the axis under the p replica, the replica feet either side
+    # upper shelf: the p resistors on the axis under the p replica, the power-down switches either side
     bottom = snap(bus_y[bus[-1]] + TRACK / 2 + BUS_CLEAR + WELL)
     p_resistors.place(c, -p_resistors.w / 2, bottom)
-    p_feet.place(c, p_resistors.outer[0] - SPACE - WELL - p_feet.w, bottom)
-    n_feet.place(c, p_resistors.outer[2] + SPACE, bottom)
-    join(c, p_resistors, n_feet, "psdm")
+    p_off.place(c, p_resistors.outer[0] - SPACE - WELL - p_off.w, bottom)
+    n_off.place(c, p_resistors.outer[2] + SPACE, bottom)
+    join(c, p_resistors, n_off, "psdm")
 
-    # switch row on top, clear of the feet's well
-    switch_bottom = snap(max(p_feet.outer[3] + WELL + WELL_SPACE, p_resistors.outer[3] + SPACE,
-                             n_feet.outer[3] + SPACE) + WELL)
+    # switch row on top, clear of the power-down switch's well
+    switch_bottom = snap(max(p_off.outer[3] + WELL + WELL_SPACE, p_resistors.outer[3] + SPACE,
+                             n_off.outer[3] + SPACE) + WELL)
     span = sum(slot.w for slot in p_slots) + 2 * (WELL_SPACE + 2 * WELL)
     x = snap(-span / 2)
     for slot in p_slots:
@@ -153,9 +199,9 @@ def draw(layout, netlist):
         x = slot.outer[2] + WELL_SPACE + 2 * WELL
 
     # bodies, dummies and rings
-    for slot in (n_core, n_mirror, p_resistors, n_feet):
+    for slot in (n_core, n_mirror, p_resistors, n_feet, n_off):
         tie(c, slot, vss)
-    for slot in (p_mirror, p_feet):
+    for slot in (p_mirror, p_feet, p_off):
         tie(c, slot, vdd)
     for slot, device in zip(p_slots, (p_halves[0], p_replica, p_halves[1])):
         tie(c, slot, device.nets[3])
@@ -166,11 +212,12 @@ def draw(layout, netlist):
 
     landings = {net: [] for net in bus + [swp[1]]}
 
-    def to_bus(net, row, x, diode=False, slot=None):
-        ys = [row.track(net, False)] + ([row.track(net, True)] if diode else [])
+    def to_bus(net, row, x, gates=(False,), slot=None):
+        """Risers from a row's tracks of net (diffusion, gate or both) to its bus line."""
+        ys = [row.track(net, gate) for gate in gates]
         if slot:
             x = riser.free(net, x, ys + [bus_y[net]], slot.inner[0] + 0.3, slot.inner[2] - 0.3)
-        ys = [row.reach(net, x, False)] + ([row.reach(net, x, True)] if diode else [])
+        ys = [row.reach(net, x, gate) for gate in gates]
         riser(net, x, ys + [bus_y[net]])
         landings[net].append(x)
 
@@ -190,7 +237,7 @@ def draw(layout, netlist):
         ring_to_bus(sp, slot, snap(edge - side * 3.0))
     reference = p_slots[1]
     beside = p_resistors.w / 2 + 0.5
-    to_bus(vrefp, reference.rows[0], snap(reference.centre - beside), diode=True)
+    to_bus(vrefp, reference.rows[0], snap(reference.centre - beside), (False, True))
     ring_to_bus(pfoot, reference, snap(reference.centre + beside))
 
     # p resistors: RPS up to the replica, the others down to the bus
@@ -217,38 +264,48 @@ def draw(layout, netlist):
         riser(sn, x, stack.lift(sn, side, x) + [y])
     stack.strap(sn, y, *xs)
     to_bus(sn, stack, snap(n_core.inner[0] + 0.5), slot=n_core)
-    to_bus(vrefn, row, snap(row.axis + 1.0), diode=True, slot=n_core)
+    to_bus(vrefn, row, snap(row.axis + 1.0), (False, True), slot=n_core)
     to_bus(pmirror, row, snap(row.axis - 2.0), slot=n_core)
 
-    # mirrors and feet, each on the nets that the netlist gives its units
-    for slot, inputs, outputs in ((n_mirror, n_in, n_out), (p_mirror, p_in, p_out)):
-        row = slot.rows[0]
-        to_bus(inputs[0].nets[0], row, snap(row.axis - 1.0), diode=True, slot=slot)
+    # mirrors: each clamp's drains up to its mirror units' sources at both ends, the rest to the bus,
+    # each on the nets that the netlist gives its units
+    for slot, inputs, outputs, clamps in ((n_mirror, n_in, n_out, n_clamps), (p_mirror, p_in, p_out, p_clamps)):
+        clamp_row, row = slot.rows
+        for index, net in enumerate((inputs[0].nets[2], outputs[0].nets[2])):
+            for side in (-1, 1):
+                x = snap(slot.centre + side * (slot.inner_w / 2 - 1.0 - 0.8 * index))
+                x = riser.free(net, x, [clamp_row.track(net), row.track(net)], slot.inner[0] + 0.3, slot.inner[2] - 0.3)
+                riser(net, x, [clamp_row.reach(net, x), row.reach(net, x)])
+        to_bus(inputs[0].nets[0], row, snap(row.axis - 1.0), (False, True), slot=slot)
         to_bus(outputs[0].nets[0], row, snap(row.axis + 1.0), slot=slot)
+        to_bus(clamps[0][0].nets[1], clamp_row, row.axis, (True,), slot=slot)
+
+    # feet and power-down switches
     for slot, sources, foot in ((n_feet, vrefp_source, vrefn_foot), (p_feet, vrefn_source, vrefp_foot)):
         row = slot.rows[0]
         to_bus(sources[0].nets[0], row, row.xs(sources[0].nets[0])[-1], slot=slot)
         to_bus(foot[0].nets[0], row, row.xs(foot[0].nets[0])[0], slot=slot)
+        to_bus(sources[0].nets[1], row, row.middle(sources[0].nets[1]), (True,), slot=slot)
+    for slot, members in ((n_off, n_down), (p_off, p_down)):
+        row = slot.rows[0]
+        for device in members:
+            to_bus(device.nets[0], row, row.xs(device.nets[0])[0], slot=slot)
 
-    for slot in (n_core, n_mirror, p_resistors, n_feet):
+    for slot in (n_core, n_mirror, p_resistors, n_feet, n_off):
         ring_to_bus(vss, slot, slot.centre)
-    for slot in (p_mirror, p_feet):
+    for slot in (p_mirror, p_feet, p_off):
         ring_to_bus(vdd, slot, slot.centre)
 
     for net, xs in landings.items():
         c.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
 
     # ports and probed nets
-    nbias, pbias = vrefp_source[0].nets[1], vrefn_source[0].nets[1]
-    c.label("met2", landings[sp][0], bus_y[sp], sp)
-    c.label("met2", landings[sn][0], bus_y[sn], sn)
-    row = n_feet.rows[0]
-    c.label("met2", row.extent(nbias)[0] + 0.2, row.track(nbias), nbias)
-    row = p_feet.rows[0]
-    c.label("met2", row.extent(pbias)[0] + 0.2, row.track(pbias), pbias)
-    c.label("met2", landings[vss][0], bus_y[vss], vss)
-    c.label("met2", landings[vdd][0], bus_y[vdd], vdd)
-    for net in (vrefp, vrefn, pfoot, nfoot, swp[0], swp[1]):
+    for net in (sp, sn, nbias, pbias, vss, vdd):
+        c.label("met2", landings[net][0], bus_y[net], net)
+    for slot, net in ((n_off, pd), (p_off, pdb)):
+        row = slot.rows[0]
+        c.label("met2", row.middle(net, True), row.track(net, True), net)
+    for net in (vrefp, vrefn, pfoot, nfoot, pmirror, nmirror, swp[0], swp[1]):
         c.name("met2", landings[net][0], bus_y[net], net)
     row = n_core.rows[1]
     for net in swn:

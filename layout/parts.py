@@ -453,7 +453,7 @@ class Plan:
 
     margin = MARGIN_X
 
-    def __init__(self, kind, width, length, islands, lvt=False, order=(), swap=(), local=()):
+    def __init__(self, kind, width, length, islands, lvt=False, order=(), swap=(), local=(), gap=ISLAND_GAP):
         self.kind = kind
         self.width = snap(width)
         self.height = self.width
@@ -461,11 +461,12 @@ class Plan:
         self.islands = islands
         self.lvt = lvt
         self.order, self.swap, self.local = order, swap, local
+        self.gap = gap
 
     def span(self):
         strips = sum(len(diffs) for diffs, _ in self.islands)
         gates = sum(len(gates) for _, gates in self.islands)
-        return snap(strips * SD + gates * self.length + (len(self.islands) - 1) * ISLAND_GAP)
+        return snap(strips * SD + gates * self.length + (len(self.islands) - 1) * self.gap)
 
     def _count(self, part):
         nets = _ordered(net for island in self.islands for net in island[part])
@@ -480,7 +481,7 @@ class Plan:
         return HEAD + ABOVE + PITCH * (self._count(1) - 1) + TRACK / 2
 
     def draw(self, canvas, x, y, axis=None):
-        return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt,
+        return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt, gap=self.gap,
                    order=self.order, swap=self.swap, local=self.local, axis=axis)
 
 
