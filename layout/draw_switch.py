@@ -296,6 +296,8 @@ def draw(layout, netlist):
     for slot in (p_mirror, p_feet, p_off):
         ring_to_bus(vdd, slot, slot.centre)
 
+    # VDD, beside the SWP line, runs over both of its pieces alike
+    landings[vdd] += [-x for x in landings[vdd]]
     for net, xs in landings.items():
         c.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
 
