@@ -426,7 +426,8 @@ by Magic come from the CI run of f165433, and gm_trim's from that of a2b0ddd.
 .. figure:: plots/gm_switch.png
 
    gm_switch: the switches at the pairs' finger widths with their replica devices between
-   their halves and their source resistors, the mirrors and the replica tails.
+   their halves and their source resistors, the mirrors over their clamp units, the replica
+   tails and the power-down switches.
 
 .. figure:: plots/gm_sum.png
 

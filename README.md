@@ -78,25 +78,25 @@ The Gm ratio, HD3 and excess-phase targets are missed. Source degeneration makes
 
 ## Drawn blocks
 
-layout/draw_core.py draws gm_inputs, gm_switch and gm_sum with klayout.db from the device sizes in each block's netlist (`make layout`, GDS under build/gds). Each pair is drawn in two-finger units from its sources, with its two source resistors interleaved beside it, the switches and replicas at the finger width of the pairs that they track, and each block's metal-2 tracks in an explicit order with the matched tracks swapped at the axis. Each block has its own configuration of kind analog, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, extracts the block and runs its own row on it with the other blocks as schematics. The figures below are from the same CI run.
+layout/draw_core.py draws gm_inputs, gm_switch and gm_sum with klayout.db from the device sizes in each block's netlist (`make layout`, GDS under build/gds). Each pair is drawn in two-finger units from its sources, with its two source resistors interleaved beside it, the switches and replicas at the finger width of the pairs that they track, and each block's metal-2 tracks in an explicit order with the matched tracks swapped at the axis. In gm_switch each mirror is a row of two-finger units, its four input units spread among its eight output units, over a row of its clamp units in the same order, so that each clamp sits under its own mirror unit; the power-down switches stand beside the P resistors. Each block has its own configuration of kind analog, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, extracts the block and runs its own row on it with the other blocks as schematics. The figures below are from `signoff run` on each block's configuration with the third revision's netlists (the clamped k = 2 mirrors, the power-down switches and the 6.4 kOhm source resistors).
 
 | Block | Area | Wiring capacitance | DRC, LVS | Row on the block alone | Worst corner |
 |---|---|---|---|---|---|
-| gm_inputs | 3296 um^2 (57.96 um x 56.87 um) | 350.8 fF | clean, matched | gm_mid | 40.32 uS, ff_cold |
-| gm_switch | 6544 um^2 (112.01 um x 58.42 um) | 684.9 fF | clean, matched | gm_ratio | 1.164, ss_hot |
-| gm_sum | 3318 um^2 (81.80 um x 40.56 um) | 283.8 fF | clean, matched | phase_margin | 86.1 deg, ff_hot |
+| gm_inputs | 3296 um^2 (57.96 um x 56.87 um) | 351.4 fF | clean, matched | gm_mid | 40.29 uS, ss_cold |
+| gm_switch | 8836 um^2 (103.78 um x 85.14 um) | 1069.3 fF | clean, matched | gm_ratio | 1.190, ss_hot |
+| gm_sum | 3318 um^2 (81.80 um x 40.56 um) | 283.8 fF | clean, matched | phase_margin | 86.7 deg, ff_hot |
 
-The areas include a 1.3 um border to each block's boundary. `make matching`, which CI runs, prints the extracted wiring capacitance of each matched pair of nets, read from the netlists that `signoff extract` writes, and fails when a pair differs by more than 10% or 1 fF, whichever is larger. In the same CI run:
+The areas include a 1.3 um border to each block's boundary. `make matching`, which CI runs, prints the extracted wiring capacitance of each matched pair of nets, read from the netlists that `signoff extract` writes, and fails when a pair differs by more than 10% or 1 fF, whichever is larger. On the same drawing:
 
 | Block | Nets | Capacitance (fF) | Difference (fF) | Limit (fF) |
 |---|---|---|---|---|
-| gm_inputs | INP, INN | 45.50, 44.39 | 1.11 | 4.55 |
-| gm_inputs | DN1, DN2 | 5.77, 5.95 | 0.17 | 1.00 |
-| gm_inputs | DP1, DP2 | 19.92, 19.72 | 0.19 | 1.99 |
-| gm_inputs | SN1, SN2 | 9.06, 8.96 | 0.10 | 1.00 |
-| gm_inputs | SP1, SP2 | 30.51, 28.00 | 2.50 | 3.05 |
-| gm_switch | SWN1, SWN2 | 5.51, 5.75 | 0.24 | 1.00 |
-| gm_switch | SWP1, SWP2 | 26.96, 26.13 | 0.84 | 2.70 |
+| gm_inputs | INP, INN | 44.86, 45.02 | 0.16 | 4.50 |
+| gm_inputs | DN1, DN2 | 5.77, 5.94 | 0.16 | 1.00 |
+| gm_inputs | DP1, DP2 | 19.67, 19.75 | 0.07 | 1.97 |
+| gm_inputs | SN1, SN2 | 9.06, 9.08 | 0.02 | 1.00 |
+| gm_inputs | SP1, SP2 | 30.51, 28.32 | 2.19 | 3.05 |
+| gm_switch | SWN1, SWN2 | 5.72, 5.45 | 0.27 | 1.00 |
+| gm_switch | SWP1, SWP2 | 24.85, 24.20 | 0.65 | 2.48 |
 | gm_sum | DN1, DN2 | 15.57, 15.23 | 0.34 | 1.56 |
 | gm_sum | DP1, DP2 | 14.94, 14.36 | 0.58 | 1.49 |
 | gm_sum | MB1, MB2 | 9.00, 8.89 | 0.11 | 1.00 |
