@@ -43,8 +43,9 @@ SECTIONS = [
      ["idd_error_pct", "idd_dc_ua"]),
     ("hurdlefree_gm", "lpf", "Low-pass",
      "The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icarus and "
-     "loading the picked code serially before a 20 mV step.",
-     ["code", "loaded_code", "f3db_mhz"]),
+     "loading the picked code serially before a 20 mV step. lag_deg is the cell's lag at "
+     "1.273 MHz at the picked code, against the voltage across its inputs.",
+     ["code", "loaded_code", "lag_deg", "f3db_mhz"]),
     ("hurdlefree_gm", "model", "Model",
      "The model bench fits model/hurdlefree_gm.va at each corner and compares its Gm with the "
      "transistors' at the trimmed code, which the fit never sees.",
@@ -70,6 +71,27 @@ SECTIONS = [
     ("gm_sum", "follower", "gm_sum drawn alone",
      "The follower bench with gm_sum extracted and the other blocks as schematics.",
      ["pm_deg", "excess_code0_deg", "excess_code32_deg", "excess_code63_deg"]),
+]
+
+
+# rows judged over cases at each corner, each case shown with its greatest value
+CASE_ROWS = [
+    ("loop_recovery", "Switch loop recovery",
+     "Supply current after a 30 uA pull out of SN and then a 30 uA push into SP, each for 10 us, "
+     "against its value before, in %, at codes 32 and 63 with the input at 0.1 V (rail=0) and "
+     "VDD-0.1 V (rail=1). The greater of the two pulses is shown."),
+    ("pd_idd", "Current in power-down",
+     "Current from VDD and from the PMOS mirror that feeds IBIAS with PD high, in nA, inputs at VDD/2 "
+     "and at both rails. The greatest of the inputs is shown."),
+    ("pd_out", "OUT current in power-down",
+     "Current into OUT with PD high, OUT held at 0.3 V and at VDD-0.3 V, in nA."),
+    ("pd_wake", "Wake from power-down",
+     "Time from PD falling until the supply current stays within 1% of its final value and VREFP, "
+     "VREFN, SN and SP within 5 mV of theirs, in us, with the input at VDD/2 (park=0) and at the "
+     "VREFN (park=1) and VREFP (park=2) points."),
+    ("pd_wake_lpf", "Low-pass after a wake",
+     "Time from PD falling until the first-order low-pass's output, left 0.3 V below its settled "
+     "value, stays within 1 mV of it, in us, code 32."),
 ]
 
 
@@ -129,8 +151,9 @@ def section(root, configuration, bench, title, text, names):
     return lines + table(runs, corners, names, f"{bench}, {configuration}") + [""]
 
 
-def row_section(root, configuration, row, title, text):
-    """A row's judged values as signoff lists them, for rows over samples rather than corners."""
+def row_section(root, configuration, row, title, text, greatest=False):
+    """A row's judged values as signoff lists them, for rows over samples or cases rather than
+    corners. With greatest, each place keeps only its greatest value, for rows with a max."""
     path = Path(root) / configuration / "spec" / "values.csv"
     if not path.is_file():
         raise ResultsError(f"{path}: no values of a run")
@@ -140,12 +163,19 @@ def row_section(root, configuration, row, title, text):
         raise ResultsError(f"{path}: no value of row {row}")
     lines = [title, "-" * len(title), "", text, "", f".. list-table:: {row}, {configuration}",
              "   :header-rows: 1", "", "   * - Where", "     - Value"]
+    places = {}
     for entry in found:
         try:
             value = float(entry["value"])
-        except (KeyError, ValueError):
+        except (KeyError, ValueError, TypeError):
             raise ResultsError(f"{path}: row {row} has the value {entry.get('value')!r}") from None
-        lines += [f"   * - {entry['where']}", f"     - {value:.4g} {entry.get('unit', '')}".rstrip()]
+        if not math.isfinite(value):
+            raise ResultsError(f"{path}: row {row} has the value {value}")
+        key = entry["where"] if greatest else len(places)
+        if key not in places or value > places[key][1]:
+            places[key] = (entry["where"], value, entry.get("unit", ""))
+    for where, value, unit in places.values():
+        lines += [f"   * - {where}", f"     - {value:.4g} {unit}".rstrip()]
     return lines + [""]
 
 
@@ -163,6 +193,8 @@ def write(run, root, target):
         if entry[1] == "hd3":
             lines += row_section(root, "hurdlefree_gm", "offset", "Offset at typical",
                                  "Sigma of the offset of 50 mismatch samples at each common mode.")
+            for row, title, text in CASE_ROWS:
+                lines += row_section(root, "hurdlefree_gm", row, title, text, greatest=True)
     Path(target).write_text("\n".join(lines).rstrip("\n") + "\n")
 
 

@@ -52,3 +52,28 @@ def test_row_values_from_the_run_table(tmp_path):
     assert "79.6" not in body
     with pytest.raises(results.ResultsError, match="no value of row noise"):
         results.row_section(tmp_path, "hurdlefree_gm", "noise", "Noise", "text")
+
+
+def test_greatest_value_of_each_case_in_both_orders(tmp_path):
+    folder = tmp_path / "hurdlefree_gm" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text('row,where,value,unit,netlist\n'
+                                       'loop_recovery,tt code=32 rail=1,0.002,%,schematic\n'
+                                       'loop_recovery,tt code=32 rail=1,0.0007,%,schematic\n'
+                                       'loop_recovery,tt code=63 rail=1,0.0001,%,schematic\n'
+                                       'loop_recovery,tt code=63 rail=1,0.0015,%,schematic\n')
+    body = "\n".join(results.row_section(tmp_path, "hurdlefree_gm", "loop_recovery", "Loop", "text", greatest=True))
+    assert "   * - tt code=32 rail=1\n     - 0.002 %" in body
+    assert "   * - tt code=63 rail=1\n     - 0.0015 %" in body
+    assert "0.0007" not in body and "0.0001 " not in body
+    every = "\n".join(results.row_section(tmp_path, "hurdlefree_gm", "loop_recovery", "Loop", "text"))
+    assert every.count("tt code=32 rail=1") == 2
+
+
+@pytest.mark.parametrize("value", ["", "fast", "nan"])
+def test_garbled_case_value_fails(tmp_path, value):
+    folder = tmp_path / "hurdlefree_gm" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text(f'row,where,value,unit,netlist\npd_wake,tt code=32,{value},us,schematic\n')
+    with pytest.raises(results.ResultsError):
+        results.row_section(tmp_path, "hurdlefree_gm", "pd_wake", "Wake", "text", greatest=True)
