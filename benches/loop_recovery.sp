@@ -27,8 +27,10 @@ rd4 d4s d4 10k
 vd5 d5s 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
 rd5 d5s d5 10k
 
-* input at 0.1 V (rail 0) or VDD-0.1 V (rail 1)
-vcm cm 0 dc {0.1+rail*(vdd-0.2)}
+* input at 0.1 V (rail 0) or VDD-0.1 V (rail 1), reached by a ramp from VDD/2, because a fresh
+* operating point at the rail can land on a latched state or fail over to a transient one
+vrail rail 0 dc {0.1+rail*(vdd-0.2)}
+vcm cm 0 dc {vdd/2} pwl(0 {vdd/2} 5u {vdd/2} 15u {0.1+rail*(vdd-0.2)})
 rinp cm inp 1k
 cinp inp 0 10p
 rinn cm inn 1k
@@ -39,20 +41,40 @@ rpd pds pd 10k
 x1 vdd 0 inp inn out ib d0 d1 d2 d3 d4 d5 pd hurdlefree_gm
 
 * 10 us pulses with 100 ns edges: the pull out of SN first, the push into SP once the pull is over
-ipull x1.sn 0 dc 0 pulse(0 30u 20u 100n 100n 10u 1)
-ipush 0 x1.sp dc 0 pulse(0 30u 60u 100n 100n 10u 1)
+ipull x1.sn 0 dc 0 pulse(0 30u 30u 100n 100n 10u 1)
+ipush 0 x1.sp dc 0 pulse(0 30u 70u 100n 100n 10u 1)
 
 .control
-tran 20n 100u
-meas tran idd_before avg i(vdd) from=15u to=20u
-meas tran idd_after_pull avg i(vdd) from=55u to=60u
-meas tran idd_after_push avg i(vdd) from=95u to=100u
-meas tran sn_during_pull min v(x1.sn) from=20u to=30u
+let supply = @vdd[dc]
+let middle = supply/2
+let target = @vrail[dc]
+set vmid = "$&middle"
+set vtarget = "$&target"
+
+* designed operating point at the rail, by .dc continuation from VDD/2; the step is cut by
+* 100 ppm so that its printed digits never carry the last point past the target
+let span = target - middle
+let stepv = 0.9999*span/ceil(abs(span)/0.01)
+set step_value = "$&stepv"
+dc vcm $vmid $vtarget $step_value
+let last = length(i(vdd)) - 1
+let idd_last = i(vdd)[last]
+set idd_dc = "$&idd_last"
+
+tran 20n 110u
+meas tran idd_before avg i(vdd) from=25u to=30u
+meas tran idd_after_pull avg i(vdd) from=65u to=70u
+meas tran idd_after_push avg i(vdd) from=105u to=110u
+meas tran sn_during_pull min v(x1.sn) from=30u to=40u
+let error_start = 100*abs((idd_before - $idd_dc)/$idd_dc)
 let error_pull = 100*abs((idd_after_pull - idd_before)/idd_before)
 let error_push = 100*abs((idd_after_push - idd_before)/idd_before)
+let idd_dc_ua = -1e6*$idd_dc
 let idd_ua = -1e6*idd_before
+echo "idd_dc_ua = $&idd_dc_ua"
 echo "idd_before_ua = $&idd_ua"
 echo "sn_during_pull_v = $&sn_during_pull"
+echo "idd_error_pct = $&error_start"
 echo "idd_error_pct = $&error_pull"
 echo "idd_error_pct = $&error_push"
 .endc
