@@ -13,12 +13,20 @@ CODES = (0, 32, 63)
 TOP_CODES = (0, 63)
 TOP_BELOW_VDD = 0.2
 
-# fitted by least squares; the positive ones are searched on a log scale, and the slope factors,
-# which are never below 1 in a MOS device, as the log of their excess over 1
-FITTED = ("i_b0", "k", "n_n", "n_p", "dn_n", "dn_p", "i_spec_n", "i_spec_p", "v_swn", "dv_swn", "v_swp",
-          "dv_swp", "w_n", "w_p", "v_hn", "v_hp", "w_h", "top_ratio", "top_offset")
-POSITIVE = {"i_b0", "k", "i_spec_n", "i_spec_p", "w_n", "w_p", "w_h", "top_ratio", "top_offset"}
-SLOPES = {"n_n", "n_p"}
+# fitted to the Gm sweeps with the current scale held, since the small-signal Gm does not change
+# when model.SCALED are scaled together; the differential sweeps then fit that scale and the top
+# sources with the Gm held
+SHAPE = ("k", "tail_ratio", "leak_units", "lambda_n", "lambda_p", "v_swn", "dv_swn", "dvi_swn", "v_swp",
+         "dv_swp", "dvi_swp", "w_n", "dw_n", "w_p", "dw_p", "n_n", "n_p", "i_spec_n", "i_spec_p", "ns_n", "ns_p",
+         "v_hn", "dv_hn", "w_hn", "v_hp", "dv_hp", "w_hp")
+LARGE = ("top_ratio", "top_offset")
+FITTED = SHAPE + ("i_b0",) + LARGE
+POSITIVE = {"k", "tail_ratio", "w_n", "w_p", "n_n", "n_p", "i_spec_n", "i_spec_p", "ns_n", "ns_p", "w_hn", "w_hp",
+            "top_offset"}
+
+# searched above a least value, on a log scale: a top source below half the DAC current would leave
+# a folding node collapsed at zero input, which the fit once reached on a faulty cell
+LEAST = {"top_ratio": 0.5}
 
 # taken from the gain, the follower and the source resistors directly
 DIRECT = ("g_out0", "g_out1", "f_p2", "c_in", "r_n", "r_p")
@@ -26,9 +34,11 @@ DIRECT = ("g_out0", "g_out1", "f_p2", "c_in", "r_n", "r_p")
 # spread of each parameter about its start, on the scale it is searched on; the data override
 # these wherever they say something, and they hold a parameter that the data leave free
 PRIOR = {
-    "i_b0": 1.0, "k": 0.5, "n_n": 1.0, "n_p": 1.0, "dn_n": 0.5, "dn_p": 0.5, "i_spec_n": 2.0,
-    "i_spec_p": 2.0, "v_swn": 0.5, "dv_swn": 0.2, "v_swp": 0.5, "dv_swp": 0.2, "w_n": 1.0, "w_p": 1.0,
-    "v_hn": 0.1, "v_hp": 0.1, "w_h": 0.5, "top_ratio": 1.0, "top_offset": 2.0,
+    "k": 0.15, "tail_ratio": 0.05, "leak_units": 5.0, "lambda_n": 0.3, "lambda_p": 0.3,
+    "v_swn": 0.5, "dv_swn": 0.2, "dvi_swn": 0.2, "v_swp": 0.5, "dv_swp": 0.2, "dvi_swp": 0.2,
+    "w_n": 1.0, "dw_n": 0.5, "w_p": 1.0, "dw_p": 0.5, "n_n": 1.0, "n_p": 1.0, "i_spec_n": 2.0, "i_spec_p": 2.0,
+    "ns_n": 0.5, "ns_p": 0.5, "v_hn": 0.2, "dv_hn": 0.2, "w_hn": 1.0, "v_hp": 0.2, "dv_hp": 0.2, "w_hp": 1.0,
+    "top_ratio": 1.0, "top_offset": 2.0,
 }
 
 # residual scales: Gm relative, the differential sweep relative to its largest current
@@ -37,6 +47,7 @@ DIFFERENCE_SCALE = 0.01
 
 # switch thresholds to start from, the rest from the defaults or the data
 THRESHOLD_STARTS = [(v_swn, v_swp) for v_swn in (0.55, 0.7, 0.85) for v_swp in (0.4, 0.55, 0.7)]
+SCALE_STARTS = (0.8, 1.0, 1.25)
 
 MAX_ITERATIONS = 200
 
@@ -146,10 +157,10 @@ def difference_sets(data):
 
 # closed-form parts
 
-def fit_output_conductance(conductance, ratio):
+def fit_output_conductance(conductance, parameters):
     """g_out0 + g_out1 I_B/i_b0 through the three codes by least squares."""
-    codes = np.array(CODES, dtype=float)
-    share = ratio * (model.CODE_OFFSET + codes) / (model.CODE_OFFSET + model.NOMINAL_CODE)
+    share = np.array([model.tail_current(parameters, code, model.bench_ratio(parameters)) / parameters["i_b0"]
+                      for code in CODES])
     matrix = np.column_stack([np.ones_like(share), share])
     (g0, g1), *_ = np.linalg.lstsq(matrix, np.array([conductance[code] for code in CODES]), rcond=None)
     if np.any(g0 + g1 * share <= 0):
@@ -193,48 +204,89 @@ def fit_input_capacitance(sweeps, loop, load, vdd, f_p2):
     return {"c_in": max(value, 0.0)}
 
 
-# least squares on the sweeps
+# least squares
 
 def _to_search(name, value):
-    if name in SLOPES:
-        return math.log(value - 1)
+    if name in LEAST:
+        return math.log(max(value - LEAST[name], 1e-3 * LEAST[name]))
     return math.log(value) if name in POSITIVE else value
 
 
 def _from_search(name, value):
-    if name in SLOPES:
-        return 1 + math.exp(value)
+    if name in LEAST:
+        return LEAST[name] + math.exp(value)
     return math.exp(value) if name in POSITIVE else value
 
 
 class Problem:
-    def __init__(self, data, fixed):
+    """Residuals of one stage over its own parameters, the rest held."""
+
+    def __init__(self, data, fixed, names):
         self.data = data
         self.fixed = fixed
+        self.names = names
         self.vdd = data["vdd"]
         self.temperature = data["temperature"]
 
     def parameters(self, vector):
         values = dict(self.fixed)
-        values.update({name: _from_search(name, value) for name, value in zip(FITTED, vector)})
+        values.update({name: _from_search(name, value) for name, value in zip(self.names, vector)})
         return values
 
+    def prior(self, vector, start):
+        return (vector - start) / np.array([PRIOR[name] for name in self.names])
+
     def residuals(self, vector, start):
-        p = self.parameters(vector)
+        result = np.concatenate(self.parts(self.parameters(vector)) + [self.prior(vector, start)])
+        if not np.all(np.isfinite(result)):
+            return None
+        return result
+
+
+class GmProblem(Problem):
+    def parts(self, p):
         ratio = model.bench_ratio(p)
         parts = []
         for code in CODES:
             vcm, gm = self.data["sweeps"][code]
             simulated = model.transconductance(p, vcm, self.vdd, code, self.temperature, ratio)
             parts.append((simulated - gm) / gm / GM_SCALE)
+        return parts
+
+
+class DifferenceProblem(Problem):
+    """The differential sweeps, over the current scale and the top sources.
+
+    The scale multiplies model.SCALED, and it is searched above the least value that keeps both
+    slope factors at 1 or more. A pseudo-Huber weight keeps a step in a transistor sweep, where
+    the switch loop changes state under a large input, from pulling the whole fit.
+    """
+
+    def __init__(self, data, fixed):
+        super().__init__(data, fixed, ("scale",) + LARGE)
+        self.least_scale = 1.0 / min(fixed["n_n"], fixed["n_p"])
+
+    def scale(self, value):
+        return self.least_scale + math.exp(value)
+
+    def parameters(self, vector):
+        values = dict(self.fixed)
+        for name in model.SCALED:
+            values[name] = self.fixed[name] * self.scale(vector[0])
+        values.update({name: _from_search(name, value) for name, value in zip(LARGE, vector[1:])})
+        return values
+
+    def prior(self, vector, start):
+        return (vector[1:] - start[1:]) / np.array([PRIOR[name] for name in LARGE])
+
+    def parts(self, p):
+        ratio = model.bench_ratio(p)
+        parts = []
         for vcm, code, vid, current in difference_sets(self.data):
             simulated = model.output_current(p, vcm + vid / 2, vcm - vid / 2, self.vdd, code, self.temperature, ratio)
-            parts.append((simulated - current) / np.max(np.abs(current)) / DIFFERENCE_SCALE)
-        parts.append((vector - start) / np.array([PRIOR[name] for name in FITTED]))
-        result = np.concatenate(parts)
-        if not np.all(np.isfinite(result)):
-            return None
-        return result
+            error = (simulated - current) / np.max(np.abs(current)) / DIFFERENCE_SCALE
+            parts.append(np.sign(error) * np.sqrt(2.0 * (np.sqrt(1.0 + error * error) - 1.0)))
+        return parts
 
 
 def _jacobian(problem, vector, start, base):
@@ -248,7 +300,7 @@ def _jacobian(problem, vector, start, base):
             moved[index] -= 2 * step
             shifted = problem.residuals(moved, start)
             if shifted is None:
-                raise FitError(f"the model is not finite near {FITTED[index]} = {vector[index]}")
+                raise FitError(f"the model is not finite near {problem.names[index]} = {vector[index]}")
             step = -step
         columns.append((shifted - base) / step)
     return np.column_stack(columns)
@@ -292,42 +344,9 @@ def levenberg_marquardt(problem, start):
     return vector, cost
 
 
-def _start_values(data, v_swn, v_swp):
-    """Starting point: defaults, the current scales from the differential sweeps, given thresholds.
-
-    Near VDD the sourced current at the sweep's end is taken as the top source's, which gives the
-    line I_top = a I_DAC + b through codes 0 and 63.
-    """
-    values = model.defaults()
-    scale = []
-    for code in (0, 32):
-        vid, current = data["differences"][code]
-        scale.append(-current[0] / 2 * (model.CODE_OFFSET + model.NOMINAL_CODE) / (model.CODE_OFFSET + code))
-    values["i_b0"] = float(np.mean(scale))
-    dac = {code: 2 * float(model.tail_current(values, code)) for code in TOP_CODES}
-    top = {code: float(data["top_differences"][code][1][-1]) for code in TOP_CODES}
-    low, high = TOP_CODES
-    slope = (top[high] - top[low]) / (dac[high] - dac[low])
-    values["top_ratio"] = max(slope, 0.05)
-    values["top_offset"] = max(top[low] - values["top_ratio"] * dac[low], 1e-8)
-    values["v_swn"], values["v_swp"] = v_swn, v_swp
-    return values
-
-
-def fit(data):
-    """Fitted parameters (all of the model's) and a summary of the fit's errors."""
-    data = check(data)
-    fixed = model.defaults()
-    fixed.update(r_n=data["source_resistance"]["n"], r_p=data["source_resistance"]["p"])
-    fixed.update(fit_output_conductance(data["conductance"], model.bench_ratio(fixed)))
-    fixed.update(fit_pole(data["loop"]))
-    fixed.update(fit_input_capacitance(data["sweeps"], data["loop"], data["load"], data["vdd"], fixed["f_p2"]))
-    problem = Problem(data, fixed)
-
+def _best(problem, starts):
     best = None
-    for v_swn, v_swp in THRESHOLD_STARTS:
-        values = _start_values(data, v_swn, v_swp)
-        start = np.array([_to_search(name, values[name]) for name in FITTED])
+    for start in starts:
         try:
             vector, cost = levenberg_marquardt(problem, start)
         except FitError:
@@ -336,7 +355,61 @@ def fit(data):
             best = (vector, cost)
     if best is None:
         raise FitError("no starting point gave a finite model")
-    parameters = problem.parameters(best[0])
+    return problem.parameters(best[0])
+
+
+def current_scale(data):
+    """N tail current at code 24 from the differential sweeps' ends at VDD/2, where both pairs are steered.
+
+    There the output carries both tails, about 2 I_B.
+    """
+    scale = []
+    for code in (0, 32):
+        _, current = data["differences"][code]
+        scale.append(-current[0] / 2 * (model.CODE_OFFSET + model.NOMINAL_CODE) / (model.CODE_OFFSET + code))
+    return float(np.mean(scale))
+
+
+def top_line(data, i_b0):
+    """Top sources' line through the sourced current at the ends of the sweeps near VDD.
+
+    Near VDD the N pair alone carries about 3 I_B, and its share of the output stops at
+    2 I_top - 3 I_B.
+    """
+    values = model.defaults()
+    values["i_b0"] = i_b0
+    dac = {code: 2 * float(model.tail_current(values, code)) for code in TOP_CODES}
+    top = {code: (float(data["top_differences"][code][1][-1]) + 1.5 * dac[code]) / 2 for code in TOP_CODES}
+    low, high = TOP_CODES
+    ratio = max((top[high] - top[low]) / (dac[high] - dac[low]), 0.05)
+    return ratio, max(top[low] - ratio * dac[low], 1e-8)
+
+
+def fit(data):
+    """Fitted parameters (all of the model's) and a summary of the fit's errors."""
+    data = check(data)
+    fixed = model.defaults()
+    fixed.update(r_n=data["source_resistance"]["n"], r_p=data["source_resistance"]["p"])
+    fixed.update(fit_pole(data["loop"]))
+    fixed.update(fit_input_capacitance(data["sweeps"], data["loop"], data["load"], data["vdd"], fixed["f_p2"]))
+    fixed["i_b0"] = current_scale(data)
+
+    shape = GmProblem(data, fixed, SHAPE)
+    starts = []
+    for v_swn, v_swp in THRESHOLD_STARTS:
+        values = dict(fixed, v_swn=v_swn, v_swp=v_swp)
+        starts.append(np.array([_to_search(name, values[name]) for name in SHAPE]))
+    fixed = _best(shape, starts)
+
+    fixed["top_ratio"], fixed["top_offset"] = top_line(data, fixed["i_b0"])
+    large = DifferenceProblem(data, fixed)
+    starts = []
+    for scale in SCALE_STARTS:
+        scale = max(scale, 1.1 * large.least_scale)
+        starts.append(np.array([math.log(scale - large.least_scale)] +
+                               [_to_search(name, fixed[name]) for name in LARGE]))
+    parameters = _best(large, starts)
+    parameters.update(fit_output_conductance(data["conductance"], parameters))
     return parameters, errors(parameters, data)
 
 

@@ -22,7 +22,9 @@ DIFF_SPAN = 0.4
 DIFF_STEP = 0.01
 LOAD_CAPACITOR = "sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85"
 LOAD_FREQUENCY = 1e6
-SESSION_OPTIONS = ".options reltol=1e-6"
+GM_RELTOL = 1e-6
+DIFFERENCE_RELTOL = 1e-4
+SESSION_OPTIONS = f".options reltol={GM_RELTOL}"
 DEFAULT_LIMITS = "itl1=100 itl2=50"
 RAISED_LIMITS = "itl1=1000 itl2=500"
 
@@ -32,19 +34,26 @@ class BenchError(RuntimeError):
 
 
 def held_circuit():
-    """The held-output circuit with both inputs driven from one differential source, vdm."""
+    """The held-output circuit with both inputs driven from one differential source, vdm.
+
+    vwalk moves both inputs along one path for the differential sweep: from 0 to 1 the common
+    mode travels by V(travel), from 1 to 2 the difference opens to -V(span), and from 2 to 4 it
+    sweeps to +V(span). At vwalk = 0 the path adds nothing.
+    """
+    common = "v(travel) * min(max(v(walk), 0), 1)"
+    difference = "v(span) * (min(max(v(walk) - 2, 0), 2) - min(max(v(walk) - 1, 0), 1))"
     lines = []
     for line in bench.held_output_circuit():
         name = line.split()[0].lower()
         if name == "vinp":
-            lines.append("einp inps cm dm 0 0.5")
+            lines += ["einp inpo cm dm 0 0.5", f"bwalkp inps inpo v = {common} + 0.5 * {difference}"]
         elif name == "vinn":
-            lines.append("einn inns cm dm 0 -0.5")
+            lines += ["einn inno cm dm 0 -0.5", f"bwalkn inns inno v = {common} - 0.5 * {difference}"]
         else:
             lines.append(line)
     if not {"einp", "einn"} <= {line.split()[0] for line in lines}:
         raise BenchError("the held-output circuit has lost its input sources")
-    return lines + ["vdm dm 0 dc 0 ac 1"]
+    return lines + ["vdm dm 0 dc 0 ac 1", "vwalk walk 0 dc 0", "vtravel travel 0 dc 0", "vspan span 0 dc 0"]
 
 
 def follower_circuit():
@@ -159,15 +168,32 @@ def gm_sweep(session, vdd, step, retries=None):
     return vcm, measure.gm_chord(currents[0], currents[1], bench.CHORD)
 
 
-def difference_sweep(session, retries=None):
-    """I(OUT) sourced into the held output against V(INP) - V(INN), in one .dc from -0.4 V to 0.4 V.
+def difference_sweep(session, travel=0.0, retries=None):
+    """I(OUT) sourced into the held output against V(INP) - V(INN) from -0.4 V to 0.4 V, at VDD/2 + travel.
 
-    The sweep starts where the pairs are fully steered, because a fresh operating point at zero
-    difference can fail to converge when the switch thresholds cross.
+    ngspice starts every .dc from a fresh operating point, and at ss_cold, code 63, VDD-0.2 V
+    common mode that start failed with INN on VDD, though the circuit has one solution there. So
+    one .dc of vwalk starts at zero difference and VDD/2, reaches the common mode and -0.4 V by
+    continuation, and only its last leg, -0.4 V to 0.4 V, is kept.
+
+    The sweep runs at a looser reltol than the Gm sweeps, because a P pair drain that swings to SP
+    on nanoamperes stopped the continuation at reltol 1e-6 (ss_cold, VREFN foot fault), and the
+    fit reads these currents only to about 1%.
     """
     retries = [] if retries is None else retries
-    dc(session, f"vdm {-DIFF_SPAN} {DIFF_SPAN + DIFF_STEP / 4} {DIFF_STEP}", retries)
-    return np.real(session.vector("v-sweep")), np.real(session.vector("vout#branch"))
+    step = DIFF_STEP / DIFF_SPAN
+    session.command(f"alter vtravel dc={travel}")
+    session.command(f"alter vspan dc={DIFF_SPAN}")
+    session.command(f"option reltol={DIFFERENCE_RELTOL}")
+    start = 0 if travel else 1
+    dc(session, f"vwalk {start} {4 + step / 4} {step}", retries)
+    kept = np.real(session.vector("v-sweep")) > 2 - step / 2
+    vid = np.real(session.vector("inps") - session.vector("inns"))[kept]
+    current = np.real(session.vector("vout#branch"))[kept]
+    session.command(f"option reltol={GM_RELTOL}")
+    session.command("alter vtravel dc=0")
+    session.command("alter vspan dc=0")
+    return vid, current
 
 
 def output_conductance(session):
@@ -228,12 +254,10 @@ def transistor_runs(env):
         bench.set_code(session, code, vdd)
         data["sweeps"][code] = gm_sweep(session, vdd, FIT_STEP, data["retries"])
         data["conductance"][code] = output_conductance(session)
-        data["differences"][code] = difference_sweep(session, data["retries"])
-    session.command(f"alter vcm dc={vdd - fit.TOP_BELOW_VDD}")
+        data["differences"][code] = difference_sweep(session, 0.0, data["retries"])
     for code in fit.TOP_CODES:
         bench.set_code(session, code, vdd)
-        data["top_differences"][code] = difference_sweep(session, data["retries"])
-    session.command(f"alter vcm dc={vdd / 2}")
+        data["top_differences"][code] = difference_sweep(session, vdd / 2 - fit.TOP_BELOW_VDD, data["retries"])
     clock.lap("fit_sweeps")
 
     bench.set_code(session, data["trim_code"], vdd)
@@ -290,7 +314,7 @@ class ModelLibrary:
 
 def model_sweep(library, parameters, code, vdd, temperature, step, log_path=None):
     session = library.session("hurdlefree_gm model: common-mode sweep", model_circuit(parameters, held_circuit()),
-                              temperature, vdd, log_path, "reltol=1e-6")
+                              temperature, vdd, log_path, f"reltol={GM_RELTOL}")
     bench.set_code(session, code, vdd)
     result = gm_sweep(session, vdd, step)
     session.save_log()
@@ -298,6 +322,15 @@ def model_sweep(library, parameters, code, vdd, temperature, step, log_path=None
 
 
 # figures and files
+
+def equations_gm(parameters, vcm, vdd, code, temperature):
+    """Gm of gmcell/model.py by the same chord as the sweeps."""
+    ratio = model.bench_ratio(parameters)
+    half = bench.CHORD / 2
+    currents = [model.output_current(parameters, vcm + side / 2, vcm - side / 2, vdd, code, temperature, ratio)
+                for side in (half, -half)]
+    return measure.gm_chord(currents[0], currents[1], bench.CHORD)
+
 
 def error_pct(simulated, reference):
     return 100 * np.abs(simulated / reference - 1)
@@ -350,8 +383,7 @@ def run():
     errors = error_pct(model_gm, gm)
 
     # the compiled model must be the equations that were fitted
-    predicted = model.transconductance(parameters, vcm, env.vdd, code, env.temperature, model.bench_ratio(parameters))
-    if np.max(error_pct(model_gm, predicted)) > 0.1:
+    if np.max(error_pct(model_gm, equations_gm(parameters, vcm, env.vdd, code, env.temperature))) > 0.1:
         raise BenchError("the compiled model departs from the equations of gmcell/model.py")
 
     figure = bench.figure
