@@ -449,8 +449,9 @@ rows are listed first.
        5.5) were not physical, though model_gm was met (2.9% to 3.3%).
      - With degenerated pairs and k = 5/4 the hand-over changes Gm by only a few percent,
        which the fit can follow with another share of k and slope factor.
-     - Open. On the extracted core (CI run of f165433) the fit gives k = 1.32 at four
-       corners and 1.66 at ff_hot, but nothing holds it there. model_gm compares Gm only.
+     - On the extracted core (CI run of f165433) the fit gave k = 1.32 at four corners and
+       1.66 at ff_hot, with nothing to hold it there. The third revision's model gives k of
+       2.02 to 2.19 on the schematic (be2b19b, see Third revision).
    * - model fit (f165433)
      - The fitted top-source line is top_ratio 0.037 and top_offset 7.54 uA at tt, where the
        summing stage's VBP leg sets about 0.8 I_DAC + 0.5 uA, and the differential sweeps
@@ -460,7 +461,10 @@ rows are listed first.
        top line at 7.6 uA to 7.8 uA, above both, so its limit there is the steered current,
        and the sweeps do not fix the line. Which current binds in the transistors was not
        analysed.
-     - Open. model_gm, which compares Gm only, is met at every corner (1.09% to 1.76%).
+     - The third revision's model stops the N pair's share at 2 I_top - I_N, where a folding
+       node collapses, and its fit gives top_ratio 0.98 to 1.17 and top_offset 0.50 uA to
+       1.26 uA on the schematic (be2b19b), near the 1.0 I_DAC + 0.5 uA of that revision's VBP
+       leg.
    * - trim bench (97ede82)
      - tail_n_ua and tail_p_ua read 1.117 uA and 1.197 uA at tt in the CI run, half of the
        2.23 uA and 2.39 uA of the schematic.
@@ -475,3 +479,70 @@ rows are listed first.
      - The kit's res_high_po model adds its contact resistance (about 590 Ohm) to each
        instance.
      - Every resistor is one poly bar of the schematic's length.
+
+Third revision
+--------------
+
+Each failure met while the model, its fit and the model bench were set again for the third
+revision's gm_switch, whose mirrors run at k = 2 with a clamp under every unit. The figures come
+from ``signoff sim signoff/hurdlefree_gm.toml model --corner CORNER --schematic`` on the tree of
+the commit named in the row, since the third revision is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - model bench (b842b07)
+     - No value at ss_cold. The differential sweep at VDD-0.2 V, code 63, failed at its first
+       point (-0.4 V, INN on VDD) and fell back to a transient operating point, also at
+       itl1 = 1000 and itl2 = 500.
+     - ngspice starts a .dc from a fresh operating point, and the start failed only as the
+       first point of a .dc. A lone .op at the same point converged, and that .op, a
+       continuation from zero difference, one along the common mode at -0.4 V and the
+       transient operating point all gave one solution (I(VDD) 39.64 uA, SN 0.500 V, the PMOS
+       mirror off), so the switch loop has no second state there.
+     - One .dc of a walk source starts at zero difference and VDD/2, reaches the sweep's
+       common mode and -0.4 V by continuation, and keeps only its last leg (be2b19b). Every
+       corner runs without the raised limits.
+   * - model bench, VREFN foot fault (be2b19b)
+     - The walk stopped at ss_cold, code 63, VDD-0.2 V between 0.2 V and 0.3 V of input, also
+       in 5 mV steps.
+     - There DP2 swings from 0.6 V to SP on nanoamperes, and the continuation did not converge
+       at reltol 1e-6.
+     - The differential sweeps run at reltol 1e-4, at which the walk passes. The fit reads
+       these currents to about 1%.
+   * - model (b842b07)
+     - model_gm 1.32% at tt, 6.18% at ss_cold once its sweep ran, 1.38% at ss_hot, 4.45% at
+       ff_cold and 2.83% at ff_hot, with a fitted k of 0.23 at ff_cold and 2.73 at ff_hot and
+       top_ratio 0.0002 at ss_cold.
+     - Probes of the switch, mirror and tail currents showed what the model lacked. The
+       mirrors pass 1.82 to 2.12 times their switch current, 1.98 to 2.04 at tt. Over the input
+       range the N tail rises by 14% and the P tail falls by 7% (tt, code 32), and the P tail
+       sits 3% to 10% above the N tail. At ff_hot the tails carry about 0.28 uA that does not
+       follow the code. The shares widen by about 20% from code 0 to code 63, and at ss_cold,
+       code 63, both switches conduct together. Fed with the probed pair currents, the
+       degenerated EKV relation followed Gm within 1.7% to 2.6% only, and within 0.6% to 1.1%
+       once the resistor's degeneration was multiplied by a factor of 1.3 to 1.9.
+     - The model takes each of these (be2b19b): model_gm 0.59%, 0.92%, 0.36%, 0.61% and
+       0.36% at tt, ss_cold, ss_hot, ff_cold and ff_hot, with k of 2.02 to 2.19.
+   * - model fit, VREFN foot fault (be2b19b)
+     - The compiled model departed from the equations at ss_hot.
+     - The fit sent top_ratio to 0.001 and top_offset to 2 nA, so the folding node's limit
+       clipped even the 1 mV chord, where the equations' Gm is a slope.
+     - top_ratio is searched above 0.5, and the bench compares the compiled model with the
+       equations by the same chord as the sweeps.
+   * - model fault (be2b19b)
+     - The planted VREFN foot fault (switch_vrefn_foot_unit_missing) no longer fails
+       model_gm: 1.07%, 4.03%, 1.03%, 0.92% and 1.71% at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot.
+     - Without the unit VREFN rises to about 1.54 V (ss_cold), so the N switch conducts at
+       every common mode with its current held by the PMOS mirror's clamp (VREFP - VREFN is
+       -465 mV at tt, trimmed code). The model's clamped loop follows that cell, with k of
+       0.29 to 3.17, i_b0 of 2.3 uA to 22 uA and the differential sweeps missed by 50% to
+       183%.
+     - Open. The trim bench's gm_ratio fails the fault (1.598 at tt, 1.667 at ss_hot), so the
+       fault can be aimed at that row, or a fault aimed at the model can replace it.
