@@ -194,11 +194,13 @@ def library(tmp_path_factory):
     return model_bench.ModelLibrary(model_bench.compile_model(tmp_path_factory.mktemp("osdi")))
 
 
-def test_compiled_gm_matches_the_equations(library):
-    p = truth()
-    vdd, temperature = 1.98, -40.0
+# the second set overlaps the hand-overs, so that the loop and its clamps shape the Gm
+@pytest.mark.parametrize("change, vdd", [({}, 1.98), ({"v_swn": 0.84, "v_swp": 0.9, "k": 2.3}, 1.8)])
+def test_compiled_gm_matches_the_equations(library, change, vdd):
+    p = dict(truth(), **change)
+    temperature = -40.0
     for code in (5, 47):
-        vcm, gm = model_bench.model_sweep(library, p, code, vdd, temperature, 0.1)
+        vcm, gm = model_bench.model_sweep(library, p, code, vdd, temperature, 0.02)
         expected = model.transconductance(p, vcm, vdd, code, temperature, model.bench_ratio(p))
         np.testing.assert_allclose(gm, expected, rtol=2e-4)
 
