@@ -61,7 +61,7 @@ let last = length(i(vdd)) - 1
 let idd_last = i(vdd)[last]
 set idd_dc = "$&idd_last"
 
-tran 20n 110u
+tran 100n 110u
 meas tran idd_before avg i(vdd) from=25u to=30u
 meas tran idd_after_pull avg i(vdd) from=65u to=70u
 meas tran idd_after_push avg i(vdd) from=105u to=110u

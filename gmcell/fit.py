@@ -237,7 +237,12 @@ class Problem:
         return (vector - start) / np.array([PRIOR[name] for name in self.names])
 
     def residuals(self, vector, start):
-        result = np.concatenate(self.parts(self.parameters(vector)) + [self.prior(vector, start)])
+        """The weighted residuals, or None where the model overflows or is not finite, so that the
+        search treats the trial as a failed step."""
+        try:
+            result = np.concatenate(self.parts(self.parameters(vector)) + [self.prior(vector, start)])
+        except OverflowError:
+            return None
         if not np.all(np.isfinite(result)):
             return None
         return result

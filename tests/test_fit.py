@@ -167,3 +167,13 @@ def test_pole_from_excess_phase():
     loop = {code: (crossing, math.degrees(math.atan(crossing / 25e6)))
             for code, crossing in zip(fit.CODES, (0.7e6, 1.3e6, 1.9e6))}
     assert fit.fit_pole(loop)["f_p2"] == pytest.approx(25e6, rel=1e-6)
+
+
+def test_overflowing_trial_is_a_failed_step():
+    parameters, vdd, temperature = truth()
+    problem = fit.DifferenceProblem(synthetic(parameters, vdd, temperature), parameters)
+    start = np.zeros(1 + len(fit.LARGE))
+    assert problem.residuals(start, start) is not None
+    huge = start.copy()
+    huge[0] = 1e4
+    assert problem.residuals(huge, start) is None
