@@ -506,7 +506,6 @@ rows are listed first.
 Third revision
 --------------
 
-<<<<<<< HEAD
 Each failure met while the switch loop was clamped, the mirrors raised to k near 2 and the
 source resistors lengthened. Unless a row says otherwise, the figures come from ``signoff sim
 signoff/hurdlefree_gm.toml BENCH --corner CORNER --schematic`` on copies of the tree of
@@ -516,12 +515,6 @@ The trim search finds each copy's code, so the reference units move only the tri
 The hd3 deck runs at code 24 whatever the trim finds. The Gm ratio is the trim bench's
 gm_ratio, worst of tt, ss_cold, ss_hot, ff_cold and ff_hot unless a corner is named. The attempts
 on the Gm ratio's 1.10 target and on HD3 are listed first.
-=======
-Each failure met while the model, its fit and the model bench were set again for the third
-revision's gm_switch, whose mirrors run at k = 2 with a clamp under every unit. The figures come
-from ``signoff sim signoff/hurdlefree_gm.toml model --corner CORNER --schematic`` on the tree of
-the commit named in the row, since the third revision is not drawn yet.
->>>>>>> wt-model
 
 .. list-table::
    :header-rows: 1
@@ -531,7 +524,6 @@ the commit named in the row, since the third revision is not drawn yet.
      - Failure
      - Cause
      - Fix
-<<<<<<< HEAD
    * - hd3 and Gm ratio, attempt 1 (L 7.5, 8.4 kOhm)
      - At k = 9/4 HD3 reached -42.4 dBc at tt (code 24, the trimmed code 23), but the Gm
        ratio was 1.233 at ss_hot, 1.179 at ff_hot and 1.138 at tt. At k = 5/2 HD3 was
@@ -589,13 +581,43 @@ the commit named in the row, since the third revision is not drawn yet.
      - The switch loop's gain is k_P k_N = 4 once SN has fallen below VREFN - V_GS with the P
        switch on, and nothing bounds the mirrored current.
      - The clamps. With them loop_recovery is at most 0.0022% at every corner (ss_hot, code
-       32, VDD-0.1 V), and the slip is kept as a planted fault.
+       32, VDD-0.1 V).
+   * - loop_recovery, planted fault without clamps (a2b7030)
+     - With both mirrors' clamps left out of the schematic and the drawing, the extracted cell
+       met loop_recovery at every corner (at most 0.0084%). At ff_cold, VDD-0.1 V, the fresh
+       operating point failed over to a transient one that landed unlatched, and the supply
+       returned to it after the pull. With only the NMOS clamps left out the operating point
+       at ff_cold, VDD-0.1 V was latched before any pull (46.1 uA against 35.1 uA), so the
+       error read 0.
+     - The deck compared the current after each pulse only with the current before it, from
+       a fresh operating point at the rail, so a start on a latched state or a failed start
+       could not be seen.
+     - The deck reaches the rail by a ramp from VDD/2 and also compares the current before the
+       pulses with a .dc continuation from VDD/2 (bc27534). On the extracted cell without
+       clamps loop_recovery then reads 24.6% at ff_cold, code 32, VDD-0.1 V, and the slip is
+       kept as a planted fault.
    * - lpf bench, lag
      - The first lag figure read 7.11 deg at tt against about 2.3 deg for the cell.
      - It was taken against the sources behind the bench's 1 kOhm and 10 pF, whose pole at
        15.9 MHz adds 4.6 deg at 1.273 MHz.
      - The lag is taken against the voltage across INP and INN: 2.31 deg at tt.
-=======
+
+Model, third revision
+---------------------
+
+Each failure met while the model, its fit and the model bench were set again for the third
+revision's gm_switch, whose mirrors run at k = 2 with a clamp under every unit. The figures come
+from ``signoff sim signoff/hurdlefree_gm.toml model --corner CORNER --schematic`` on the tree of
+the commit named in the row, run before the third revision's gm_switch was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 30 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
    * - model bench (b842b07)
      - No value at ss_cold. The differential sweep at VDD-0.2 V, code 63, failed at its first
        point (-0.4 V, INN on VDD) and fell back to a transient operating point, also at
@@ -644,6 +666,15 @@ the commit named in the row, since the third revision is not drawn yet.
        -465 mV at tt, trimmed code). The model's clamped loop follows that cell, with k of
        0.29 to 3.17, i_b0 of 2.3 uA to 22 uA and the differential sweeps missed by 50% to
        183%.
-     - Open. The trim bench's gm_ratio fails the fault (1.598 at tt, 1.667 at ss_hot), so the
-       fault can be aimed at that row, or a fault aimed at the model can replace it.
->>>>>>> wt-model
+     - The fault is aimed at gm_ratio, which it fails at every corner with the drawing
+       following it (1.64 to 1.74, trim bench on a patched copy of bc27534). The fault aimed at
+       the model is now the DAC pins D2 and D5 swapped in the top cell: the trim still finds a
+       code near 40 uS, but Gm is no longer binary in the code, and model_gm read 20.9% to
+       38.4% at the five corners on a patched copy of f266d4e.
+   * - model bench, D2 and D5 fault (f266d4e)
+     - The model bench stopped at tt with "OverflowError: math range error" instead of
+       printing model_gm, so the fault gave no value there.
+     - The differential fit's current scale is exp() of its search variable, and a trial step
+       on the garbled data overflowed it.
+     - An overflowing trial counts as a failed step of the search, like one that is not
+       finite (bc27534): model_gm 32.5% at tt.
