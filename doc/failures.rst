@@ -594,8 +594,8 @@ on the Gm ratio's 1.10 target and on HD3 are listed first.
        could not be seen.
      - The deck reaches the rail by a ramp from VDD/2 and also compares the current before the
        pulses with a .dc continuation from VDD/2 (bc27534). On the extracted cell without
-       clamps loop_recovery then reads 24.6% at ff_cold, code 32, VDD-0.1 V, and the slip is
-       kept as a planted fault.
+       clamps (a copy of f266d4e with that deck) loop_recovery then read 24.6% at ff_cold,
+       code 32, VDD-0.1 V, and the slip is kept as a planted fault.
    * - lpf bench, lag
      - The first lag figure read 7.11 deg at tt against about 2.3 deg for the cell.
      - It was taken against the sources behind the bench's 1 kOhm and 10 pF, whose pole at
@@ -667,14 +667,14 @@ the commit named in the row, run before the third revision's gm_switch was drawn
        0.29 to 3.17, i_b0 of 2.3 uA to 22 uA and the differential sweeps missed by 50% to
        183%.
      - The fault is aimed at gm_ratio, which it fails at every corner with the drawing
-       following it (1.64 to 1.74, trim bench on a patched copy of bc27534). The fault aimed at
+       following it (1.64 to 1.74, trim bench on a patched copy of f266d4e). The fault aimed at
        the model is now the DAC pins D2 and D5 swapped in the top cell: the trim still finds a
        code near 40 uS, but Gm is no longer binary in the code, and model_gm read 20.9% to
-       38.4% at the five corners on a patched copy of f266d4e.
+       38.4% at ss_cold, ss_hot, ff_cold and ff_hot on a patched copy of f266d4e.
    * - model bench, D2 and D5 fault (f266d4e)
      - The model bench stopped at tt with "OverflowError: math range error" instead of
        printing model_gm, so the fault gave no value there.
      - The differential fit's current scale is exp() of its search variable, and a trial step
        on the garbled data overflowed it.
      - An overflowing trial counts as a failed step of the search, like one that is not
-       finite (bc27534): model_gm 32.5% at tt.
+       finite (bc27534): model_gm 32.5% at tt on the same copy with that fit.
