@@ -22,11 +22,12 @@ PBIAS_UNITS = 4
 # summing-stage bias: every leg follows the code through NBIAS, the VBP leg has an IBIAS floor
 SUM_BIAS = """\
 * summing-stage bias begin
-* vbp leg, a quarter of a top source at 0.25 I_DAC + 0.125 uA, so a top source carries 1.0 I_DAC + 0.5 uA
-* and the n pair can always pass the clamped (1 + 1.25 k) I_B near VDD
-* copy of the tail master, 2 units
-XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vbp leg, a quarter of a top source at 0.225 I_DAC + 0.125 uA, so a top source carries 0.9 I_DAC + 0.5 uA
+* and the n pair can still pass the clamped (1 + 1.25 k) I_B near VDD; at 1.0 I_DAC the extracted
+* top sources and bottom mirror left 50.5 dB of gain at ss_hot, code 63
+* copy of the tail master, 2 units of 9/10 its unit width
+XSQ0 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSQ1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * floor, four IBIAS units of a quarter width and four times the length in series
 XSB1 sb_p1 nib VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB2 sb_p2 nib sb_p1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,8 +39,9 @@ XSB5 VBP VBPC sb_pd VDD sky130_fd_pr__pfet_01v8_lvt W=1.88 L=1 ad=0.545 as=0.545
 XSB6 sb_pd VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=15.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbpc leg
-* 0.045 I_DAC from NBIAS, so the top sources' vsd follows their vdsat over the code
-XSB7 VBPC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 0.04 I_DAC from NBIAS, so the top sources' vsd follows their vdsat over the code
+* a larger leg lowers VBPC and DN with it, which costs the n pair its headroom near VDD at ss_hot
+XSB7 VBPC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.62 L=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
 * pmos cascode replica at its density at code 24
 XSB8 VBPC VBPC sb_pc VDD sky130_fd_pr__pfet_01v8_lvt W=0.54 L=1 ad=0.157 as=0.157 pd=1.66 ps=1.66
 * edge of saturation, holds the top sources' vsd about 0.1 v above their vdsat at every code

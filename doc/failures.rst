@@ -595,7 +595,18 @@ on the Gm ratio's 1.10 target and on HD3 are listed first.
      - The deck reaches the rail by a ramp from VDD/2 and also compares the current before the
        pulses with a .dc continuation from VDD/2 (bc27534). On the extracted cell without
        clamps (a copy of f266d4e with that deck) loop_recovery then read 24.6% at ff_cold,
-       code 32, VDD-0.1 V, and the slip is kept as a planted fault.
+       code 32, VDD-0.1 V, and in the CI run of bc27534 the planted fault was caught.
+   * - loop_recovery, planted fault without clamps (CI run of bc27534)
+     - The fault's rerun of loop_recovery took 2098 s of wall time, which made the CI run
+       2768 s long against its 30 minutes. Each of its 20 runs took 60 s to 560 s, where the
+       clamped cell takes about 11 s. The catch at ff_cold also depends on the continuation's
+       step: with 50 mV steps in place of 10 mV the same run took 15 s and its continuation
+       ended unlatched (0.0028%).
+     - Without clamps ngspice needs gmin stepping along the continuation and short time steps
+       in the pulses at every corner, and which state the continuation reaches near VDD is
+       decided by its path.
+     - The planted fault is withdrawn. The latch without clamps is recorded above on the
+       schematic, and no planted fault covers the clamps.
    * - lpf bench, lag
      - The first lag figure read 7.11 deg at tt against about 2.3 deg for the cell.
      - It was taken against the sources behind the bench's 1 kOhm and 10 pF, whose pole at
