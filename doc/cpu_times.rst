@@ -6,7 +6,7 @@ Configurations
 
 CI runs the four configurations side by side on the machine's 8 cores, and ``make signoff``
 prints the CPU and wall time of each from ``/usr/bin/time``. The figures below are from the CI
-run of f165433 on a clean clone with an empty HOME, the second revision of the cell.
+run of 492c121 on a clean clone with an empty HOME, the third revision of the cell.
 
 .. list-table:: CPU and wall time of each configuration
    :header-rows: 1
@@ -16,30 +16,60 @@ run of f165433 on a clean clone with an empty HOME, the second revision of the c
      - Wall
      - What runs
    * - gm_inputs
+     - 298 s
+     - 177 s
+     - DRC, LVS, extraction, trim at 5 corners, the layout fault
+   * - gm_switch
+     - 459 s
+     - 239 s
+     - DRC, LVS, extraction, trim at 5 corners
+   * - gm_sum
+     - 45 s
+     - 26 s
+     - DRC, LVS, extraction, follower at 5 corners
+   * - hurdlefree_gm
+     - 5527 s
+     - 1154 s
+     - every bench at its rows' corners with the core extracted, 20 loop recovery cases, 10
+       power-down cases and 30 wake cases, the start-up decks with their wake cases, 150
+       offset samples, the model bench and the co-simulated lpf at 5 corners, the register's
+       benches and flow, five planted faults (the spec stage took 652 s and the faults 502 s
+       of wall time)
+   * - whole CI run
+     - 6388 s (user 6220 s, system 168 s)
+     - 1210 s
+     - pytest, the layout, ``make matching``, the model, the four configurations
+
+On average 5.3 cores were busy. Against the second revision's CI run of f165433 (3223 CPU-s in
+590 s) the third revision adds the loop recovery and power-down benches, the start-up decks'
+wake cases and two planted faults, and the model bench's sweeps reach their start by
+continuation. A planted fault without the switch mirrors' clamps took 2098 s of wall time
+alone in the CI run of bc27534, which ran 2768 s, so it was withdrawn (doc/failures.rst). The
+second revision's figures follow for comparison.
+
+.. list-table:: CPU and wall time of each configuration, CI run of f165433
+   :header-rows: 1
+
+   * - Configuration
+     - CPU (user plus system)
+     - Wall
+   * - gm_inputs
      - 288 s
      - 200 s
-     - DRC, LVS, extraction, trim at 5 corners, the layout fault
    * - gm_switch
      - 379 s
      - 238 s
-     - DRC, LVS, extraction, trim at 5 corners
    * - gm_sum
      - 46 s
      - 29 s
-     - DRC, LVS, extraction, follower at 5 corners
    * - hurdlefree_gm
      - 2494 s
      - 577 s
-     - every bench at its rows' corners with the core extracted, the two start-up decks
-       side by side, 150 offset samples, the model bench and the co-simulated lpf at 5
-       corners, the register's benches and flow, three planted faults (the spec stage took
-       330 s and the faults 247 s of wall time)
    * - whole CI run
-     - 3223 s (user 3106 s, system 117 s)
+     - 3223 s
      - 590 s
-     - pytest, the layout, ``make matching``, the model, the four configurations
 
-On average 5.5 cores were busy. Against the first cut's CI run of a2b0ddd (5200 CPU-s in
+In that run 5.5 cores were busy on average. Against the first cut's CI run of a2b0ddd (5200 CPU-s in
 1071 s) the start-up deck now runs as one deck a code, so its two codes run side by side.
 gm_switch fell from 714 to 379 CPU-s on the revised cell, and the cause of that fall was not
 analysed. The first cut's figures follow for comparison.

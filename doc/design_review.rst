@@ -5,11 +5,13 @@ The architecture was reviewed before design work by reviewers who were given onl
 specification and the plan. Each finding below was fixed in the plan before any circuit was
 drawn. DR10 to DR13 come from a second review of the plan's layout, model, register and
 configuration sections, made after the first circuit met its rows on the schematic. DR14 to
-DR28 come from a third review of the built cell and of the plan's second revision. The last
-column names what covers the finding in the project as it stands, or says that nothing does
-yet.
+DR28 come from a third review of the built cell and of the plan's second revision, and DR29
+to DR42 from a fourth review of the second revision as built, of the power-down, of the whole
+cell's drawing and of the second-order low-pass. The last column names what covers the
+finding in the project as it stands, or says that nothing does yet.
 The figures in that column for DR1 to DR13 were printed by the CI run of commit a2b0ddd at
-the five corners, and those for DR14 to DR28 by the CI run of commit f165433, each with
+the five corners, and those for DR14 to DR23 by the CI run of commit f165433. Those for DR24
+to DR42 were printed by the CI run of commit @CI@, the third revision. Each has
 gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says otherwise.
 
 .. list-table::
@@ -243,3 +245,97 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
        fits top_ratio and top_offset (model_gm at every corner: 1.09% to 1.76%). The fit's tests
        recover both from a synthetic curve set, and reject a missing or garbled sweep near
        VDD
+   * - DR29
+     - the locked rows of gm_dac (gm_mid) and gm_top (lpf) have no configuration and were on
+       no list
+     - a locked row shown as open by nothing
+     - each stands in signoff/pending as NAME:spec:ROW with its reason until its
+       configuration runs
+     - signoff/pending lists gm_dac:spec:gm_mid and gm_top:spec:lpf, and CI prints it.
+       signoff/gm_dac.toml and gm_top.toml are not yet built: the drawn DAC and the whole
+       cell are later work
+   * - DR30
+     - HD3 was set aside because k near 2 latched; the latch is the switch loop's unbounded
+       mirrored current, not k
+     - a stretch row set aside without analysis, the rails' Gm 11% to 12% low
+     - a clamp on each mirror, k near 2, longer source resistors, top sources near 1.0 I_DAC
+       + 0.5 uA, a loop_recovery row
+     - built with a clamp unit under every mirror unit in both legs, k = 2, 6.4 kOhm and top
+       sources at 1.0 I_DAC + 0.5 uA. hd3 @HD3@ at tt (stretch row met), gm_ratio at most
+       @RATIO@, loop_recovery at most @LOOP@ at every corner, offset sigma @OFFSET@
+       (50 samples), startup at most @STARTUP@. Without the clamps a schematic copy latched
+       after the pull at ff_cold (61.1%, design failures); no planted fault covers the clamps,
+       because its rerun took 35 minutes of CI. The 1.10 Gm ratio target and the rails' 5%
+       target are missed at ss_hot, ff_hot and ff_cold, with three attempts in the design failures
+   * - DR31
+     - the excess-phase target was judged at codes 0, 32 and 63, whose currents differ 3:1
+     - a target measured where the filter never runs
+     - the lpf bench prints the lag at the trimmed code
+     - lpf prints lag_deg at each corner's trimmed code against the voltage across the
+       inputs: @LAG@ over the five corners, within 1 deg
+   * - DR32
+     - at ss_cold the mid-supply plateau ends near VDD/2, so the low-pass's single-ended
+       swing about REF distorts
+     - the filter's distortion at ss_cold
+     - REF may sit near 0.45 VDD; the single-ended distortion is recorded
+     - not yet built: the second-order low-pass is later work
+   * - DR33
+     - the whole cell cannot fit 16,000 um^2
+     - an area target that fails by arithmetic
+     - 25,000 um^2 with gm_switch repacked
+     - not yet built: the whole cell is later work. gm_switch grew to 8,836 um^2 with its
+       clamps and power-down switches, and the three drawn blocks take 15,450 um^2
+   * - DR34
+     - gm_dac cannot fit 6,000 um^2 at L = 8 um units
+     - an area target that fails by arithmetic
+     - units W = 1 um, L = 2 um, gate nets on metal 3, 10,000 um^2
+     - not yet built: gm_dac's drawing is later work, and its units are still W = 1 um,
+       L = 8 um in the schematic
+   * - DR35
+     - charge flows into OUT at wake, so a filter does not keep its state across power-down
+     - a false product claim
+     - the claim is dropped, pd_wake_lpf bounds the low-pass's settling, the charge is
+       recorded
+     - pd_wake_lpf at most @WAKELPF@ at every corner; the wake charge (0.59 pC to 0.86 pC,
+       schematic) and the droop are in the records
+   * - DR36
+     - with the whole cell extracted, the command benches probe hierarchical inner names
+       and a gm_inputs subcircuit that no longer exist
+     - every trim row fails
+     - flat names and tails found by their terminals
+     - not yet built: the whole cell is not extracted yet, and the trim bench still probes
+       x1.xsw.vrefp and the gm_inputs subcircuit
+   * - DR37
+     - a switch that held the IBIAS pin at VSS in power-down would sink the chip's 10 uA where
+       no bench counts it
+     - a row that passes while a branch stays on
+     - a series switch opens the IBIAS path and the diode side is held at VSS; the
+       powerdown deck feeds IBIAS from a PMOS mirror on VDD and counts it
+     - built. pd_idd at most @PDIDD@ at every corner and @PDIDDTT@ at tt; the planted fault
+       that moves the hold to the pin's side reads about 10 uA at every corner
+   * - DR38
+     - three chained gm_trim registers never load, and three Icarus instances crash
+     - breaks the filter's load path
+     - a chain parameter, one wrapper module, an 18-shift case
+     - not yet built: the second-order low-pass is later work
+   * - DR39
+     - lpf2_flat fails by design on the second revision's cell
+     - a row that fails by design
+     - the row is built on the third revision
+     - not yet built: the second-order low-pass is later work. The third revision's rails
+       are within @RAILS@ of mid-supply
+   * - DR40
+     - a resistor in series with C2 lifts the stopband to -13 dB
+     - breaks the filter
+     - no resistor on C2, a stopband row
+     - not yet built: the second-order low-pass is later work
+   * - DR41
+     - Q read at the -90 deg crossing misses what the step shows
+     - breaks lpf2_step at ss_hot
+     - the filter trim fits a second-order response
+     - not yet built: the second-order low-pass is later work
+   * - DR42
+     - the claimed tuning range does not hold over corners
+     - a false datasheet claim
+     - the datasheet states about 0.83 to 1.24 of 1.273 MHz
+     - not yet built: the second-order low-pass is later work

@@ -607,6 +607,20 @@ on the Gm ratio's 1.10 target and on HD3 are listed first.
        decided by its path.
      - The planted fault is withdrawn. The latch without clamps is recorded above on the
        schematic, and no planted fault covers the clamps.
+   * - openloop, extracted gm_sum (CI run of bc27534)
+     - dc_gain 50.48 dB at ss_hot, code 63, against 59.09 dB on the schematic, with the top
+       sources at 1.0 I_DAC + 0.5 uA. Every corner lost 5 dB to 8 dB on the extracted core.
+     - gm_sum's top sources are drawn as 2 um fingers, whose threshold differs from the
+       schematic's single 8 um device. At ss_hot, code 63 they sat 22 mV above V_DSAT and the
+       bottom mirror 6 mV above its own (DP at 0.283 V with 52 mV across its resistor), since
+       both carry the raised top-source current. Only gm_sum extracted gave the same loss.
+     - Top sources at 0.9 I_DAC + 0.5 uA with the VBPC leg scaled to 0.04 I_DAC: dc_gain
+       52.8 dB at ss_hot and gm_ratio 1.183 (signoff sim openloop trim on the tree of
+       492c121, five corners). Tried on copies that differ from 492c121 only in these legs:
+       the VBPC leg alone at 0.068 I_DAC gave 51.2 dB but gm_ratio 1.239 at ss_hot, because a
+       lower VBPC takes DN and the N pair's headroom near VDD with it; 0.9 I_DAC with the VBPC
+       leg at 0.055 I_DAC gave 53.8 dB and 1.229; a weaker VBNC sink (XSB12 W 0.6) gave
+       55.7 dB but left the P pair 146 mV of V_SD at 0.1 V, ff_hot, against 186 mV.
    * - lpf bench, lag
      - The first lag figure read 7.11 deg at tt against about 2.3 deg for the cell.
      - It was taken against the sources behind the bench's 1 kOhm and 10 pF, whose pole at

@@ -1,7 +1,7 @@
 Results by corner
 =================
 
-Every figure below was printed by the CI run of commit f165433 on a clean clone with an empty HOME, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
+Every figure below was printed by the CI run of commit 492c121, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
 
 Trim and common-mode sweep
 --------------------------
@@ -18,113 +18,113 @@ The trim bench searches the code at VDD/2 at each corner's own temperature, then
      - ff_cold
      - ff_hot
    * - code
-     - 24
-     - 24
-     - 33
+     - 26
+     - 21
+     - 34
      - 15
-     - 22
+     - 23
    * - gm_mid_us
-     - 39.85
-     - 40.19
-     - 40.09
+     - 40.1
+     - 40.31
      - 39.98
-     - 39.76
+     - 40.25
+     - 40.19
    * - gm_ratio
-     - 1.15
-     - 1.124
-     - 1.164
-     - 1.159
-     - 1.181
+     - 1.126
+     - 1.134
+     - 1.183
+     - 1.117
+     - 1.16
    * - gm_min_us
-     - 35.39
-     - 35.94
-     - 34.69
-     - 36.06
-     - 34.62
+     - 37.85
+     - 36.53
+     - 35.07
+     - 39.51
+     - 36.82
    * - gm_max_us
-     - 40.71
-     - 40.4
-     - 40.39
-     - 41.78
-     - 40.89
+     - 42.61
+     - 41.41
+     - 41.49
+     - 44.13
+     - 42.72
    * - gm_code0_us
-     - 25.35
-     - 25.24
-     - 22.53
-     - 28.95
-     - 27.45
+     - 25.77
+     - 26.25
+     - 22.97
+     - 30.12
+     - 28.42
    * - gm_code32_us
+     - 42.97
+     - 47.7
+     - 39.09
+     - 50.21
      - 44.22
-     - 44.72
-     - 39.6
-     - 51.33
-     - 44.82
    * - gm_code63_us
-     - 59.48
-     - 60.82
-     - 53.56
-     - 69.57
-     - 58.96
+     - 56.03
+     - 73.67
+     - 51.79
+     - 65.32
+     - 56.31
    * - gap_trim_mv
-     - 535.9
-     - 188.7
-     - 446.4
-     - 495.4
-     - 788.7
+     - 513.6
+     - 170.6
+     - 411.4
+     - 486.3
+     - 773.1
    * - gap_code63_mv
-     - 506.6
-     - 137.6
-     - 397.3
-     - 511.8
-     - 789.3
+     - 469.8
+     - 99.42
+     - 351.3
+     - 488.8
+     - 760.1
    * - sp_minus_dp1_low_mv
-     - 368
-     - 609.7
-     - 320.7
-     - 446
-     - 157.5
+     - 397.4
+     - 635.1
+     - 354.1
+     - 469.7
+     - 185.8
    * - sn_low_mv
-     - 214.7
-     - 117.4
-     - 159.7
-     - 330
-     - 358
+     - 209.3
+     - 119.8
+     - 162
+     - 323.6
+     - 348.5
    * - dn1_minus_sn_high_mv
-     - 377.6
-     - 495.9
-     - 303.7
-     - 468.4
-     - 288.8
+     - 410.2
+     - 535
+     - 344.3
+     - 497.2
+     - 321.2
    * - vdd_minus_sp_high_mv
-     - 119.7
-     - 116.1
-     - 116.8
-     - 143.2
-     - 129
+     - 122.5
+     - 117.5
+     - 120.8
+     - 142.7
+     - 131.8
    * - tail_n_ua
-     - 2.234
-     - 2.032
-     - 2.519
-     - 1.922
-     - 2.388
+     - 2.518
+     - 2.088
+     - 2.783
+     - 2.093
+     - 2.634
    * - tail_p_ua
-     - 2.393
-     - 2.09
-     - 2.674
-     - 2.082
-     - 2.625
+     - 2.693
+     - 2.153
+     - 2.95
+     - 2.264
+     - 2.89
    * - idd_max_ua
-     - 30.48
-     - 27.7
-     - 32.97
-     - 27.64
-     - 32.8
+     - 36.86
+     - 30.8
+     - 39.42
+     - 32.17
+     - 38.79
    * - gm_hysteresis_us
-     - 0.0003421
-     - 1.656e-05
-     - 0.0005835
-     - 0.0001669
-     - 0.001048
+     - 0.0007089
+     - 1.049e-05
+     - 0.0006214
+     - 0.0001079
+     - 0.0009665
 
 Open-loop gain
 --------------
@@ -141,11 +141,11 @@ Gain in dB at VDD/2 with the output free, at codes 0, 32 and 63. Where a bench p
      - ff_cold
      - ff_hot
    * - gain_db
-     - 61.83 to 63.85
-     - 59.02 to 63.66
-     - 59.15 to 61.98
-     - 60.55 to 63.83
-     - 63.38 to 65.1
+     - 57.81 to 59.25
+     - 55.32 to 62.69
+     - 52.81 to 57.02
+     - 57.64 to 59.25
+     - 59.49 to 61.08
 
 Follower loop
 -------------
@@ -162,52 +162,52 @@ Tian loop gain of the unity-gain follower on the 5 pF MIM capacitor at codes 0, 
      - ff_cold
      - ff_hot
    * - pm_deg
-     - 86.5 to 87.52
-     - 87.66 to 87.98
-     - 86.94 to 87.66
-     - 86.18 to 87.61
-     - 85.88 to 87.18
+     - 87.06 to 87.67
+     - 88.16 to 88.43
+     - 87.68 to 87.86
+     - 86.69 to 87.87
+     - 86.42 to 87.51
    * - unity_code0_mhz
-     - 0.7543
-     - 0.6773
-     - 0.6018
-     - 0.9644
-     - 0.9047
+     - 0.7672
+     - 0.7035
+     - 0.6132
+     - 1.008
+     - 0.9423
    * - unity_code32_mhz
-     - 1.313
-     - 1.196
-     - 1.055
-     - 1.71
-     - 1.482
+     - 1.277
+     - 1.264
+     - 1.04
+     - 1.678
+     - 1.468
    * - unity_code63_mhz
-     - 1.763
-     - 1.619
-     - 1.422
-     - 2.314
-     - 1.948
+     - 1.663
+     - 1.909
+     - 1.368
+     - 2.179
+     - 1.867
    * - excess_code0_deg
-     - 4.2
-     - 3.881
-     - 4.935
-     - 3.243
-     - 4.04
+     - 3.952
+     - 3.601
+     - 4.611
+     - 2.889
+     - 3.633
    * - excess_code32_deg
-     - 3.031
-     - 2.478
-     - 3.438
-     - 2.394
-     - 3.105
+     - 2.8
+     - 1.706
+     - 2.941
+     - 2.102
+     - 2.743
    * - excess_code63_deg
-     - 2.505
-     - 1.757
-     - 2.726
-     - 2.026
-     - 2.672
+     - 2.154
+     - 1.393
+     - 2.047
+     - 1.746
+     - 2.305
 
 Start-up, code 32
 -----------------
 
-Supply current after a 10 us power-up ramp with the input parked at VDD/2 and at each half-steered point, against the .dc continuation from VDD/2, in %.
+Supply current after a 10 us power-up ramp, and after a wake from power-down, with the input parked at VDD/2 and at each half-steered point, against the .dc continuation from VDD/2, in %.
 
 .. list-table:: startup, hurdlefree_gm
    :header-rows: 1
@@ -219,17 +219,17 @@ Supply current after a 10 us power-up ramp with the input parked at VDD/2 and at
      - ff_cold
      - ff_hot
    * - idd_error_pct
-     - 9.199e-05 to 0.006166
-     - 1.823e-05 to 0.0011
-     - 0.0002083 to 0.005705
-     - 0.0001298 to 0.004502
-     - 0.0001463 to 0.006644
+     - 0.0001801 to 0.01317
+     - 6.081e-05 to 0.0009984
+     - 0.0001052 to 0.009951
+     - 7.25e-05 to 0.01091
+     - 0.0001537 to 0.01383
    * - idd_dc_ua
-     - 28.55 to 31.26
-     - 26.09 to 28.41
-     - 26.99 to 29.67
-     - 30.14 to 32.85
-     - 31.16 to 34.26
+     - 32.09 to 35.95
+     - 29.61 to 33.05
+     - 30.46 to 34.27
+     - 33.74 to 37.59
+     - 34.84 to 39.23
 
 Start-up, code 63
 -----------------
@@ -246,22 +246,22 @@ The same at code 63, in its own deck so that the two codes run side by side.
      - ff_cold
      - ff_hot
    * - idd_error_pct
-     - 5.265e-05 to 0.004585
-     - 6.658e-05 to 0.0008854
-     - 5.013e-05 to 0.004026
-     - 3.874e-05 to 0.003825
-     - 0.000118 to 0.005119
+     - 0.0001521 to 0.008087
+     - 8.444e-05 to 0.0004599
+     - 6.651e-05 to 0.06058
+     - 5.343e-05 to 0.007608
+     - 2.316e-05 to 0.009616
    * - idd_dc_ua
-     - 40.2 to 44.24
-     - 36.8 to 40.18
-     - 37.94 to 41.94
-     - 42.37 to 46.4
-     - 42.85 to 47.32
+     - 45.35 to 51.1
+     - 46.01 to 50.01
+     - 42.83 to 48.53
+     - 47.64 to 53.36
+     - 48.22 to 54.56
 
 Low-pass
 --------
 
-The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icarus and loading the picked code serially before a 20 mV step.
+The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icarus and loading the picked code serially before a 20 mV step. lag_deg is the cell's lag at 1.273 MHz at the picked code, against the voltage across its inputs.
 
 .. list-table:: lpf, hurdlefree_gm
    :header-rows: 1
@@ -273,23 +273,29 @@ The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icar
      - ff_cold
      - ff_hot
    * - code
-     - 24
-     - 24
-     - 33
+     - 26
+     - 21
+     - 34
      - 15
-     - 22
+     - 23
    * - loaded_code
-     - 24
-     - 24
-     - 33
+     - 26
+     - 21
+     - 34
      - 15
-     - 22
+     - 23
+   * - lag_deg
+     - 2.77
+     - 2.683
+     - 3.108
+     - 2.502
+     - 2.996
    * - f3db_mhz
      - 1.257
-     - 1.109
-     - 1.128
-     - 1.405
-     - 1.402
+     - 1.099
+     - 1.102
+     - 1.401
+     - 1.398
 
 Model
 -----
@@ -306,65 +312,65 @@ The model bench fits model/hurdlefree_gm.va at each corner and compares its Gm w
      - ff_cold
      - ff_hot
    * - gm_error_pct
-     - 1.746
-     - 1.089
-     - 1.12
-     - 1.672
-     - 1.757
+     - 0.7181
+     - 1.191
+     - 0.2612
+     - 0.8001
+     - 0.6942
    * - gm_error_rms_pct
-     - 0.6057
-     - 0.5314
-     - 0.5453
-     - 0.639
-     - 0.8897
+     - 0.282
+     - 0.3699
+     - 0.1175
+     - 0.3279
+     - 0.1812
    * - fit_gm_max_pct
-     - 2.299
-     - 1.699
-     - 2.968
-     - 1.766
-     - 2.579
+     - 0.7425
+     - 1.19
+     - 0.4708
+     - 0.753
+     - 1.175
    * - fit_difference_max_pct
-     - 10.89
-     - 13.72
-     - 14.03
-     - 12.87
-     - 13.63
+     - 10.04
+     - 10.4
+     - 13.34
+     - 10.59
+     - 36.38
    * - k
-     - 1.315
-     - 1.323
-     - 1.316
-     - 1.322
-     - 1.656
+     - 2.001
+     - 1.935
+     - 2.174
+     - 2.136
+     - 2.023
    * - top_ratio
-     - 0.03673
-     - 0.05172
-     - 0.01211
-     - 0.1228
-     - 0.07408
+     - 0.9824
+     - 0.9919
+     - 0.9798
+     - 1.105
+     - 0.7072
    * - top_offset
-     - 7.544e-06
-     - 6.163e-06
-     - 6.714e-06
-     - 7.691e-06
-     - 8.171e-06
+     - 1.25e-06
+     - 1.402e-06
+     - 1.268e-06
+     - 1.316e-06
+     - 3.682e-06
    * - r_n
-     - 2953
-     - 3181
-     - 3334
-     - 2558
-     - 2681
+     - 6436
+     - 6907
+     - 7298
+     - 5542
+     - 5855
    * - r_p
-     - 2953
-     - 3181
-     - 3334
-     - 2558
-     - 2681
+     - 6436
+     - 6907
+     - 7298
+     - 5542
+     - 5855
    * - f_p2
-     - 2.543e+07
-     - 3.264e+07
-     - 2.292e+07
-     - 3.119e+07
-     - 2.417e+07
+     - 2.78e+07
+     - 5.183e+07
+     - 2.838e+07
+     - 3.384e+07
+     - 2.66e+07
 
 Power at typical
 ----------------
@@ -377,7 +383,7 @@ Code 32, common-mode plateaus after a power-up transient.
    * - Figure
      - tt
    * - power_uw
-     - 69.36 to 79.6
+     - 75.79 to 90.36
 
 Noise at typical
 ----------------
@@ -390,13 +396,13 @@ Input-referred noise at 100 kHz from .noise as a follower at code 24, and the th
    * - Figure
      - tt
    * - vn_nv
-     - 54.32
+     - 56.88
    * - noise_share1_pct
-     - 42.15
+     - 42.75
    * - noise_share2_pct
-     - 20.18
+     - 16.91
    * - noise_share3_pct
-     - 17.11
+     - 16.79
 
 Third harmonic at typical
 -------------------------
@@ -409,7 +415,7 @@ Output current held at VDD/2, 100 mVpp differential at 10 kHz.
    * - Figure
      - tt
    * - hd3_dbc
-     - -38.05
+     - -40.49
 
 Offset at typical
 -----------------
@@ -422,11 +428,216 @@ Sigma of the offset of 50 mismatch samples at each common mode.
    * - Where
      - Value
    * - tt vicm=0.3, sigma of 50 samples
-     - 3.12 mV
+     - 4.019 mV
    * - tt vicm=0.9, sigma of 50 samples
-     - 2.452 mV
+     - 2.985 mV
    * - tt vicm=1.5, sigma of 50 samples
-     - 2.523 mV
+     - 2.316 mV
+
+Switch loop recovery
+--------------------
+
+Supply current after a 30 uA pull out of SN and then a 30 uA push into SP, each for 10 us, against its value before, and that value against the .dc continuation from VDD/2, in %, at codes 32 and 63 with the input ramped to 0.1 V (rail=0) or VDD-0.1 V (rail=1). The greatest of the three is shown.
+
+.. list-table:: loop_recovery, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt code=32 rail=0
+     - 0.0001492 %
+   * - tt code=32 rail=1
+     - 0.0033 %
+   * - tt code=63 rail=0
+     - 0.0001047 %
+   * - tt code=63 rail=1
+     - 0.00227 %
+   * - ss_cold code=32 rail=0
+     - 0.000688 %
+   * - ss_cold code=32 rail=1
+     - 0.004109 %
+   * - ss_cold code=63 rail=0
+     - 0.001015 %
+   * - ss_cold code=63 rail=1
+     - 0.002961 %
+   * - ss_hot code=32 rail=0
+     - 0.0007042 %
+   * - ss_hot code=32 rail=1
+     - 0.004333 %
+   * - ss_hot code=63 rail=0
+     - 0.001028 %
+   * - ss_hot code=63 rail=1
+     - 0.003388 %
+   * - ff_cold code=32 rail=0
+     - 0.0001426 %
+   * - ff_cold code=32 rail=1
+     - 0.002811 %
+   * - ff_cold code=63 rail=0
+     - 3.339e-05 %
+   * - ff_cold code=63 rail=1
+     - 0.002033 %
+   * - ff_hot code=32 rail=0
+     - 0.0003194 %
+   * - ff_hot code=32 rail=1
+     - 0.003071 %
+   * - ff_hot code=63 rail=0
+     - 0.000229 %
+   * - ff_hot code=63 rail=1
+     - 0.002364 %
+
+Current in power-down
+---------------------
+
+Current from VDD and from the PMOS mirror that feeds IBIAS with PD high, in nA, inputs at VDD/2 and at both rails. The greatest of the inputs is shown.
+
+.. list-table:: pd_idd, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt code=32
+     - 0.3732 nA
+   * - tt code=63
+     - 0.3732 nA
+   * - ss_cold code=32
+     - 0.2911 nA
+   * - ss_cold code=63
+     - 0.2911 nA
+   * - ss_hot code=32
+     - 0.5764 nA
+   * - ss_hot code=63
+     - 0.5764 nA
+   * - ff_cold code=32
+     - 0.3885 nA
+   * - ff_cold code=63
+     - 0.3885 nA
+   * - ff_hot code=32
+     - 0.9282 nA
+   * - ff_hot code=63
+     - 0.9282 nA
+
+OUT current in power-down
+-------------------------
+
+Current into OUT with PD high, OUT held at 0.3 V and at VDD-0.3 V, in nA.
+
+.. list-table:: pd_out, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt code=32
+     - 0.005894 nA
+   * - tt code=63
+     - 0.005894 nA
+   * - ss_cold code=32
+     - 0.004082 nA
+   * - ss_cold code=63
+     - 0.004082 nA
+   * - ss_hot code=32
+     - 0.01745 nA
+   * - ss_hot code=63
+     - 0.01745 nA
+   * - ff_cold code=32
+     - 0.005525 nA
+   * - ff_cold code=63
+     - 0.005525 nA
+   * - ff_hot code=32
+     - 0.04091 nA
+   * - ff_hot code=63
+     - 0.04091 nA
+
+Wake from power-down
+--------------------
+
+Time from PD falling until the supply current stays within 1% of its final value and VREFP, VREFN, SN and SP within 5 mV of theirs, in us, with the input at VDD/2 (park=0) and at the VREFN (park=1) and VREFP (park=2) points.
+
+.. list-table:: pd_wake, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt code=32 park=0
+     - 5.26 us
+   * - tt code=32 park=1
+     - 5.26 us
+   * - tt code=32 park=2
+     - 5.204 us
+   * - tt code=63 park=0
+     - 4.253 us
+   * - tt code=63 park=1
+     - 4.193 us
+   * - tt code=63 park=2
+     - 4.223 us
+   * - ss_cold code=32 park=0
+     - 5.974 us
+   * - ss_cold code=32 park=1
+     - 5.74 us
+   * - ss_cold code=32 park=2
+     - 6.016 us
+   * - ss_cold code=63 park=0
+     - 4.981 us
+   * - ss_cold code=63 park=1
+     - 4.848 us
+   * - ss_cold code=63 park=2
+     - 5.014 us
+   * - ss_hot code=32 park=0
+     - 4.708 us
+   * - ss_hot code=32 park=1
+     - 4.785 us
+   * - ss_hot code=32 park=2
+     - 4.867 us
+   * - ss_hot code=63 park=0
+     - 4.298 us
+   * - ss_hot code=63 park=1
+     - 4.283 us
+   * - ss_hot code=63 park=2
+     - 4.127 us
+   * - ff_cold code=32 park=0
+     - 6.198 us
+   * - ff_cold code=32 park=1
+     - 5.513 us
+   * - ff_cold code=32 park=2
+     - 5.435 us
+   * - ff_cold code=63 park=0
+     - 4.716 us
+   * - ff_cold code=63 park=1
+     - 4.581 us
+   * - ff_cold code=63 park=2
+     - 4.445 us
+   * - ff_hot code=32 park=0
+     - 5.47 us
+   * - ff_hot code=32 park=1
+     - 5.232 us
+   * - ff_hot code=32 park=2
+     - 5.826 us
+   * - ff_hot code=63 park=0
+     - 4.489 us
+   * - ff_hot code=63 park=1
+     - 4.147 us
+   * - ff_hot code=63 park=2
+     - 4.673 us
+
+Low-pass after a wake
+---------------------
+
+Time from PD falling until the first-order low-pass's output, left 0.3 V below its settled value, stays within 1 mV of it, in us, code 32.
+
+.. list-table:: pd_wake_lpf, hurdlefree_gm
+   :header-rows: 1
+
+   * - Where
+     - Value
+   * - tt
+     - 4.958 us
+   * - ss_cold
+     - 5.698 us
+   * - ss_hot
+     - 4.842 us
+   * - ff_cold
+     - 4.936 us
+   * - ff_hot
+     - 4.15 us
 
 gm_inputs drawn alone
 ---------------------
@@ -443,35 +654,35 @@ The trim bench with gm_inputs extracted and the other blocks as schematics.
      - ff_cold
      - ff_hot
    * - code
-     - 24
-     - 23
-     - 32
-     - 15
+     - 25
+     - 20
+     - 33
+     - 14
      - 22
    * - gm_mid_us
-     - 40.15
-     - 39.97
-     - 39.91
-     - 40.32
-     - 40.02
+     - 39.99
+     - 40.16
+     - 39.95
+     - 40.08
+     - 40.07
    * - gm_ratio
-     - 1.112
-     - 1.103
-     - 1.178
-     - 1.123
-     - 1.159
+     - 1.124
+     - 1.138
+     - 1.208
+     - 1.113
+     - 1.138
    * - tail_n_ua
-     - 2.234
-     - 1.996
-     - 2.481
-     - 1.922
-     - 2.388
+     - 2.475
+     - 2.049
+     - 2.741
+     - 2.049
+     - 2.591
    * - tail_p_ua
-     - 2.393
-     - 2.054
-     - 2.634
-     - 2.082
-     - 2.625
+     - 2.648
+     - 2.113
+     - 2.906
+     - 2.217
+     - 2.844
 
 gm_switch drawn alone
 ---------------------
@@ -488,35 +699,35 @@ The trim bench with gm_switch extracted and the other blocks as schematics.
      - ff_cold
      - ff_hot
    * - code
-     - 23
-     - 22
-     - 32
+     - 25
+     - 20
+     - 33
      - 14
      - 22
    * - gm_mid_us
-     - 39.85
-     - 39.99
-     - 40.17
-     - 39.93
-     - 40.1
+     - 40.15
+     - 40.16
+     - 39.95
+     - 40.2
+     - 40
    * - gm_ratio
-     - 1.122
-     - 1.1
-     - 1.164
-     - 1.149
-     - 1.164
+     - 1.109
+     - 1.096
+     - 1.195
+     - 1.123
+     - 1.141
    * - gap_trim_mv
-     - 536.4
-     - 191.6
-     - 448.1
-     - 494.8
-     - 788.7
+     - 514.6
+     - 172.5
+     - 413.6
+     - 486
+     - 773.2
    * - gap_code63_mv
-     - 506.6
-     - 137.6
-     - 397.3
-     - 511.8
-     - 789.3
+     - 469.8
+     - 99.42
+     - 351.3
+     - 488.8
+     - 760.1
 
 gm_sum drawn alone
 ------------------
@@ -533,26 +744,26 @@ The follower bench with gm_sum extracted and the other blocks as schematics.
      - ff_cold
      - ff_hot
    * - pm_deg
-     - 86.69 to 87.73
-     - 87.73 to 88.14
-     - 87.05 to 87.82
-     - 86.4 to 87.81
-     - 86.12 to 87.39
+     - 87.17 to 87.86
+     - 88.28 to 88.49
+     - 87.74 to 87.99
+     - 86.86 to 88.03
+     - 86.61 to 87.7
    * - excess_code0_deg
-     - 3.831
-     - 3.552
-     - 4.565
-     - 2.932
-     - 3.695
+     - 3.605
+     - 3.311
+     - 4.269
+     - 2.635
+     - 3.327
    * - excess_code32_deg
-     - 2.789
-     - 2.304
-     - 3.229
-     - 2.18
-     - 2.867
+     - 2.601
+     - 1.68
+     - 2.826
+     - 1.95
+     - 2.558
    * - excess_code63_deg
-     - 2.334
-     - 1.637
-     - 2.592
-     - 1.86
-     - 2.486
+     - 2.064
+     - 1.29
+     - 2.011
+     - 1.645
+     - 2.181

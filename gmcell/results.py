@@ -78,8 +78,9 @@ SECTIONS = [
 CASE_ROWS = [
     ("loop_recovery", "Switch loop recovery",
      "Supply current after a 30 uA pull out of SN and then a 30 uA push into SP, each for 10 us, "
-     "against its value before, in %, at codes 32 and 63 with the input at 0.1 V (rail=0) and "
-     "VDD-0.1 V (rail=1). The greater of the two pulses is shown."),
+     "against its value before, and that value against the .dc continuation from VDD/2, in %, at "
+     "codes 32 and 63 with the input ramped to 0.1 V (rail=0) or VDD-0.1 V (rail=1). The greatest "
+     "of the three is shown."),
     ("pd_idd", "Current in power-down",
      "Current from VDD and from the PMOS mirror that feeds IBIAS with PD high, in nA, inputs at VDD/2 "
      "and at both rails. The greatest of the inputs is shown."),

@@ -40,44 +40,54 @@ The code is held by the serial trim register gm_trim (logic/gm_trim.sv: CLK, RST
 
 ## Results
 
-Every row below was printed by the CI run of commit f165433 (`make test` on a clean clone with an empty HOME, in which `signoff run` runs each configuration in signoff/). In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner. The datasheet (doc/datasheet.rst) gives the cell's characteristics and curves.
+Every row below was printed by the CI run of commit 492c121 (`make test` on a clean clone with an empty HOME, in which `signoff run` runs each configuration in signoff/). In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are simulated as netlists extracted from their layouts (capacitance only), and gm_dac as its schematic with estimated wire loads, as the Source column says. The worst corner is the one nearest its limit, and doc/results.rst lists every corner. The datasheet (doc/datasheet.rst) gives the cell's characteristics and curves.
 
 | Row | Figure | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|---|
-| gm_mid | Gm at VDD/2 after trim | 38.8 to 41.2 uS | 39.85 uS (code 24) | 39.76 uS, ff_hot (code 22) | extracted core | trim |
-| gm_ratio | max/min Gm, 0.1 V to VDD-0.1 V | at most 1.4 | 1.150 | 1.181, ff_hot | extracted core | trim |
-| dc_gain | open-loop gain, codes 0, 32, 63 | at least 50 dB | 61.8 dB | 59.0 dB, ss_cold | extracted core | openloop |
-| phase_margin | follower on 5 pF, codes 0, 32, 63 | at least 65 deg | 86.5 deg | 85.9 deg, ff_hot | extracted core | follower |
-| offset | sigma of 50 samples, 0.3, 0.9, 1.5 V | at most 5 mV | 3.12 mV (0.3 V) | tt only | extracted core | offset |
-| power | code 32, worst common mode | at most 200 uW | 79.6 uW | tt only | extracted core | power |
-| startup | supply current error after power-up, code 32 | at most 5% | 0.0062% | 0.0066%, ff_hot | extracted core | startup |
-| startup_code63 | the same at code 63, the project's own row | at most 5% | 0.0046% | 0.0051%, ff_hot | extracted core | startup_code63 |
-| model_gm | model's Gm against the transistors at the trimmed code | at most 5% | 1.75% | 1.76%, ff_hot | model against extracted core | model |
+| gm_mid | Gm at VDD/2 after trim | 38.8 to 41.2 uS | 40.10 uS (code 26) | 40.31 uS, ss_cold (code 21) | extracted core | trim |
+| gm_ratio | max/min Gm, 0.1 V to VDD-0.1 V | at most 1.4 | 1.126 | 1.183, ss_hot | extracted core | trim |
+| dc_gain | open-loop gain, codes 0, 32, 63 | at least 50 dB | 57.8 dB | 52.8 dB, ss_hot (code 63) | extracted core | openloop |
+| phase_margin | follower on 5 pF, codes 0, 32, 63 | at least 65 deg | 87.1 deg | 86.4 deg, ff_hot | extracted core | follower |
+| offset | sigma of 50 samples, 0.3, 0.9, 1.5 V | at most 5 mV | 4.02 mV (0.3 V) | tt only | extracted core | offset |
+| power | code 32, worst common mode | at most 200 uW | 90.4 uW | tt only | extracted core | power |
+| startup | supply current error after power-up and after wake, code 32 | at most 5% | 0.013% | 0.014%, ff_hot | extracted core | startup |
+| startup_code63 | the same at code 63, the project's own row | at most 5% | 0.0081% | 0.061%, ss_hot | extracted core | startup_code63 |
+| model_gm | model's Gm against the transistors at the trimmed code | at most 5% | 0.72% | 1.19%, ss_cold | model against extracted core | model |
 | lpf_tt | f_3dB of the trimmed gm-C low-pass, code loaded by gm_trim | 1.209 to 1.337 MHz | 1.257 MHz | tt only | extracted core, gm_trim in Icarus | lpf |
-| lpf | f_3dB with the capacitor's corner | 1.018 to 1.528 MHz | 1.257 MHz | 1.109 MHz, ss_cold | extracted core, gm_trim in Icarus | lpf |
+| lpf | f_3dB with the capacitor's corner | 1.018 to 1.528 MHz | 1.257 MHz | 1.099 MHz, ss_cold | extracted core, gm_trim in Icarus | lpf |
 | logic_bench | failed checks of gm_trim's testbench | 0 | 0 | one corner | RTL in Icarus | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | one corner | RTL in Icarus | logic |
 | flow_violations | routing, DRC and antenna violations | 0 | 0 | slow and fast | stock OpenROAD flow, sky130hd | flow |
 | flow_setup_slack | worst setup slack, 20 ns clock, 5% derate | at least 0 | 13.61 ns | slow | stock OpenROAD flow, sky130hd | flow |
 | flow_hold_slack | worst hold slack, 5% derate | at least 0 | 0.302 ns | fast | stock OpenROAD flow, sky130hd | flow |
-| hd3 (stretch) | HD3 at 100 mVpp | at most -40 dBc | -38.05 dBc, unmet | tt only | extracted core | hd3 |
-| noise (stretch) | input noise at 100 kHz | at most 60 nV/rtHz | 54.3 nV/rtHz | tt only | extracted core | noise |
-| (none) | Gm drift, code 32, -40 C to 85 C | reported | -13.6% | tt only | extracted core | drift |
+| hd3 (stretch) | HD3 at 100 mVpp | at most -40 dBc | -40.49 dBc | tt only | extracted core | hd3 |
+| noise (stretch) | input noise at 100 kHz | at most 60 nV/rtHz | 56.9 nV/rtHz | tt only | extracted core | noise |
+| loop_recovery | supply current after a 30 uA pull on SN and push on SP, and its start against the .dc continuation, codes 32 and 63, input at 0.1 V and VDD-0.1 V, the project's own row | at most 0.1% | 0.0033% | 0.0043%, ss_hot | extracted core | loop_recovery |
+| pd_idd | current from VDD and the reference with PD high, project's own | at most 1 uA | 0.37 nA | 0.93 nA, ff_hot | extracted core | powerdown |
+| pd_idd_tt | the same at tt, project's own | at most 100 nA | 0.37 nA | tt only | extracted core | powerdown |
+| pd_out | OUT current with PD high, project's own | at most 1 nA | 0.006 nA | 0.041 nA, ff_hot | extracted core | powerdown |
+| pd_wake | wake until the supply within 1% and VREFP, VREFN, SN, SP within 5 mV, project's own | at most 10 us | 5.26 us | 6.20 us, ff_cold | extracted core | powerdown_wake |
+| pd_wake_lpf | the low-pass's output within 1 mV after wake, project's own | at most 10 us | 4.96 us | 5.70 us, ss_cold | extracted core | powerdown_lpf |
+| (none) | Gm drift, code 32, -40 C to 85 C | reported | -12.4% | tt only | extracted core | drift |
 
-The flow rows come from one run of the flow, which reports its slow and fast corners itself, so the tt column holds their worst. The drift figure was printed by `signoff sim signoff/hurdlefree_gm.toml drift --corner tt` on the tree of f165433, since no row runs that bench in CI. signoff/pending lists every open row and part, and CI prints it.
+The flow rows come from one run of the flow, which reports its slow and fast corners itself, so the tt column holds their worst. The drift figure was printed by `signoff sim signoff/hurdlefree_gm.toml drift --corner tt` on the tree of 492c121, since no row runs that bench in CI. The lpf bench also prints the cell's lag at 1.273 MHz at each corner's trimmed code, taken against the voltage across its inputs: 2.50 deg (ff_cold) to 3.11 deg (ss_hot). signoff/pending lists every open row and part, and CI prints it.
 
-The second revision put a res_high_po resistor of about 3 kOhm in the source of every pair device, switch half and replica device, degenerated the summing stage's bottom mirror with 4.5 kOhm, made the top sources follow the code, switched the DAC's unused units off and ran the bias legs at less current. Against the first cut (CI run of a2b0ddd) the figures moved as follows, each from the extracted core:
+The third revision clamps the switch loop, so that the mirrors can run at k = 2 with 6.4 kOhm source resistors. A clamp unit, a copy of the tail device, stands under every mirror unit in both legs, so the ratio holds while the input leg passes at most 5/4 (NMOS mirror) or 9/8 (PMOS mirror) of a tail and the output twice that. The top sources run at 0.9 I_DAC + 0.5 uA, the reference units are 11 for the same trimmed code, and the cell gains its power-down. Against the second revision (CI run of f165433) the figures moved as follows, each from the extracted core:
 
-| Figure | First cut | Second revision | Target |
+| Figure | Second revision | Third revision | Target |
 |---|---|---|---|
-| HD3 at 100 mVpp, tt | -36.2 dBc | -38.05 dBc | -41 dBc |
-| Input noise at 100 kHz, tt | 71.3 nV/rtHz | 54.3 nV/rtHz | 55 nV/rtHz |
-| Gm max/min, worst corner | 1.172 (ff_cold) | 1.181 (ff_hot) | 1.10 |
-| Power, code 32, worst common mode, tt | 96.2 uW | 79.6 uW | 80 uW |
-| Excess phase at 1.273 MHz, codes 0, 32, 63 | 2.7 to 4.6 deg | 1.76 to 4.94 deg (3.03 deg at tt, code 32) | within 1 deg of its tt value at code 32 |
-| Matched nets' wiring capacitance | DP1 11.2 fF against DP2 4.1 fF | every pair within 82% of its limit | within 10% or 1 fF |
+| HD3 at 100 mVpp, tt | -38.05 dBc | -40.49 dBc | -41 dBc |
+| Gm max/min, worst corner | 1.181 (ff_hot) | 1.183 (ss_hot) | 1.10 |
+| Rails against mid-supply | 11% to 12% low | -12.3% (ss_hot, top) to +7.2% (ff_cold, top) | within 5% |
+| Input noise at 100 kHz, tt | 54.3 nV/rtHz | 56.9 nV/rtHz | 55 nV/rtHz |
+| Power, code 32, worst common mode, tt | 79.6 uW | 90.4 uW | 90 uW |
+| Open-loop gain, worst corner | 59.0 dB (ss_cold) | 52.8 dB (ss_hot) | 56 dB |
+| Loop recovery after a 30 uA pull or push | not measured | at most 0.0043% | 0.1% |
+| Lag at 1.273 MHz at the trimmed code | 2.60 to 3.27 deg (a review's runs) | 2.50 to 3.11 deg | spread within 1 deg |
+| Wake from power-down | none | at most 6.2 us | 5 us |
+| Current in power-down, tt | none | 0.37 nA | 100 nA |
 
-The Gm ratio, HD3 and excess-phase targets are missed. Source degeneration makes a pair's Gm grow more slowly with current, so the rail pair needs a mirror ratio near 2 to match the middle of the range, and at that ratio the switch loop holds a latched state near VDD. The mirrors therefore stay at k = 5/4, which bounds the resistors near 3 kOhm for the Gm ratio and leaves HD3 at -38 dBc. The excess phase follows the code-scaled currents of the summing stage. doc/failures.rst gives every attempt.
+The loop recovery, lag spread and power-down current targets are met and the HD3 stretch row is met, while the HD3, Gm ratio, rails, noise, power, gain and wake targets are missed. With degeneration a pair's Gm grows as about I^0.6, so at the half-steered point of a linear hand-over Gm exceeds the plateau whatever k is. The hand-over alone then bounds max/min near 1.12, and the rails spread over the corners because the N pair runs near weak inversion at ff_cold and in moderate inversion at ss_hot, where raising k moves the top rail by 1% only. Longer resistors bring HD3 below -41 dBc but widen that spread (1.216 at 7.4 kOhm). The raised top-source current costs the power and noise targets, and the extracted top sources' narrow fingers cost gain. doc/failures.rst gives every attempt.
 
 ## Drawn blocks
 
@@ -108,15 +118,18 @@ The pictures in doc/plots are made by `make plots` (layout/snapshot.py) from the
 
 ## Planted faults
 
-Five faults are planted as patches in tests/faults, each a slip that a designer could make, and `signoff run` must catch every one of them. In the CI run of f165433 each of the first four was caught. The fifth came with the power-down, and a schematic run caught it at every corner.
+Six faults are planted as patches in tests/faults, each a slip that a designer could make, and `signoff run` must catch every one of them. In the CI run of 492c121 every one was caught.
 
 | Fault | Part | Caught by |
 |---|---|---|
-| switch_mirror_on_own_tail | the N switch's PMOS mirror returns its output into its own tail; the drawing takes the mirror's nets from the schematic | gm_ratio, signoff/hurdlefree_gm.toml (2.13 at ff_cold) |
-| switch_vrefn_foot_unit_missing | one of the four foot units of the VREFN replica is missing; the drawing follows the schematic | model_gm, signoff/hurdlefree_gm.toml (10.1% at ff_cold) |
+| switch_mirror_on_own_tail | the N switch's PMOS mirror returns its output into its own tail; the drawing takes the mirror's nets from the schematic | gm_ratio, signoff/hurdlefree_gm.toml (2.24 at ff_hot) |
+| switch_vrefn_foot_unit_missing | one of the four foot units of the VREFN replica is missing; the drawing follows the schematic | gm_ratio, signoff/hurdlefree_gm.toml (1.75 at ff_cold) |
+| dac_pins_d2_d5_swapped | the top cell wires D2 and D5 to each other's DAC inputs, so Gm is no longer binary in the code | model_gm, signoff/hurdlefree_gm.toml (98.8% at ff_hot) |
 | inputs_pair_well_on_vdd | the P pair's n-well ring is tied to VDD instead of SP | LVS, signoff/gm_inputs.toml |
 | trim_update_without_count | UPD loads the code register without the six-shift check | logic_bench, signoff/hurdlefree_gm.toml (11 failed checks) |
-| dac_ibias_pin_grounded | the power-down hold of the input diode sits on the IBIAS pin's side of the series switch, so it sinks the reference's 10 uA | pd_idd, signoff/hurdlefree_gm.toml (10.06 uA at ff_hot, schematic) |
+| dac_ibias_pin_grounded | the power-down hold of the input diode sits on the IBIAS pin's side of the series switch, so it sinks the reference's 10 uA | pd_idd, signoff/hurdlefree_gm.toml (10.06 uA at ff_hot) |
+
+The clamped mirror is the third revision's main change, but no planted fault covers it. A copy without the clamps latched near VDD after the pull on the schematic, and on the extracted cell loop_recovery caught it only through the .dc continuation, in a rerun that took 35 minutes of CI (doc/failures.rst). The VREFN foot fault was aimed at model_gm until the third revision's model followed it, and now fails gm_ratio, so the D2 and D5 fault stands for a slip that moves a figure of the model.
 
 ## Use
 
@@ -126,10 +139,10 @@ Five faults are planted as patches in tests/faults, each a slip that a designer 
     make matching # extracted wiring capacitance of each matched pair of nets in the drawn blocks
     make model    # model/hurdlefree_gm.va compiled by OpenVAF into build/model
     make plots    # pictures of the drawn blocks into doc/plots
-    make crossings mismatch code-step curves mirror records-model   # records outside CI (doc/records.rst)
+    make crossings mismatch code-step curves mirror records-model powerdown-records   # records outside CI (doc/records.rst)
     make datasheet-plots   # the datasheet's curves from build/signoff/hurdlefree_gm and build/curves
 
-`make test` is what CI runs (.ci/run installs the rest). It needs ngspice 45 with libngspice and its XSPICE code models, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout with its Python module, the sky130A kit under $PDK_ROOT, NumPy, matplotlib, and `signoff`, the sign-off tool that this project depends on. The four configurations run side by side, and each prints its CPU and wall time. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. In the CI run of f165433 all four configurations ended SIGNOFF PASS, with the hd3 stretch row printed as unmet, and every planted fault was caught.
+`make test` is what CI runs (.ci/run installs the rest). It needs ngspice 45 with libngspice and its XSPICE code models, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout with its Python module, the sky130A kit under $PDK_ROOT, NumPy, matplotlib, and `signoff`, the sign-off tool that this project depends on. The four configurations run side by side, and each prints its CPU and wall time. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. In the CI run of 492c121 all four configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 6,388 CPU-seconds in 1,210 s of wall time (doc/cpu_times.rst).
 
 ## Repository
 
