@@ -11,7 +11,7 @@ cell's drawing and of the second-order low-pass. The last column names what cove
 finding in the project as it stands, or says that nothing does yet.
 The figures in that column for DR1 to DR13 were printed by the CI run of commit a2b0ddd at
 the five corners, and those for DR14 to DR23 by the CI run of commit f165433. Those for DR24
-to DR42 were printed by the CI run of commit @CI@, the third revision. Each has
+to DR42 were printed by the CI run of commit 492c121, the third revision. Each has
 gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says otherwise.
 
 .. list-table::
@@ -214,7 +214,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - at wake from power-down VREFP floats low and the switch loop can pass a gain of 1
      - hand-over wrong for microseconds after wake
      - VREFP, VREFN and NFOOT held at their safe sides in power-down
-     - built, and pd_wake at every corner (3.9 us to 8.3 us on the schematic). At wake the
+     - built, and pd_wake at every corner (4.13 us to 6.20 us). At wake the
        VREFP replica's NBIAS-gated sinks pull VREFP down before PBIAS arrives, so the hold
        does not keep VREFP on its safe side, and a fault without it is not caught (see the
        design failures). The clamped switch loop recovers, and the wake cases of the start-up
@@ -223,8 +223,8 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - the low-pass's Q cell needs more Gm than code 63 gives at ss_hot
      - lpf2_q fails
      - capacitors sized net of the cells, I_u raised
-     - not yet built: the second-order low-pass is later work. I_u is about 7% higher
-       than the first cut's, and code 63 gives at least 53.6 uS at ss_hot
+     - not yet built: the second-order low-pass is later work. I_u is 91 nA (11 reference
+       units) for the 6.4 kOhm pairs, and code 63 gives 51.8 uS at ss_hot
    * - DR26
      - lpf2_flat at 5% had no margin
      - a row that fails by design
@@ -234,15 +234,18 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - the noise budget left 29 nV/rtHz unexplained
      - stretch row planned as met when it is not
      - every contributor budgeted from the noise bench's list
-     - noise bench contributors at tt (54.3 nV/rtHz, with the bottom mirror's devices 42.2% of the output noise power,
-       the N pair 20.2% and the top sources 17.1%); the attempts are in the design failures
+     - noise bench contributors at tt (56.9 nV/rtHz, with the bottom mirror's devices 42.8% of
+       the output noise power, the top sources 16.9% and the N pair 16.8%); the stretch row is
+       met, the 55 nV/rtHz target is missed since the third revision raised the top sources and
+       the source resistors, and the attempts are in the design failures
    * - DR28
      - with the top sources following the code, near the top rail one N device can take
        more than the top-source current, while the model's limit was fitted at VDD/2
      - model records wrong
      - I_top = a I_DAC + b, fitted from the differential sweep at VDD-0.2 V at codes 0 and 63
      - the model bench repeats the differential sweep at VDD-0.2 V at codes 0 and 63 and
-       fits top_ratio and top_offset (model_gm at every corner: 1.09% to 1.76%). The fit's tests
+       fits top_ratio and top_offset (0.71 to 1.10 and 1.25 uA to 3.68 uA, model_gm at every
+       corner 0.26% to 1.19%, fitted k 1.94 to 2.17). The fit's tests
        recover both from a synthetic curve set, and reject a missing or garbled sweep near
        VDD
    * - DR29
@@ -261,9 +264,9 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a clamp on each mirror, k near 2, longer source resistors, top sources near 1.0 I_DAC
        + 0.5 uA, a loop_recovery row
      - built with a clamp unit under every mirror unit in both legs, k = 2, 6.4 kOhm and top
-       sources at 1.0 I_DAC + 0.5 uA. hd3 @HD3@ at tt (stretch row met), gm_ratio at most
-       @RATIO@, loop_recovery at most @LOOP@ at every corner, offset sigma @OFFSET@
-       (50 samples), startup at most @STARTUP@. Without the clamps a schematic copy latched
+       sources at 1.0 I_DAC + 0.5 uA. hd3 -40.49 dBc at tt (stretch row met), gm_ratio at most
+       1.183 (ss_hot), loop_recovery at most 0.0043% at every corner, offset sigma 4.02 mV
+       (50 samples), startup at most 0.061%. Without the clamps a schematic copy latched
        after the pull at ff_cold (61.1%, design failures); no planted fault covers the clamps,
        because its rerun took 35 minutes of CI. The 1.10 Gm ratio target and the rails' 5%
        target are missed at ss_hot, ff_hot and ff_cold, with three attempts in the design failures
@@ -272,7 +275,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a target measured where the filter never runs
      - the lpf bench prints the lag at the trimmed code
      - lpf prints lag_deg at each corner's trimmed code against the voltage across the
-       inputs: @LAG@ over the five corners, within 1 deg
+       inputs: 2.50 deg (ff_cold) to 3.11 deg (ss_hot) over the five corners, within 1 deg
    * - DR32
      - at ss_cold the mid-supply plateau ends near VDD/2, so the low-pass's single-ended
        swing about REF distorts
@@ -296,7 +299,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a false product claim
      - the claim is dropped, pd_wake_lpf bounds the low-pass's settling, the charge is
        recorded
-     - pd_wake_lpf at most @WAKELPF@ at every corner; the wake charge (0.59 pC to 0.86 pC,
+     - pd_wake_lpf at most 5.70 us at every corner; the wake charge (0.59 pC to 0.86 pC,
        schematic) and the droop are in the records
    * - DR36
      - with the whole cell extracted, the command benches probe hierarchical inner names
@@ -311,7 +314,7 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a row that passes while a branch stays on
      - a series switch opens the IBIAS path and the diode side is held at VSS; the
        powerdown deck feeds IBIAS from a PMOS mirror on VDD and counts it
-     - built. pd_idd at most @PDIDD@ at every corner and @PDIDDTT@ at tt; the planted fault
+     - built. pd_idd at most 0.93 nA at every corner and 0.37 nA at tt; the planted fault
        that moves the hold to the pin's side reads about 10 uA at every corner
    * - DR38
      - three chained gm_trim registers never load, and three Icarus instances crash
@@ -322,8 +325,8 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - lpf2_flat fails by design on the second revision's cell
      - a row that fails by design
      - the row is built on the third revision
-     - not yet built: the second-order low-pass is later work. The third revision's rails
-       are within @RAILS@ of mid-supply
+     - not yet built: the second-order low-pass is later work. The third revision's rails lie
+       from 12.3% below (ss_hot) to 7.2% above (ff_cold) mid-supply, not within 5%
    * - DR40
      - a resistor in series with C2 lifts the stopband to -13 dB
      - breaks the filter
