@@ -109,8 +109,8 @@ The trim procedure (gmcell/trim.py) measures Gm at VDD/2 common mode with OUT he
 and picks the code whose Gm lies nearest 40 uS by a successive-approximation search followed
 by a check of both neighbours, which also covers a non-monotonic carry. A target outside the
 DAC's range is reported as an error with the end code. Trim is made at the part's own
-temperature and supply. After reset gm_trim holds code 32, which gives 44.2 uS at typical
-before trim (extracted core, openloop bench in the CI run of f165433).
+temperature and supply. After reset gm_trim holds code 32, which gives 43.0 uS at typical
+before trim (extracted core, openloop bench in the CI run of 492c121).
 
 A code is loaded by shifting its six bits MSB first into SDI while SEN is high, one bit on
 each rising edge of CLK. SEN is then taken low, and a rising edge of CLK that sees UPD high
@@ -212,10 +212,9 @@ conditions say otherwise. Min and max are taken over the five corners of the spe
 (tt at 1.80 V and 27 C, ss at 1.62 V and -40 C or 85 C, ff at 1.98 V and -40 C or 85 C, with
 the kit's R and C corners), and the tt column is typical. gm_inputs, gm_switch and gm_sum are
 simulated as netlists extracted from their layouts and gm_dac as its schematic with wire
-loads. The run column names what printed each figure: CI is the CI run of commit f165433,
-curves is ``make curves`` on the tree of 3b86ffa, whose cells and benches equal f165433's but
-for the mirror record (benches/curves, outside CI), and model is the model bench in that CI
-run.
+loads. The run column names what printed each figure: CI is the CI run of commit 492c121,
+curves is ``make curves`` on the tree of 492c121 (benches/curves, outside CI), and model is
+the model bench in that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -230,37 +229,37 @@ run.
      - Run
    * - Gm after trim
      - VDD/2 common mode, OUT at VDD/2
-     - 39.76
-     - 39.85
-     - 40.19
+     - 39.98
+     - 40.10
+     - 40.31
      - uS
      - CI, trim
    * - trimmed code
      -
      - 15
-     - 24
-     - 33
+     - 26
+     - 34
      -
      - CI, trim
    * - Gm at code 0
      - VDD/2 common mode
-     - 22.52
-     - 25.35
-     - 28.96
+     - 22.94
+     - 25.77
+     - 30.24
      - uS
      - CI, openloop
    * - Gm at code 32 (after reset)
      - VDD/2 common mode
-     - 39.59
-     - 44.22
-     - 51.35
+     - 39.05
+     - 42.97
+     - 50.32
      - uS
      - CI, openloop
    * - Gm at code 63
      - VDD/2 common mode
-     - 53.54
-     - 59.48
-     - 69.59
+     - 51.75
+     - 56.03
+     - 73.33
      - uS
      - CI, openloop
    * - Gm step from one code to the next
@@ -272,30 +271,30 @@ run.
      - curves, gm_code
    * - Gm over common mode
      - 0.1 V to VDD-0.1 V, trimmed code
-     - 34.62
+     - 35.07
      -
-     - 41.78
+     - 44.13
      - uS
      - CI, trim
    * - Gm ratio, max over min
      - 0.1 V to VDD-0.1 V, trimmed code
      -
-     - 1.150
-     - 1.181
+     - 1.126
+     - 1.183
      -
      - CI, trim
    * - open-loop DC gain
      - VDD/2, worst of codes 0, 32, 63
-     - 59.0
-     - 61.8
+     - 52.8
+     - 57.8
      -
      - dB
      - CI, openloop
    * - output resistance
      - codes 0, 32, 63
-     - 16.9
-     - 25.0 to 48.7
-     - 54.0
+     - 8.4
+     - 13.9 to 31.4
+     - 35.8
      - MOhm
      - CI, openloop
    * - output range with 50 dB gain
@@ -307,58 +306,65 @@ run.
      - curves, gain_out
    * - unity-gain frequency
      - follower on 5 pF, code 32
-     - 1.06
-     - 1.31
-     - 1.71
+     - 1.04
+     - 1.28
+     - 1.68
      - MHz
      - CI, follower
    * - phase margin
      - follower on 5 pF, worst of codes 0, 32, 63
-     - 85.9
-     - 86.5
+     - 86.4
+     - 87.1
      -
      - deg
      - CI, follower
    * - excess phase at 1.273 MHz
      - follower loop gain, codes 0, 32, 63 (tt: code 32)
-     - 1.76
-     - 3.03
-     - 4.94
+     - 1.39
+     - 2.80
+     - 4.61
      - deg
      - CI, follower
+   * - lag of the output current at 1.273 MHz
+     - trimmed code, against the voltage across the inputs
+     - 2.50
+     - 2.77
+     - 3.11
+     - deg
+     - CI, lpf
    * - f_3dB of the first-order gm-C low-pass
      - INN on OUT, 5 pF, code loaded by gm_trim
-     - 1.109
+     - 1.099
      - 1.257
-     - 1.405
+     - 1.401
      - MHz
      - CI, lpf
    * - input offset, sigma
      - untrimmed, 50 samples, worst of 0.3 V, 0.9 V, 1.5 V
      -
-     - 3.12
+     - 4.02
      -
      - mV
      - CI, offset
    * - supply current into VDD
      - code 32, over the common mode, without IBIAS
      -
-     - 28.5 to 34.2
+     - 32.1 to 40.2
      -
      - uA
      - CI, power
    * - power, IBIAS counted at VDD
      - code 32, worst common mode
      -
-     - 79.6
+     - 90.4
      -
      - uW
      - CI, power
    * - start-up supply current error
-     - 10 us supply ramp, codes 32 and 63
+     - 10 us supply ramp and wake from power-down, codes 32 and 63
      -
-     - 0.0062
-     - 0.0066
+     - 0.013
+     - 0.061
      - %
      - CI, startup
    * - input capacitance at INP
@@ -371,14 +377,14 @@ run.
    * - HD3 of the output current
      - 100 mVpp differential, 10 kHz, code 24
      -
-     - -38.05
+     - -40.49
      -
      - dBc
      - CI, hd3
    * - input noise
      - 100 kHz, follower, code 24
      -
-     - 54.3
+     - 56.9
      -
      - nV/rtHz
      - CI, noise
@@ -391,14 +397,14 @@ run.
      - curves, drift_temp
    * - model's Gm against the transistors
      - 0.1 V to VDD-0.1 V, trimmed code
-     - 1.09
-     - 1.75
-     - 1.76
+     - 0.26
+     - 0.72
+     - 1.19
      - %
      - model
 
-The specification's rows hold at every corner (README.md, doc/results.rst). Noise meets its
-stretch limit of 60 nV/rtHz, and HD3 misses its stretch limit of -40 dBc. Gm at a fixed code
+The specification's rows hold at every corner (README.md, doc/results.rst). Noise and HD3 meet
+their stretch limits of 60 nV/rtHz and -40 dBc. Gm at a fixed code
 falls with temperature because the reference current is fixed, and trim at the part's own
 temperature takes this out. The open-loop gain stays above 50 dB only over part of the output
 range (0.36 V to 0.96 V at ss_hot), so the cell is meant to drive filter nodes that sit near

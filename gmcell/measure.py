@@ -114,14 +114,20 @@ def phase_margin(frequency, gain):
     return 180.0 + math.degrees(phase_at), float(crossing)
 
 
-def f3db_from_step(time, value, step_time):
-    """-3 dB frequency of a first-order response from the 10 % to 90 % time of its step."""
+def _record(time, value):
+    """A transient record's time and value as arrays of one length, with time never running back."""
     time = _array(time, "time", minimum=4)
     value = _array(value, "value", minimum=4)
     if time.shape != value.shape:
         raise MeasurementError("time and value differ in length")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
+    return time, value
+
+
+def f3db_from_step(time, value, step_time):
+    """-3 dB frequency of a first-order response from the 10 % to 90 % time of its step."""
+    time, value = _record(time, value)
     before = value[time <= step_time]
     after = time > step_time
     if before.size == 0 or np.count_nonzero(after) < 3:
@@ -156,12 +162,7 @@ def settling_time(time, value, start, band, tail):
     A record still outside the band at its last point gives its whole length after start, which is only
     a lower bound.
     """
-    time = _array(time, "time", minimum=4)
-    value = _array(value, "value", minimum=4)
-    if time.shape != value.shape:
-        raise MeasurementError("time and value differ in length")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time runs backwards")
+    time, value = _record(time, value)
     if not time[0] <= start < time[-1] - tail:
         raise MeasurementError("the record does not run a whole tail past the start")
     if not band > 0:
