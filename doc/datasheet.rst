@@ -166,11 +166,11 @@ gm_dac through inverters at L = 0.5 um.
 
 When PD falls the input diode charges within a fraction of a microsecond, the DAC's common
 gate slews down from VDD on the reference sink, and the tails and the switch references
-follow. The cell is on its operating point 4 us to 8 us after PD falls. The settling of the
+follow. The cell is on its operating point 4 us to 6.2 us after PD falls. The settling of the
 biases drives a charge into OUT, so a gm-C filter does not keep its state across power-down
 and settles again after wake within a few of its time constants.
 
-.. list-table:: Power-down, schematic of the whole cell at the five corners
+.. list-table:: Power-down at the five corners, core extracted
    :header-rows: 1
 
    * - Parameter
@@ -179,20 +179,20 @@ and settles again after wake within a few of its time constants.
      - Worst corner
    * - current from VDD and the reference
      - PD high, inputs at VDD/2 and at both rails, codes 32 and 63
-     - 0.24 nA to 0.97 nA
+     - 0.28 nA to 0.93 nA
      - ff_hot
    * - OUT current
      - PD high, OUT at 0.3 V and VDD-0.3 V
-     - 29 pA at most
+     - 41 pA at most
      - ff_hot
    * - wake time
      - supply current within 1%, VREFP, VREFN, SN and SP within 5 mV, codes 32 and 63,
        input at VDD/2 and at each half-steered point
-     - 3.9 us to 8.3 us
-     - ff_hot, code 32, input at VREFN
+     - 4.1 us to 6.2 us
+     - ff_cold, code 32, input at VDD/2
    * - wake time of a first-order low-pass
      - output 0.3 V below VDD/2 in power-down, within 1 mV, code 32
-     - 3.9 us to 5.4 us
+     - 4.2 us to 5.7 us
      - ss_cold
    * - largest charge into OUT after wake
      - OUT held at VDD/2, code 32, input at VDD/2
@@ -456,7 +456,7 @@ gm_inputs, gm_switch and gm_sum are drawn by layout/draw_core.py and pass DRC (t
 KLayout deck and Magic's rules) and LVS (Magic and netgen) in their own configurations.
 gm_dac is not drawn, so the core's area below leaves out the DAC and the bias. The areas,
 which include a 1.3 um border to each block's boundary, and the wiring capacitance extracted
-by Magic come from the CI run of f165433, and gm_trim's from that of a2b0ddd.
+by Magic come from the CI run of 492c121, and gm_trim's from that of a2b0ddd.
 
 .. list-table::
    :header-rows: 1
@@ -466,10 +466,10 @@ by Magic come from the CI run of f165433, and gm_trim's from that of a2b0ddd.
      - Wiring capacitance
    * - gm_inputs
      - 3296 um^2
-     - 350.8 fF
+     - 351.4 fF
    * - gm_switch
-     - 6544 um^2
-     - 684.9 fF
+     - 8836 um^2
+     - 1069.3 fF
    * - gm_sum
      - 3318 um^2
      - 283.8 fF
