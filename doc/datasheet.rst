@@ -264,9 +264,9 @@ the model bench in that CI run.
      - CI, openloop
    * - Gm step from one code to the next
      - codes 0 to 63
-     - 0.73
+     - 0.63
      -
-     - 2.66
+     - 2.65
      - %
      - curves, gm_code
    * - Gm over common mode
@@ -299,8 +299,8 @@ the model bench in that CI run.
      - CI, openloop
    * - output range with 50 dB gain
      - code 32, input at VDD/2, 50 mV grid, at tt, ss_hot and ff_cold
-     - 0.36 to 0.96 (ss_hot)
-     - 0.35 to 1.20
+     - 0.41 to 0.91 (ss_hot)
+     - 0.35 to 1.10
      -
      - V
      - curves, gain_out
@@ -370,8 +370,8 @@ the model bench in that CI run.
    * - input capacitance at INP
      - 1 kHz, INN at AC ground, code 32, at tt, VDD/2 and worst common mode
      -
-     - 317
-     - 533
+     - 324
+     - 527
      - fF
      - curves, cin_cm
    * - HD3 of the output current
@@ -391,7 +391,7 @@ the model bench in that CI run.
    * - Gm drift
      - code 32, -40 C to 85 C, against 27 C
      -
-     - -13.6
+     - -12.4
      -
      - %
      - curves, drift_temp
@@ -407,15 +407,15 @@ The specification's rows hold at every corner (README.md, doc/results.rst). Nois
 their stretch limits of 60 nV/rtHz and -40 dBc. Gm at a fixed code
 falls with temperature because the reference current is fixed, and trim at the part's own
 temperature takes this out. The open-loop gain stays above 50 dB only over part of the output
-range (0.36 V to 0.96 V at ss_hot), so the cell is meant to drive filter nodes that sit near
+range (0.41 V to 0.91 V at ss_hot), so the cell is meant to drive filter nodes that sit near
 VDD/2.
 
 Typical curves
 --------------
 
 Each plot is drawn by gmcell/plots.py (``make datasheet-plots``) from the run folders of the
-CI run of commit f165433 (Gm against common mode, loop gain, low-pass step) and of ``make
-curves`` on the tree of 3b86ffa (the others). The core is extracted in every run, and each PNG's
+CI run of commit 492c121 (Gm against common mode, loop gain, low-pass step) and of ``make
+curves`` on the tree of 492c121 (the others). The core is extracted in every run, and each PNG's
 metadata names its generator and its input folder.
 
 .. figure:: plots/gm_cm.png
@@ -529,10 +529,10 @@ Gm does not change when i_b0, the slope factors and the specific currents are sc
 so the Gm sweeps are fitted first with the current scale held, and the differential sweeps then
 fix that scale and the top sources. The source resistances are not fitted, since the bench
 measures the schematic's own resistor at the corner, and the two clamps keep their design ratios
-of 5/4 and 9/8. The figures below are the fit at tt on the schematic (model bench on the tree of
-be2b19b), because the third revision's gm_switch is not drawn yet.
+of 5/4 and 9/8. The figures below are the fit on the extracted core, from the model bench in the
+CI run of 492c121.
 
-.. list-table:: Fitted parameters at tt, schematic
+.. list-table:: Fitted parameters at tt, core extracted
    :header-rows: 1
 
    * - Parameter
@@ -540,47 +540,47 @@ be2b19b), because the third revision's gm_switch is not drawn yet.
      - Parameter
      - Value
    * - i_b0, leak_units
-     - 2.397 uA, 0.13
+     - 2.452 uA, -0.04
      - k
-     - 2.053
+     - 2.001
    * - tail_ratio
-     - 1.075
+     - 1.033
      - lambda_n, lambda_p
-     - 0.132 /V, 0.074 /V
+     - 0.058 /V, 0.063 /V
    * - n_n, ns_n
-     - 1.453, 1.420
+     - 1.513, 1.595
      - n_p, ns_p
-     - 1.987, 1.471
+     - 1.949, 1.460
    * - i_spec_n
-     - 2.97 uA
+     - 4.37 uA
      - i_spec_p
-     - 15.9 uA
+     - 9.46 uA
    * - r_n
-     - 6436 Ohm
+     - 6435 Ohm
      - r_p
-     - 6436 Ohm
+     - 6435 Ohm
    * - v_swn, dv_swn, dvi_swn
-     - 0.730 V, -0.093 V, 0.079 V
+     - 0.741 V, -0.091 V, 0.079 V
      - v_swp, dv_swp, dvi_swp
-     - 0.524 V, -0.021 V, 0.079 V
+     - 0.530 V, -0.003 V, 0.061 V
    * - w_n, dw_n
-     - 45.0 mV, 0.234
+     - 44.7 mV, 0.264
      - w_p, dw_p
-     - 53.6 mV, 0.146
+     - 53.3 mV, 0.156
    * - v_hn, dv_hn, w_hn
-     - -0.115 V, -0.001 V, 18 mV
+     - -0.118 V, -0.000 V, 18 mV
      - v_hp, dv_hp, w_hp
-     - -0.112 V, 0.003 V, 19 mV
+     - -0.115 V, 0.002 V, 18 mV
    * - top_ratio, top_offset
-     - 1.093, 0.508 uA
+     - 0.982, 1.250 uA
      - g_out0, g_out1
-     - 6.74 nS, 18.4 nS
+     - 9.67 nS, 35.9 nS
    * - f_p2
-     - 33.6 MHz
+     - 27.8 MHz
      - c_in
-     - 0.293 pF
+     - 0.348 pF
 
-.. list-table:: The fit at every corner, schematic, tree of be2b19b
+.. list-table:: The fit at every corner, core extracted
    :header-rows: 1
 
    * - Corner
@@ -591,50 +591,49 @@ be2b19b), because the third revision's gm_switch is not drawn yet.
      - leak_units
      - top_ratio, top_offset
    * - tt
-     - 25
-     - 0.59%
-     - 2.053
-     - 1.075
-     - 0.1
-     - 1.093, 0.51 uA
+     - 26
+     - 0.72%
+     - 2.001
+     - 1.033
+     - 0.0
+     - 0.982, 1.25 uA
    * - ss_cold
-     - 20
-     - 0.92%
-     - 2.185
-     - 1.030
-     - -1.5
-     - 1.056, 0.84 uA
+     - 21
+     - 1.19%
+     - 1.935
+     - 0.999
+     - -1.4
+     - 0.992, 1.40 uA
    * - ss_hot
-     - 33
-     - 0.36%
-     - 2.024
-     - 1.058
-     - 0.2
-     - 1.010, 0.67 uA
+     - 34
+     - 0.26%
+     - 2.174
+     - 1.025
+     - -2.1
+     - 0.980, 1.27 uA
    * - ff_cold
-     - 14
-     - 0.61%
-     - 2.164
-     - 1.055
-     - -0.5
-     - 1.170, 0.50 uA
+     - 15
+     - 0.80%
+     - 2.136
+     - 1.004
+     - -0.9
+     - 1.105, 1.32 uA
    * - ff_hot
-     - 22
-     - 0.36%
-     - 2.044
-     - 1.081
-     - 5.9
-     - 0.977, 1.26 uA
+     - 23
+     - 0.69%
+     - 2.023
+     - 0.884
+     - 5.5
+     - 0.707, 3.68 uA
 
-At the trimmed code the model's Gm stays within 0.92% of the transistors' over the whole
-common-mode range at every corner on the schematic. The fitted k lies within 10% of the
-mirrors' ratio of 2, the P tail 3% to 8% above the N tail, and the top sources near the VBP
-leg's 1.0 I_DAC + 0.5 uA. At ff_hot about 6 units' worth of the DAC current does not follow the
-code. The large-signal current follows the differential sweeps within 8.6% (ff_cold) to 42.9%
-(ff_hot) of their largest current. The largest errors sit in the sweeps at VDD-0.2 V at
-ff_hot, whose transistor currents are far from symmetric (-10.5 uA and 5.7 uA at code 63), and
-at ss_cold, code 63, VDD/2, where the transistors' current falls by 1.4 uA between 0.10 V and
-0.11 V of input. Slew and distortion beyond 100 mVpp from the model are therefore estimates.
+At the trimmed code the model's Gm stays within 1.19% of the transistors' over the whole
+common-mode range at every corner. The fitted k lies within 9% of the mirrors' ratio of 2, and
+tail_ratio within 4% of 1 at four corners. At ff_hot the fit gives tail_ratio 0.884 and
+top_ratio 0.707 where the trim bench reads the P tail 10% above the N tail, so its ff_hot
+parameters are not physical, although its Gm holds within 0.69%. About 5.5 units' worth of the
+DAC current does not follow the code there. The large-signal current follows the differential sweeps within 10.0% (tt)
+to 36.4% (ff_hot) of their largest current, so slew and distortion beyond 100 mVpp from the
+model are estimates.
 
 On the tree of f165433 (``make records-model``, doc/records.rst) the model's HD3 at 100 mVpp
 is -36.8 dBc at tt against -38.05 dBc from the transistors, and its first-order low-pass at
