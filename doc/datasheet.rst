@@ -170,6 +170,9 @@ follow. The cell is on its operating point 4 us to 6.2 us after PD falls. The se
 biases drives a charge into OUT, so a gm-C filter does not keep its state across power-down
 and settles again after wake within a few of its time constants.
 
+The currents and wake times below come from the CI run of 492c121, and the charge and the droop
+from ``make powerdown-records`` on its tree.
+
 .. list-table:: Power-down at the five corners, core extracted
    :header-rows: 1
 
@@ -196,11 +199,11 @@ and settles again after wake within a few of its time constants.
      - ss_cold
    * - largest charge into OUT after wake
      - OUT held at VDD/2, code 32, input at VDD/2
-     - 0.59 pC to 0.86 pC (119 mV to 171 mV on 5 pF)
+     - 0.87 pC to 1.22 pC (174 mV to 243 mV on 5 pF)
      - ss_cold
    * - droop of a first-order low-pass
      - 100 us in power-down, code 32, ff_hot
-     - 17 mV, after a 12 mV step as PD rises
+     - 17.4 mV, after a 14.0 mV step as PD rises
      - ff_hot
 
 Electrical characteristics

@@ -299,8 +299,8 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a false product claim
      - the claim is dropped, pd_wake_lpf bounds the low-pass's settling, the charge is
        recorded
-     - pd_wake_lpf at most 5.70 us at every corner; the wake charge (0.59 pC to 0.86 pC,
-       schematic) and the droop are in the records
+     - pd_wake_lpf at most 5.70 us at every corner; the wake charge (0.87 pC to 1.22 pC,
+       ``make powerdown-records`` on the tree of 492c121) and the droop are in the records
    * - DR36
      - with the whole cell extracted, the command benches probe hierarchical inner names
        and a gm_inputs subcircuit that no longer exist

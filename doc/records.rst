@@ -2,20 +2,20 @@ Records outside CI
 ==================
 
 These runs are too long for CI and were made once, by the make targets named below. The
-crossings and the mismatch run simulated the schematic, and the later records the core
-extracted from its layout. Each section names the tree that it ran on.
+first cut's crossings and the mismatch run simulated the schematic, and the later records the
+core extracted from its layout. Each section names the tree that it ran on.
 
 Power-down
 ----------
 
-``make powerdown-records`` runs two decks of benches/powerdown/records.toml. They ran once on
-the schematic of the whole cell (``--schematic``), on the tree that added the power-down.
-wake_charge holds OUT at VDD/2 at code 32 with the input at VDD/2 and integrates the current
-into OUT from PD falling, less the settled output current. The running charge swings out and
-back as VBNC, VBPC and the tails settle, so its largest value is the one that a 5 pF
-capacitor would see.
+``make powerdown-records`` runs two decks of benches/powerdown/records.toml on the extracted
+core. They ran on the tree of 492c121. wake_charge holds OUT at VDD/2 at code 32 with the input
+at VDD/2 and integrates the current into OUT from PD falling, less the settled output current.
+The running charge swings out and back as VBNC, VBPC and the tails settle, so its largest value
+is the one that a 5 pF capacitor would see. On the schematic, on the tree that added the
+power-down (446357e), the largest charge was 0.59 pC (ff_hot) to 0.86 pC (ss_cold).
 
-.. list-table:: Charge into OUT at wake
+.. list-table:: Charge into OUT at wake, core extracted
    :header-rows: 1
 
    * - Corner
@@ -24,36 +24,65 @@ capacitor would see.
      - Charge at the end
      - Current peaks
    * - tt
-     - 0.727 pC
-     - 145 mV
-     - 0.436 pC
-     - +2.56 uA, -5.33 uA
+     - 1.087 pC
+     - 217 mV
+     - 0.794 pC
+     - +3.18 uA, -4.92 uA
    * - ss_cold
-     - 0.857 pC
-     - 171 mV
-     - 0.618 pC
-     - +2.75 uA, -4.97 uA
+     - 1.216 pC
+     - 243 mV
+     - 0.979 pC
+     - +3.41 uA, -4.38 uA
    * - ss_hot
-     - 0.738 pC
-     - 148 mV
-     - 0.505 pC
-     - +2.30 uA, -3.84 uA
+     - 1.030 pC
+     - 206 mV
+     - 0.798 pC
+     - +2.62 uA, -3.48 uA
    * - ff_cold
-     - 0.741 pC
-     - 148 mV
-     - 0.395 pC
-     - +2.81 uA, -7.40 uA
+     - 1.139 pC
+     - 228 mV
+     - 0.789 pC
+     - +3.75 uA, -6.61 uA
    * - ff_hot
-     - 0.593 pC
-     - 119 mV
-     - 0.252 pC
-     - +2.62 uA, -5.53 uA
+     - 0.870 pC
+     - 174 mV
+     - 0.518 pC
+     - +3.16 uA, -5.24 uA
 
 droop runs the first-order low-pass on 5 pF awake at code 32 with the input at VDD/2, raises PD
-at 1 us and holds it for 100 us. At ff_hot OUT steps by -12.4 mV as PD rises, then droops by
-17.1 mV over 100 us, 13.7 mV of it in the first 50 us, since the floating nodes of the summing
-stage are still settling. At tt the same figures are -10.0 mV and 12.3 mV.
+at 1 us and holds it for 100 us. At ff_hot OUT steps by -14.0 mV as PD rises, then droops by
+17.4 mV over 100 us, 3.4 mV of it in the second 50 us, since the floating nodes of the summing
+stage settle first.
 
+Third revision
+--------------
+
+The records below ran on the tree of 492c121 with the core extracted.
+
+``make curves``:
+
+.. list-table:: curve benches, core extracted, tree of 492c121
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Figures
+   * - gm_code, Gm at VDD/2 at every code
+     - all five
+     - code 0: 22.94 to 30.24 uS, code 63: 51.75 to 73.33 uS. Largest step from one code
+       to the next 2.00% (ff_hot) to 2.65% (ss_cold), smallest 0.63% to 1.36%
+   * - gain_out, open-loop gain against output voltage, codes 32 and trimmed
+     - tt, ss_hot, ff_cold
+     - at VDD/2 59.3, 56.5 and 59.3 dB at code 32. At least 50 dB from 0.35 V to 1.10 V
+       (tt), 0.41 V to 0.91 V (ss_hot) and 0.34 V to 1.34 V (ff_cold), on a 50 mV grid
+   * - cin_cm, capacitance into INP against common mode, code 32
+     - tt
+     - 324 fF at VDD/2, 527 fF at most
+   * - drift_temp, Gm at code 32 from -40 C to 85 C
+     - tt
+     - 42.97 uS at 27 C, drift -12.4% (as the drift bench)
+
+@CROSSINGS@
 Second revision
 ---------------
 
