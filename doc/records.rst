@@ -82,7 +82,46 @@ The records below ran on the tree of 492c121 with the core extracted.
      - tt
      - 42.97 uS at 27 C, drift -12.4% (as the drift bench)
 
-@CROSSINGS@
+``make crossings`` (trim, follower, both start-up decks and loop_recovery at the six crossings
+of benches/crossings/corners.toml, core extracted):
+
+.. list-table:: trim bench at the crossings, tree of 492c121
+   :header-rows: 1
+
+   * - Crossing
+     - Gm after trim
+     - Gm ratio
+     - VREFP - VREFN at code 63
+   * - sf_cold
+     - 39.98 uS
+     - 1.119
+     - 101 mV
+   * - fs_cold
+     - 40.09 uS
+     - 1.096
+     - 286 mV
+   * - ff_hot_low
+     - 40.04 uS
+     - 1.155
+     - 555 mV
+   * - ss_cold_lowrc
+     - 40.28 uS
+     - 1.089
+     - 112 mV
+   * - ff_cold_highrc
+     - 40.19 uS
+     - 1.184
+     - 474 mV
+   * - ss_cold_high
+     - 40.02 uS
+     - 1.106
+     - 307 mV
+
+Every row that these benches carry is met at every crossing. The phase margin is at least 86.7
+deg (ff_hot_low), the start-up error at most 0.016% (code 32, ff_hot_low) and 0.022% (code 63,
+fs_cold), and loop_recovery at most 0.0039% (ss_cold_lowrc, code 32, VDD-0.1 V). The smallest
+gap between the switch references at code 63 is 101 mV at sf_cold, against the 50 mV that the
+hand-over needs.
 Second revision
 ---------------
 
