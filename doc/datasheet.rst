@@ -9,10 +9,12 @@ runs from 1.62 V to 1.98 V over -40 C to 85 C, takes a 10 uA reference current, 
 1.27 MHz.
 
 Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs cover the input range, each device with a
-res_high_po resistor of about 3 kOhm in its source. Two constant-gm current switches, set by
+res_high_po resistor of 6.4 kOhm in its source. Two constant-gm current switches, set by
 replica references VREFN and VREFP and degenerated like the pairs, steer each pair's tail into
-a 1:5/4 mirror that feeds the other pair's tail as the first pair cuts off. Gm therefore
-neither doubles where both pairs conduct nor collapses near a rail. A cascoded PMOS current DAC
+a 1:2 mirror that feeds the other pair's tail as the first pair cuts off. Gm therefore
+neither doubles where both pairs conduct nor collapses near a rail. A clamp unit stands under
+every mirror unit in both legs, so the mirrors pass at most twice 5/4 or 9/8 of a tail and the
+switch loop cannot latch. A cascoded PMOS current DAC
 scales both tails by the code and switches its unused units off, and a folded-cascode summing
 stage, whose top sources follow the code and whose bottom mirror is degenerated, gives the
 single-ended current output.
@@ -36,8 +38,8 @@ PD->| gm_dac                      |------------+--------------------+
     +-------+---------------------+   +--------v-------+   +--------v--------+
             |                         | gm_inputs      |SN | gm_switch       |
     INP, INN ------------------------>| N pair, tail   |<->| VREFN, VREFP    |
-            |                         | P pair, tail   |SP | switches, 1:5/4 |
-            | VBP VBPC VBNC           +----------------+   | mirrors         |
+            |                         | P pair, tail   |SP | switches, 1:2   |
+            | VBP VBPC VBNC           +----------------+   | clamped mirrors |
             |                          DN1 DN2 DP1 DP2     +-----------------+
             |                               |
           +-v-------------------------------v-+
