@@ -148,3 +148,32 @@ def test_wake_lpf_file(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     settle = float(lines[-1].split(" = ")[1])
     assert settle == pytest.approx(1.0 + 0.125 * math.log(300), abs=0.01)
+
+
+def _write_charge(folder, sign):
+    # a 2 uA pulse for 1 us after PD falls at 1 us, on a settled current of 10 nA
+    time = np.linspace(0, 10e-6, 10001)
+    current = 10e-9 + sign * np.where((time >= 2e-6) & (time < 3e-6), 2e-6, 0.0)
+    np.savetxt(folder / "wake_charge.txt", np.column_stack([time, current]))
+    (folder / "wake_window.txt").write_text("fall 1e-06\n")
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_wake_charge_of_a_pulse_both_signs(tmp_path, capsys, sign):
+    _write_charge(tmp_path, sign)
+    post.wake_charge(tmp_path)
+    out = capsys.readouterr().out
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    assert values["charge_peak_pc"] == pytest.approx(sign * 2.0, abs=0.01)
+    assert values["step_on_5pf_mv"] == pytest.approx(sign * 400.0, abs=2)
+    assert values["settled_out_na"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_wake_charge_without_window_or_record(tmp_path):
+    _write_charge(tmp_path, 1.0)
+    (tmp_path / "wake_window.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.wake_charge(tmp_path)
+    (tmp_path / "wake_window.txt").write_text("fall 9.5e-06\n")
+    with pytest.raises(MeasurementError, match="too soon"):
+        post.wake_charge(tmp_path)
