@@ -29,6 +29,7 @@ class Environment:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError) as error:
             raise SystemExit(f"bench: signoff environment incomplete ({error})")
+        self.flat = is_flat(self.netlist)
 
     def lines(self, title, body):
         cells = [f".include {path}" for path in missing_cells(self.netlist)]
@@ -45,13 +46,45 @@ def defined_subcircuits(path):
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
+def subcircuit_ports(path, name):
+    """Port names of subcircuit name in path, in their order, or None where path does not define it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SystemExit(f"bench: cannot read {path} ({error})")
+    for line in netlist_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word for word in words[2:] if "=" not in word]
+    return None
+
+
+def is_flat(netlist):
+    """True where the netlist defines the whole cell, extracted flat, with the ports of its schematic."""
+    ports = subcircuit_ports(netlist, TOP)
+    if ports is None:
+        return False
+    expected = subcircuit_ports(ROOT / "cells" / f"{TOP}.spice", TOP)
+    if [port.lower() for port in ports] != [port.lower() for port in expected]:
+        raise SimulationError(f"{netlist}: {TOP} has ports {' '.join(ports)}, its schematic {' '.join(expected)}")
+    return True
+
+
+def inner_net(block, net, flat):
+    """Node of net inside block of the cell x1; a flat extraction joins the block and net names with _."""
+    return f"x1.{block}_{net}" if flat else f"x1.{block}.{net}"
+
+
 def missing_cells(netlist):
     """Schematics of the cells that the signoff netlist does not define, the top cell last.
 
     ngspice keeps the first definition of a subcircuit, so a listed (drawn) block's own
-    schematic must never follow its extracted netlist.
+    schematic must never follow its extracted netlist. A netlist that defines the whole cell
+    needs none, because its flat extraction has no children.
     """
     defined = defined_subcircuits(netlist)
+    if TOP in defined:
+        return []
     paths = []
     for path in sorted((ROOT / "cells").glob("*.spice")):
         if path.stem == TOP:
@@ -80,34 +113,46 @@ def subcircuit_devices(paths, name):
                 return devices
             elif inside and words[0][0].lower() in "xm":
                 devices.append(words)
+        if inside:
+            raise SimulationError(f"{path}: subcircuit {name} has no .ends")
     return None
 
 
-def tail_probes(paths):
-    """Current probes of the N and P tail devices of gm_inputs, found by their terminals.
+def tail_probes(netlist):
+    """Current probes of the N and P tail devices, found by their terminals.
 
-    An extracted block has its own device names and may name either end of a finger as its
-    drain, so the tails are the devices gated by NBIAS between SN and VSS, or by PBIAS between
-    SP and VDD, in either order.
+    The tails are the devices gated by NBIAS between SN and VSS, or by PBIAS between SP and
+    VDD, in either order, since an extracted netlist has its own device names and may name
+    either end of a finger as its drain. They sit in gm_inputs (x1.xin), or directly in the
+    cell where the netlist holds the whole cell extracted flat.
     """
-    devices = subcircuit_devices(paths, "gm_inputs")
+    if is_flat(netlist):
+        owner, path = TOP, "x1"
+        devices = subcircuit_devices([netlist], TOP)
+    else:
+        owner, path = "gm_inputs", "x1.xin"
+        devices = subcircuit_devices([netlist, *missing_cells(netlist)], owner)
     if devices is None:
-        raise SimulationError("no gm_inputs subcircuit to probe the tails in")
+        raise SimulationError(f"no {owner} subcircuit to probe the tails in")
     tails = {"n": ("nbias", "sn", "vss"), "p": ("pbias", "sp", "vdd")}
     probes = {"n": [], "p": []}
     for words in devices:
-        drain, gate, source = (word.lower() for word in words[1:4])
-        model = next((word.lower() for word in words[5:] if "fet_01v8" in word.lower()), None)
-        if model is None or "lvt" in model:
+        model = next((word.lower() for word in words[1:] if "fet_01v8" in word.lower()), None)
+        if model is None:
             continue
+        if len(words) < 6 or words[5].lower() != model:
+            raise SimulationError(f"{owner}: device line '{' '.join(words)}' has no drain, gate, source and body")
+        if "lvt" in model:
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
         for side, (bias, tail, rail) in tails.items():
             if gate != bias or {drain, source} != {tail, rail}:
                 continue
             instance = words[0].lower()
             inner = f".m{model}" if instance.startswith("x") else ""
-            probes[side].append(f"@m.x1.xin.{instance}{inner}[id]")
+            probes[side].append(f"@m.{path}.{instance}{inner}[id]")
     if not probes["n"] or not probes["p"]:
-        raise SimulationError("gm_inputs has no N or no P tail device on SN, NBIAS, VSS or SP, PBIAS, VDD")
+        raise SimulationError(f"{owner} has no N or no P tail device on SN, NBIAS, VSS or SP, PBIAS, VDD")
     return probes
 
 
@@ -200,11 +245,13 @@ def gm_lag(session, code, vdd, frequency=F_UNITY):
     return measure.lag_deg(*transfers)
 
 
-def switch_gap(session, code, vdd):
+def switch_gap(session, code, vdd, flat=False):
     """VREFP - VREFN at VDD/2 common mode."""
     set_code(session, code, vdd)
     session.command("op")
-    return float((session.vector("x1.xsw.vrefp") - session.vector("x1.xsw.vrefn"))[0])
+    high = session.vector(inner_net("xsw", "vrefp", flat))
+    low = session.vector(inner_net("xsw", "vrefn", flat))
+    return float((high - low)[0])
 
 
 def cm_sweep(session, vdd, downward):
@@ -250,9 +297,9 @@ def trim_bench():
     gm_reset = gm_at_mid(session, RESET_CODE, vdd)
     gm_low = gm_at_mid(session, 0, vdd)
     gm_high = gm_at_mid(session, trim.LAST_CODE, vdd)
-    gap_high = switch_gap(session, trim.LAST_CODE, vdd)
-    gap_trim = switch_gap(session, code, vdd)
-    tails = tail_currents(session, tail_probes([env.netlist, *missing_cells(env.netlist)]), code, vdd)
+    gap_high = switch_gap(session, trim.LAST_CODE, vdd, env.flat)
+    gap_trim = switch_gap(session, code, vdd, env.flat)
+    tails = tail_currents(session, tail_probes(env.netlist), code, vdd)
 
     set_code(session, code, vdd)
     up = cm_sweep(session, vdd, downward=False)
