@@ -1,7 +1,7 @@
 """Layout of gm_inputs."""
 
-from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, devices, dummy, finish, group,
-                   join, kind_of, matched, snap, split, tie, unit_plan)
+from parts import (RES_PITCH, SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, across, devices, dummy, finish,
+                   frame, free, group, open_column, join, kind_of, matched, pin, side_pins, snap, split, supply, tie, unit_plan)
 
 # columns on the resistor heads, out from the body's ends
 DEVICE_COLUMN = 1.65
@@ -10,6 +10,9 @@ SHARED_COLUMN = 0.45
 # common centroid in units of two fingers (A A B B B B A A for the n pair)
 N_PATTERN = "ABBA"
 P_PATTERN = "ABBAABBA"
+
+# each drain pin stands this far off its track, outward from its pair
+STEP = 0.8
 
 
 def pair_plan(first, second, pattern):
@@ -136,21 +139,36 @@ def draw(layout, netlist):
     x = snap(n_pair.inner[0] + 0.5)
     riser(sn, x, [n_pair.rows[0].reach(sn, x, False), nt.rows[0].reach(sn, x, False)])
 
-    # ports, and the inner nets that are matched or probed
-    canvas.label("met1", pt.centre, pt.outer[3] - TAP / 2, vdd)
-    canvas.label("met1", n_pair.centre, n_pair.outer[1] + TAP / 2, vss)
-    for row, net, gate in ((nt.rows[0], n_tail[0].nets[1], True), (pt.rows[0], p_tail[0].nets[1], True),
-                           (nt.rows[0], sn, False), (pt.rows[0], sp, False)):
-        canvas.label("met2", row.middle(net, gate), row.track(net, gate), net)
-    for row, pairs in ((n_row, [(inp, inn, True), (n1.nets[0], n2.nets[0], False)]),
-                       (p_row, [(p1.nets[0], p2.nets[0], False)])):
-        for first, second, gate in pairs:
-            left, right = row.extent(first, gate)
-            canvas.label("met2", left + 0.3, row.track(first, gate, left), first)
-            canvas.label("met2", right - 0.3, row.track(second, gate, right), second)
+    # inner nets that are matched or probed
     for row, first, second in ((n_row, n1.nets[2], n2.nets[2]), (p_row, p1.nets[2], p2.nets[2])):
         left, right = row.extent(first, False)
         canvas.name("met2", left + 0.3, row.track(first, False, left), first)
         canvas.name("met2", right - 0.3, row.track(second, False, right), second)
 
-    finish(canvas)
+    # edges: drains out to the right, each pair stepped apart so that gm_sum can take them in either order
+    bounds = frame(canvas)
+    heights = {}
+    for row, first, second in ((n_row, n1.nets[0], n2.nets[0]), (p_row, p1.nets[0], p2.nets[0])):
+        low, high = sorted((first, second), key=lambda net: row.track(net, False, bounds[2]))
+        heights[low] = snap(row.track(low, False, bounds[2]) - STEP)
+        heights[high] = snap(row.track(high, False, bounds[2]) + STEP)
+        side_pins(canvas, bounds, "right", [(low, row, False, heights[low]), (high, row, False, heights[high])])
+    side_pins(canvas, bounds, "left", [(n_tail[0].nets[1], nt.rows[0], True, None),
+                                       (p_tail[0].nets[1], pt.rows[0], True, None)])
+
+    # tails' drains up to the switch, inputs down, each input at the other's mirror image
+    for row, net in ((nt.rows[0], sn), (pt.rows[0], sp)):
+        left, right = row.extent(net, False)
+        x = free(canvas, across(left + 0.4, right - 0.4, left + 0.4), row.track(net, False), bounds[3])
+        pin(canvas, bounds, net, "top", x, row.reach(net, x, False))
+    for x in across(p_pair.inner[0] + 0.5, p_row.axis - 1.0, p_row.axis - 1.0):
+        ends = [(net, snap(x if net == inp else 2 * p_row.axis - x)) for net in (inp, inn)]
+        if all(open_column(canvas, place, p_row.track(net, True, place), bounds[1]) for net, place in ends):
+            break
+    for net, place in ends:
+        pin(canvas, bounds, net, "bottom", place, p_row.reach(net, place, True))
+
+    supply(canvas, bounds, vdd, [pt.outer], True)
+    supply(canvas, bounds, vss, [p_res.outer, n_pair.outer, nt.outer], False)
+    finish(canvas, bounds)
+    return {net: snap(height - bounds[1]) for net, height in heights.items()}

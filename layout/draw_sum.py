@@ -1,7 +1,12 @@
 """Layout of gm_sum."""
 
-from parts import (SPACE, TAP, WELL, Canvas, Plan, Risers, Slot, StackPlan, chain, devices, finish, join, kind_of,
-                   matched, tie, unit_plan)
+from pathlib import Path
+
+import klayout.db as db
+
+import draw_inputs
+from parts import (SPACE, WELL, Canvas, Plan, Risers, Slot, StackPlan, across, chain, devices, finish, frame, free, join,
+                   kind_of, matched, pin, side_pins, snap, supply, tie, unit_plan)
 
 # head column of the resistors, and verticals either side of the axis clear of the crossings there
 RESISTOR_COLUMN = 1.65
@@ -90,17 +95,27 @@ def draw(layout, netlist):
         x = pmos_row.axis + side * DN_OFFSET
         riser(dn[index], x, [pmos_row.reach(dn[index], x, False), top_row.reach(dn[index], x, False)])
 
-    # ports, and MIRROR so that it keeps its name after extraction
-    canvas.label("met1", p_slot.centre, p_slot.outer[3] - TAP / 2, vdd)
-    canvas.label("met1", low.centre, low.outer[1] + TAP / 2, vss)
-    for row, net in ((top_row, vbp), (pmos_row, vbpc), (nmos_row, vbnc), (mirror_row, inner)):
-        canvas.label("met2", row.middle(net, True), row.track(net, True), net)
-    for row, pair, port in ((top_row, dn, True), (mirror_row, dp, True), (pmos_row, (inner, out), True),
-                            (mirror_row, mb, False)):
-        left, right = row.extent(pair[0], False)
-        mark = canvas.label if port else canvas.name
-        if pair[0] != inner:
-            mark("met2", left + 0.3, row.track(pair[0], False, left), pair[0])
-        mark("met2", right - 0.3, row.track(pair[1], False, right), pair[1])
+    # MIRROR and the resistors' tops keep their names after extraction
+    canvas.name("met2", mirror_row.middle(inner, True), mirror_row.track(inner, True), inner)
+    left, right = mirror_row.extent(mb[0], False)
+    canvas.name("met2", left + 0.3, mirror_row.track(mb[0], False, left), mb[0])
+    canvas.name("met2", right - 0.3, mirror_row.track(mb[1], False, right), mb[1])
 
-    finish(canvas)
+    # drains in from the left at gm_inputs' heights, so that the straps between the blocks run straight
+    bounds = frame(canvas)
+    heights = draw_inputs.draw(db.Layout(), Path(netlist).parent / "gm_inputs.spice")
+    for row, pair in ((top_row, dn), (mirror_row, dp)):
+        side_pins(canvas, bounds, "left", [(net, row, False, snap(bounds[1] + heights[net])) for net in pair])
+
+    # biases down from the top, OUT out at the bottom
+    for row, net in ((top_row, vbp), (pmos_row, vbpc), (nmos_row, vbnc)):
+        left, right = row.extent(net, True)
+        x = free(canvas, across(left + 0.4, right - 0.4, left + 0.4), row.track(net, True), bounds[3])
+        pin(canvas, bounds, net, "top", x, row.reach(net, x, True))
+    left, right = nmos_row.extent(out, False)
+    x = free(canvas, across(nmos_row.axis + 4.0, right - 0.4, right - 0.4), nmos_row.track(out, False, right), bounds[1])
+    pin(canvas, bounds, out, "bottom", x, nmos_row.reach(out, x, False))
+
+    supply(canvas, bounds, vdd, [p_slot.outer], True)
+    supply(canvas, bounds, vss, [low.outer, n_slot.outer], False)
+    finish(canvas, bounds)

@@ -1,5 +1,6 @@
 """Device rows, resistor rows, tap rings, tracks, vias and labels for the core's drawing, in klayout.db on sky130A."""
 
+import itertools
 import math
 
 import klayout.db as db
@@ -751,12 +752,128 @@ def group(found, prefix, same_nets=True):
     return members
 
 
-def finish(canvas, halo=1.3):
-    """Moves the cell's origin to the lower left of a boundary drawn halo outside everything, on a 0.01 um grid."""
-    box = canvas.cell.dbbox()
-    left = round((box.left - halo) / 0.01 - 0.5) * 0.01
-    bottom = round((box.bottom - halo) / 0.01 - 0.5) * 0.01
-    right = round((box.right + halo) / 0.01 + 0.5) * 0.01
-    top = round((box.top + halo) / 0.01 + 0.5) * 0.01
+def finish(canvas, bounds=None):
+    """Moves the cell's origin to the boundary's lower left and draws the boundary there."""
+    left, bottom, right, top = bounds or frame(canvas)
     canvas.cell.transform(db.DTrans(db.DVector(-left, -bottom)))
     canvas.box("boundary", 0, 0, right - left, top - bottom)
+
+
+# block edges: supply straps on metal 4 along the top and bottom, signal pins on metal 3 out to the boundary
+
+LAYERS.update(via3=(70, 44), met4=(71, 20))
+LABELS["met4"], PINS["met4"] = (71, 5), (71, 16)
+
+HALO = 1.3
+STRAP = 0.8
+INSET = 0.2
+PIN = 0.6
+
+
+def frame(canvas, halo=HALO):
+    """The boundary halo outside everything drawn so far, on a 0.01 um grid, as (left, bottom, right, top)."""
+    box = canvas.cell.dbbox()
+    return (math.floor((box.left - halo) * 100 + 1e-6) / 100, math.floor((box.bottom - halo) * 100 + 1e-6) / 100,
+            math.ceil((box.right + halo) * 100 - 1e-6) / 100, math.ceil((box.top + halo) * 100 - 1e-6) / 100)
+
+
+def clear(canvas, name, x0, y0, x1, y1, space):
+    """True where no shape on the layer comes within space of the box."""
+    probe = db.DBox(x0 - space + 0.001, y0 - space + 0.001, x1 + space - 0.001, y1 + space - 0.001)
+    shapes = db.Region(canvas.cell.begin_shapes_rec(canvas.layer(LAYERS[name])))
+    return shapes.interacting(db.Region(probe.to_itype(canvas.layout.dbu))).is_empty()
+
+
+def via3(canvas, x, y):
+    # a lone stack's metal 3 would be under the minimum area at the via's own size
+    canvas.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    canvas.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def mark(canvas, metal, box, net):
+    """A port: its pin shape over the box and its text in the middle."""
+    box = db.DBox(*[snap(value) for value in box])
+    canvas.cell.shapes(canvas.layer(PINS[metal])).insert(box)
+    canvas.name(metal, box.center().x, box.center().y, net)
+
+
+def pin(canvas, bounds, net, edge, x, y, at=None):
+    """Takes a net from a metal 2 point out to the boundary on metal 3. Towards a side edge the metal 3
+    first steps along a column at x to the height at, then runs out; to the top or bottom it runs straight."""
+    left, bottom, right, top = bounds
+    canvas.via2(x, y)
+    if edge in ("left", "right"):
+        at = y if at is None else at
+        canvas.vwire("met3", x, min(y, at) - 0.2, max(y, at) + 0.2)
+        end, inward = (left, 1) if edge == "left" else (right, -1)
+        canvas.hwire("met3", x, end, at, MET3)
+        mark(canvas, "met3", (end, at - MET3 / 2, end + inward * PIN, at + MET3 / 2), net)
+    else:
+        end, inward = (top, -1) if edge == "top" else (bottom, 1)
+        canvas.vwire("met3", x, y, end)
+        mark(canvas, "met3", (x - MET3 / 2, end, x + MET3 / 2, end + inward * PIN), net)
+
+
+def supply(canvas, bounds, net, rings, top):
+    """A metal 4 strap on net along the top or bottom edge, pinned over its whole length, and a metal 4
+    spine to it from a via stack on the side of each ring that faces it."""
+    left, bottom, right, high = bounds
+    y0, y1 = (high - INSET - STRAP, high - INSET) if top else (bottom + INSET, bottom + INSET + STRAP)
+    canvas.box("met4", left, y0, right, y1)
+    mark(canvas, "met4", (left, y0, right, y1), net)
+    for ring in rings:
+        y = ring[3] - TAP / 2 if top else ring[1] + TAP / 2
+        end = y0 if top else y1
+        centre = (ring[0] + ring[2]) / 2
+        for step in range(int((ring[2] - ring[0]) / 0.2) - 4):
+            x = snap(centre + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            low, up = sorted((y - 0.2 if top else y + 0.2, end - 0.31 if top else end + 0.31))
+            if (clear(canvas, "met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19, 0.14)
+                    and clear(canvas, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25, 0.3)
+                    and clear(canvas, "met4", x - 0.2, low, x + 0.2, up, 0.3)):
+                break
+        else:
+            raise ValueError(f"no room for a {net} spine on the ring at {ring}")
+        canvas.stack(x, y)
+        via3(canvas, x, y)
+        canvas.vwire("met4", x, min(y, end), max(y, end), 0.4)
+
+
+def open_column(canvas, x, y, end):
+    """True where a metal 3 column at x from y to end comes near no other metal 3."""
+    return clear(canvas, "met3", x - 0.2, min(y, end) - 0.2, x + 0.2, max(y, end) + 0.2, 0.3)
+
+
+def free(canvas, xs, y, end):
+    """The first x of xs where a metal 3 column from y to end comes near no other metal 3."""
+    for x in xs:
+        if open_column(canvas, snap(x), y, end):
+            return snap(x)
+    raise ValueError(f"no free metal 3 column from y {y} to {end}")
+
+
+def across(low, high, start):
+    """Candidate columns from start across the range, in 0.1 um steps."""
+    step = 0.1 if start <= (low + high) / 2 else -0.1
+    return [start + step * index for index in range(int((high - low) / 0.1) + 1)]
+
+
+def side_pins(canvas, bounds, edge, routes):
+    """Pins of several tracks on one side edge, each as (net, row, gate, target height or None).
+    Each track is carried on metal 2 to its own column, and a pin whose column steps past another's
+    target lies outside it."""
+    inward = 1 if edge == "left" else -1
+    end = bounds[0] if edge == "left" else bounds[2]
+    heights = [(row.track(net, gate, end), row.track(net, gate, end) if target is None else target)
+               for net, row, gate, target in routes]
+
+    def fits(order):
+        return all(not min(heights[outer]) - 0.75 < heights[index][1] < max(heights[outer]) + 0.75
+                   for place, index in enumerate(order) for outer in order[:place])
+
+    order = next(order for order in itertools.permutations(range(len(routes))) if fits(order))
+    for place, index in enumerate(order):
+        net, row, gate, target = routes[index]
+        x = snap(end + inward * (0.5 + 0.7 * place))
+        pin(canvas, bounds, net, edge, x, row.reach(net, x, gate), target)
