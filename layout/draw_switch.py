@@ -6,8 +6,8 @@ from pathlib import Path
 
 import draw_inputs
 from parts import (FINGER_LIMIT, ISLAND_GAP, PITCH, RES_PITCH, SD, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan,
-                   Risers, Slot, StackPlan, chain, devices, dummy, finger_count, finish, group, join, kind_of, matched,
-                   snap, split, spread, tie, unit_plan)
+                   Risers, Slot, StackPlan, across, chain, devices, dummy, finger_count, finish, frame, free, group, join,
+                   kind_of, matched, pin, side_pins, snap, split, spread, supply, tie, unit_plan)
 
 # from the lower shelf's rings to the first bus line, and from the last one to the upper shelf's wells
 BUS_START = 0.6
@@ -166,36 +166,32 @@ def draw(layout, netlist):
     p_feet = Slot(feet(vrefn_source, vrefp_foot))
     n_off, p_off = Slot(switches(n_down)), Slot(switches(p_down))
 
-    # lower shelf, bottom up: the p mirror, the n mirror, then the n switch row between the replica feet
-    p_mirror.place(c, -p_mirror.w / 2, 0)
-    n_mirror.place(c, -n_mirror.w / 2, p_mirror.outer[3] + WELL + SPACE)
-    top = snap(n_mirror.outer[3] + SPACE + max(p_feet.h + WELL, n_core.h, n_feet.h))
-    x = snap(-(p_feet.w + WELL + SPACE + n_core.w + SPACE + n_feet.w) / 2)
-    p_feet.place(c, x, top - p_feet.h)
-    n_core.place(c, p_feet.outer[2] + WELL + SPACE, top - n_core.h)
-    n_feet.place(c, n_core.outer[2] + SPACE, top - n_feet.h)
+    # lower shelf: the mirrors on the left, the n switch row on the right under the feet and the p resistors
+    p_mirror.place(c, 0, 0)
+    n_mirror.place(c, 0, p_mirror.outer[3] + WELL + SPACE)
+    n_core.place(c, p_mirror.outer[2] + WELL + SPACE, 0)
+    p_feet.place(c, max(n_core.outer[0] + WELL, p_mirror.outer[2] + 2 * WELL + WELL_SPACE), n_core.outer[3] + SPACE + WELL)
+    n_feet.place(c, p_feet.outer[2] + WELL + SPACE, n_core.outer[3] + SPACE)
+    p_resistors.place(c, n_feet.outer[2] + SPACE, n_core.outer[3] + SPACE)
     join(c, n_core, n_feet, "psdm")
-    join(c, n_mirror, n_core, "psdm")
+    join(c, n_core, p_resistors, "psdm")
+    join(c, n_feet, p_resistors, "psdm")
+    # the three joins leave a hole where the rings' corners meet
+    c.box("met1", n_feet.outer[2], n_core.outer[3], p_resistors.outer[0], n_feet.outer[1])
+    c.box("psdm", n_feet.outer[2], n_core.outer[3], p_resistors.outer[0], n_feet.outer[1])
+    top = snap(max(n_mirror.outer[3], p_feet.outer[3] + WELL, n_feet.outer[3], p_resistors.outer[3]))
 
-    # the bus, VSS and VDD outermost
-    bus = [vss, vrefn, nfoot, sn, pmirror, nbias, pbias, vrefp, nmirror, sp, pfoot, swp[0], vdd]
+    # the bus; the switch halves' lines sit side by side
+    bus = [vrefn, nfoot, sn, nbias, pmirror, pbias, vrefp, nmirror, sp, pfoot, rps, swp[0], swp[1]]
     bus_y = {net: snap(top + BUS_START + PITCH * index) for index, net in enumerate(bus)}
-    bus_y[swp[1]] = bus_y[swp[0]]
 
-    # upper shelf: the p resistors on the axis under the p replica, the power-down switches either side
+    # upper shelf: the power-down switches one over the other on the left, then the switch row
     bottom = snap(bus_y[bus[-1]] + TRACK / 2 + BUS_CLEAR + WELL)
-    p_resistors.place(c, -p_resistors.w / 2, bottom)
-    p_off.place(c, p_resistors.outer[0] - SPACE - WELL - p_off.w, bottom)
-    n_off.place(c, p_resistors.outer[2] + SPACE, bottom)
-    join(c, p_resistors, n_off, "psdm")
-
-    # switch row on top, clear of the power-down switch's well
-    switch_bottom = snap(max(p_off.outer[3] + WELL + WELL_SPACE, p_resistors.outer[3] + SPACE,
-                             n_off.outer[3] + SPACE) + WELL)
-    span = sum(slot.w for slot in p_slots) + 2 * (WELL_SPACE + 2 * WELL)
-    x = snap(-span / 2)
+    n_off.place(c, p_mirror.outer[0], bottom - WELL)
+    p_off.place(c, p_mirror.outer[0], n_off.outer[3] + SPACE + WELL)
+    x = snap(max(n_off.outer[2] + SPACE, p_off.outer[2] + WELL + WELL_SPACE) + WELL)
     for slot in p_slots:
-        slot.place(c, x, switch_bottom)
+        slot.place(c, x, bottom)
         x = slot.outer[2] + WELL_SPACE + 2 * WELL
 
     # bodies, dummies and rings
@@ -210,7 +206,7 @@ def draw(layout, netlist):
     rows = [slot.rows[0] for slot in p_slots]
     c.hwire("met2", rows[0].extent(vrefp, True)[0], rows[2].extent(vrefp, True)[1], rows[1].track(vrefp, True))
 
-    landings = {net: [] for net in bus + [swp[1]]}
+    landings = {net: [] for net in bus}
 
     def to_bus(net, row, x, gates=(False,), slot=None):
         """Risers from a row's tracks of net (diffusion, gate or both) to its bus line."""
@@ -239,13 +235,12 @@ def draw(layout, netlist):
     beside = p_resistors.w / 2 + 0.5
     to_bus(vrefp, reference.rows[0], snap(reference.centre - beside), (False, True))
     ring_to_bus(pfoot, reference, snap(reference.centre + beside))
+    to_bus(rps, reference.rows[0], reference.centre, slot=reference)
 
-    # p resistors: RPS up to the replica, the others down to the bus
+    # p resistors up to the bus
     stack = p_resistors.rows[0]
-    x = stack.column(-1, MIDDLE)
-    riser(rps, x, stack.lift(rps, -1, x) + [reference.rows[0].reach(rps, x, False)])
     for net, side, offset in ((swp[0], -1, OUTER), (swp[1], 1, OUTER), (sp, -1, MIDDLE), (pfoot, 1, MIDDLE),
-                              (sp, 1, INNER)):
+                              (sp, 1, INNER), (rps, -1, INNER)):
         x = stack.column(side, offset)
         riser(net, x, stack.lift(net, side, x) + [bus_y[net]])
         landings[net].append(x)
@@ -291,26 +286,32 @@ def draw(layout, netlist):
         for device in members:
             to_bus(device.nets[0], row, row.xs(device.nets[0])[0], slot=slot)
 
-    for slot in (n_core, n_mirror, p_resistors, n_feet, n_off):
-        ring_to_bus(vss, slot, slot.centre)
-    for slot in (p_mirror, p_feet, p_off):
-        ring_to_bus(vdd, slot, slot.centre)
-
-    # VDD, beside the SWP line, runs over both of its pieces alike
-    landings[vdd] += [-x for x in landings[vdd]]
+    # the switch halves' lines drawn to one length, since the p resistors sit at one end
     for net, xs in landings.items():
         c.hwire("met2", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
+    length = max(max(landings[net]) - min(landings[net]) for net in swp)
+    for net in swp:
+        c.hwire("met2", max(landings[net]) - length - 0.2, max(landings[net]), bus_y[net])
 
-    # ports and probed nets
-    for net in (sp, sn, nbias, pbias, vss, vdd):
-        c.label("met2", landings[net][0], bus_y[net], net)
-    for slot, net in ((n_off, pd), (p_off, pdb)):
-        row = slot.rows[0]
-        c.label("met2", row.middle(net, True), row.track(net, True), net)
+    # probed nets
     for net in (vrefp, vrefn, pfoot, nfoot, pmirror, nmirror, swp[0], swp[1]):
         c.name("met2", landings[net][0], bus_y[net], net)
     row = n_core.rows[1]
     for net in swn:
         c.name("met2", row.middle(net, False), row.track(net, False), net)
 
-    finish(c)
+    # edges: biases and power-down in from the left, the tails' nets down to gm_inputs
+    bounds = frame(c)
+    x = snap(bounds[0] + 0.5)
+    for net in (nbias, pbias):
+        c.hwire("met2", x - 0.2, min(landings[net]), bus_y[net])
+        pin(c, bounds, net, "left", x, bus_y[net])
+    side_pins(c, bounds, "left", [(pd, n_off.rows[0], True, None), (pdb, p_off.rows[0], True, None)])
+    for net in (sn, sp):
+        x = free(c, across(bounds[0] + 1.0, bounds[2] - 1.0, bounds[0] + 1.0), bus_y[net], bounds[1])
+        c.hwire("met2", min(landings[net] + [x]) - 0.2, max(landings[net] + [x]) + 0.2, bus_y[net])
+        pin(c, bounds, net, "bottom", x, bus_y[net])
+
+    supply(c, bounds, vdd, [slot.outer for slot in (p_mirror, p_feet, p_off)], True)
+    supply(c, bounds, vss, [slot.outer for slot in (n_core, n_mirror, p_resistors, n_feet, n_off)], False)
+    finish(c, bounds)
