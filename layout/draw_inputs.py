@@ -147,7 +147,7 @@ def draw(layout, netlist):
 
     # edges: drains out to the right, each pair stepped apart so that gm_sum can take them in either order
     bounds = frame(canvas)
-    heights = {}
+    heights, places = {}, {}
     for row, first, second in ((n_row, n1.nets[0], n2.nets[0]), (p_row, p1.nets[0], p2.nets[0])):
         low, high = sorted((first, second), key=lambda net: row.track(net, False, bounds[2]))
         heights[low] = snap(row.track(low, False, bounds[2]) - STEP)
@@ -161,6 +161,7 @@ def draw(layout, netlist):
         left, right = row.extent(net, False)
         x = free(canvas, across(left + 0.4, right - 0.4, left + 0.4), row.track(net, False), bounds[3])
         pin(canvas, bounds, net, "top", x, row.reach(net, x, False))
+        places[net] = snap(x - bounds[0])
     for x in across(p_pair.inner[0] + 0.5, p_row.axis - 1.0, p_row.axis - 1.0):
         ends = [(net, snap(x if net == inp else 2 * p_row.axis - x)) for net in (inp, inn)]
         if all(open_column(canvas, place, p_row.track(net, True, place), bounds[1]) for net, place in ends):
@@ -171,4 +172,5 @@ def draw(layout, netlist):
     supply(canvas, bounds, vdd, [pt.outer], True)
     supply(canvas, bounds, vss, [p_res.outer, n_pair.outer, nt.outer], False)
     finish(canvas, bounds)
-    return {net: snap(height - bounds[1]) for net, height in heights.items()}
+    # where the drains and the tails' pins leave, over the bottom and right of the boundary's lower left
+    return dict(places, **{net: snap(height - bounds[1]) for net, height in heights.items()})

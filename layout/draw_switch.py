@@ -4,6 +4,8 @@ feet and the power-down switches."""
 import math
 from pathlib import Path
 
+import klayout.db as db
+
 import draw_inputs
 from parts import (FINGER_LIMIT, ISLAND_GAP, PITCH, RES_PITCH, SD, SPACE, TAP, TRACK, WELL, WELL_SPACE, Canvas, Plan,
                    Risers, Slot, StackPlan, across, chain, devices, dummy, finger_count, finish, frame, free, group, join,
@@ -307,8 +309,11 @@ def draw(layout, netlist):
         c.hwire("met2", x - 0.2, min(landings[net]), bus_y[net])
         pin(c, bounds, net, "left", x, bus_y[net])
     side_pins(c, bounds, "left", [(pd, n_off.rows[0], True, None), (pdb, p_off.rows[0], True, None)])
+    below = draw_inputs.draw(db.Layout(), Path(netlist).parent / "gm_inputs.spice")
     for net in (sn, sp):
-        x = free(c, across(bounds[0] + 1.0, bounds[2] - 1.0, bounds[0] + 1.0), bus_y[net], bounds[1])
+        start = bounds[0] + below[net]
+        xs = [start] + sorted(across(bounds[0] + 1.0, bounds[2] - 1.0, bounds[0] + 1.0), key=lambda x: abs(x - start))
+        x = free(c, xs, bus_y[net], bounds[1])
         c.hwire("met2", min(landings[net] + [x]) - 0.2, max(landings[net] + [x]) + 0.2, bus_y[net])
         pin(c, bounds, net, "bottom", x, bus_y[net])
 
