@@ -55,18 +55,10 @@ XSB11 VBNC VBNC sb_nc VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 
 * edge of saturation, sets dp near 0.22 v at code 24, so the mirror stays saturated with its 60 mV drop
 XSB12 sb_nc VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* wire load
-cw_sb_p1 sb_p1 VSS 1f
-cw_sb_p2 sb_p2 VSS 1f
-cw_sb_p3 sb_p3 VSS 1f
-cw_sb_pd sb_pd VSS 2f
-cw_sb_pc sb_pc VSS 2f
-cw_sb_nc sb_nc VSS 2f
 * summing-stage bias end
 """
 
 output_lines = []
-unit_middles = []
 
 
 def emit(line=""):
@@ -82,15 +74,10 @@ def fet(name, drain, gate, source, body, model, width, length):
     )
 
 
-def wire(net, femtofarads):
-    emit(f"Cw_{net} {net} VSS {femtofarads:g}f")
-
-
 def unit_pair(tag, index, cascode_gate, drain):
     middle = f"{tag.lower()}_{index}_mid"
-    fet(f"S{tag}_{index}", middle, "vp", "VDD", "VDD", PFET, 1, 8)
+    fet(f"S{tag}_{index}", middle, "vp", "VDD", "VDD", PFET, 1, 2)
     fet(f"C{tag}_{index}", drain, cascode_gate, middle, "VDD", PFET_LVT, 1, 1)
-    unit_middles.append(middle)
 
 
 def sink_stack(name, top, count, width):
@@ -129,9 +116,9 @@ def main():
 
     emit(f"* reference sinks, four half-width xib units in series, 1.0 uA into {REFERENCE_UNITS} reference units")
     emit("* series units track xib to 2 % over corners, where a narrow device drifts by 12 %")
-    stack_nets = sink_stack("NR", "vp", 4, 2)
+    sink_stack("NR", "vp", 4, 2)
     emit("* cascode bias sink, quarter-width units, 0.45 uA")
-    stack_nets += sink_stack("NC", "vpc", 4, 1)
+    sink_stack("NC", "vpc", 4, 1)
     emit()
 
     emit("* cascode bias diode, lvt 0.5/4 at 0.45 uA, leaves the unit sources 0.28 v to 0.42 v of v_sd")
@@ -140,7 +127,8 @@ def main():
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
     emit(f"* {REFERENCE_UNITS} units set I_u near 91 nA, which puts 40 uS near code 25 at tt with the 6.4 kOhm pairs")
-    emit("* unit source pfet_01v8 1/8, ic near 3, long for matching, v_dsat 0.13 v")
+    emit("* unit source pfet_01v8 1/2, ic near 0.8, v_dsat 0.09 v, about 4 % mismatch, so the msb step stays within 0.35 lsb")
+    emit("* at l = 8 the array would not fit its area and the common gate would reach about 7 pf")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
         unit_pair("R", k, "vpc", "vp")
@@ -191,20 +179,6 @@ def main():
         fet(f"HCG{bit}", f"cg{bit}", "PDB", "VDD", "VDD", PFET, 0.42, 0.5)
     emit()
 
-    emit("* wire load")
-    wire("nib", 2)
-    for net in stack_nets:
-        wire(net, 1)
-    wire("vp", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
-    wire("vpc", 2 + 0.1 * (REFERENCE_UNITS + FIXED_UNITS + 2**BITS - 1))
-    for middle in unit_middles:
-        wire(middle, 0.3)
-    for bit in range(BITS):
-        units = 2**bit
-        wire(f"db{bit}", 1 + 0.1 * units)
-        wire(f"dt{bit}", 1)
-        wire(f"cg{bit}", 1 + 0.1 * units)
-    emit()
     emit(".ends gm_dac")
 
     target = Path(__file__).resolve().parent / "gm_dac.spice"

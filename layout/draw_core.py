@@ -1,6 +1,6 @@
-"""Draws gm_inputs, gm_switch and gm_sum into one GDS a block.
+"""Draws gm_dac, gm_inputs, gm_switch and gm_sum into one GDS a block.
 
-Usage: draw_core.py [FOLDER] [BLOCK ...]   (default build/gds and all three)
+Usage: draw_core.py [FOLDER] [BLOCK ...]   (default build/gds and all four)
 """
 
 import sys
@@ -11,11 +11,13 @@ import klayout.db as db
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import draw_dac  # noqa: E402
 import draw_inputs  # noqa: E402
 import draw_sum  # noqa: E402
 import draw_switch  # noqa: E402
 
 BLOCKS = {
+    "gm_dac": draw_dac.draw,
     "gm_inputs": draw_inputs.draw,
     "gm_switch": draw_switch.draw,
     "gm_sum": draw_sum.draw,

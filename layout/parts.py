@@ -356,6 +356,135 @@ class Row:
         return piece[2]
 
 
+class UnitColumns:
+    """A row of cascoded units, each a source under its cascode on one diffusion column, with dummy columns.
+
+    columns holds a (source, cascode) pair of Devices for a unit, or -1 or 1 for a dummy on the body with its
+    gate contact on that side; sample is a unit that gives the sizes. The units must stand side by side. Their
+    source gates are one poly line, contacted left of the first unit, and each cascode gate is contacted right
+    of its own column. The middle node stays bare diffusion. Metal 2 tracks run along the row over the
+    columns, one a net: the drains at the drain contacts, then the source gate, then the cascode gates.
+    """
+
+    PITCH = 1.9
+    # tracks as wide as a via's pad, so that pads of one net side by side leave no notch
+    TRACK = 0.38
+    # the cascode's lvtn keeps 0.415 um from the source's gate
+    MIDDLE = 0.6
+
+    def __init__(self, canvas, x, y, columns, sample):
+        pairs = [column for column in columns if not isinstance(column, int)]
+        first = [index for index, column in enumerate(columns) if not isinstance(column, int)]
+        if first != list(range(first[0], first[-1] + 1) if first else []):
+            raise ValueError("the units of a column row must stand side by side")
+        source, cascode = sample
+        for unit_source, unit_cascode in pairs:
+            if unit_cascode.nets[2] != unit_source.nets[0] or unit_source.nets[1] != source.nets[1]:
+                raise ValueError(f"{unit_source.name} and {unit_cascode.name} are no cascoded unit on the common gate")
+            matched(unit_source, source)
+            matched(unit_cascode, cascode)
+        self.canvas = canvas
+        self.width = source.width
+        self.x0, self.y0 = snap(x), snap(y)
+        self.x1 = snap(x + (len(columns) - 1) * self.PITCH + self.width)
+        self.gates = [(snap(y + SD), snap(y + SD + source.length))]
+        bottom = self.gates[0][1] + self.MIDDLE
+        self.gates.append((snap(bottom), snap(bottom + cascode.length)))
+        self.y1 = snap(self.gates[1][1] + SD)
+        self.source_y = snap(y + SD / 2)
+        self.drain_y = snap(self.y1 - SD / 2)
+
+        nets = _ordered([unit[1].nets[0] for unit in pairs] + [source.nets[1]] * bool(pairs) +
+                        [unit[1].nets[1] for unit in pairs])
+        bottom_track = self.source_y + 0.46 + TRACK / 2
+        self.levels = {net: snap(self.drain_y - PITCH * index) for index, net in enumerate(nets)}
+        if nets and min(self.levels.values()) < bottom_track - 1e-6:
+            raise ValueError(f"{len(nets)} nets are too many tracks for a column row")
+        self.pieces = {net: [self.x0, self.x1] for net in nets}
+
+        c = canvas
+        for index, column in enumerate(columns):
+            left = snap(x + index * self.PITCH)
+            c.box("diff", left, self.y0, left + self.width, self.y1)
+            c.box("psdm", left - 0.125, self.y0 - 0.2, left + self.width + 0.125, self.y1 + 0.2)
+            self._contact(left, self.source_y)
+            self._contact(left, self.drain_y)
+            if isinstance(column, int):
+                self._dummy(left, column)
+            else:
+                self._unit(left, column)
+
+        if not pairs:
+            return
+
+        # common source gate, contacted left of the first unit
+        left, right = x + first[0] * self.PITCH, x + first[-1] * self.PITCH + self.width
+        low, high = self.gates[0]
+        c.box("poly", left - 0.55, low, right + 0.13, high)
+        self._head(left - 0.385, (low + high) / 2, source.nets[1])
+        c.box("lvtn", left - 0.18, self.gates[1][0] - 0.18, right + 0.18, self.gates[1][1] + 0.18)
+        for net, level in self.levels.items():
+            c.hwire("met2", self.x0, self.x1, level, self.TRACK)
+
+    def _contact(self, left, y):
+        c = self.canvas
+        right = left + self.width
+        c.cuts("licon", left + 0.06, y - 0.085, right - 0.06, y + 0.085, 0.17, 0.17)
+        c.box("li", left - 0.005, y - 0.165, right + 0.005, y + 0.165)
+        c.cuts("mcon", left + 0.06, y - 0.085, right - 0.06, y + 0.085, 0.17, 0.19)
+        c.box("met1", left, y - 0.16, right, y + 0.16)
+
+    def _head(self, x, y, net=None):
+        """A poly contact centred at x, y, with metal 1 down or up to the net's track."""
+        c = self.canvas
+        c.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        c.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        c.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        track = self.levels[net] if net else y
+        c.box("met1", x - 0.16, min(y, track) - 0.16, x + 0.16, max(y, track) + 0.16)
+        if net:
+            c.via1(x, track)
+
+    def _unit(self, left, pair):
+        source, cascode = pair
+        c = self.canvas
+        low, high = self.gates[1]
+        right = left + self.width
+        c.box("poly", left - 0.13, low, right + 0.55, high)
+        self._head(right + 0.385, (low + high) / 2, cascode.nets[1])
+        middle = left + self.width / 2
+        track = self.levels[cascode.nets[0]]
+        if abs(track - self.drain_y) > 1e-6:
+            c.box("met1", middle - 0.16, track - 0.16, middle + 0.16, self.drain_y)
+        c.via1(middle, track)
+
+    def _dummy(self, left, side):
+        c = self.canvas
+        low, high = self.gates[0][0], self.gates[1][1]
+        right = left + self.width
+        c.box("poly", left - (0.55 if side < 0 else 0.13), low, right + (0.55 if side > 0 else 0.13), high)
+        y = snap((low + high) / 2)
+        x = left - 0.385 if side < 0 else right + 0.385
+        self._head(x, y)
+        middle = left + self.width / 2
+        c.box("met1", min(x, middle) - 0.16, y - 0.16, max(x, middle) + 0.16, y + 0.16)
+        c.box("met1", middle - 0.16, self.source_y, middle + 0.16, self.drain_y)
+
+    def rail(self, x0, x1):
+        """The body's metal 1 rail along the source contacts, from x0 to x1."""
+        self.canvas.hwire("met1", x0, x1, self.source_y, 0.32)
+
+    def track(self, net, gate=None, x=None):
+        return self.levels[net]
+
+    def reach(self, net, x, gate=None):
+        piece = self.pieces[net]
+        piece[0], piece[1] = min(piece[0], x - 0.19), max(piece[1], x + 0.19)
+        self.canvas.hwire("met2", piece[0], piece[1], self.levels[net], self.TRACK)
+        return self.levels[net]
+
+
 class ResistorStack:
     """res_high_po lying along x, rows stacked at RES_PITCH; rows is a list of (left net, right net),
     bottom first. The body runs from x to x + length, so Magic's l equals length. Heads are reached
@@ -760,3 +889,17 @@ def finish(canvas, halo=1.3):
     top = round((box.top + halo) / 0.01 + 0.5) * 0.01
     canvas.cell.transform(db.DTrans(db.DVector(-left, -bottom)))
     canvas.box("boundary", 0, 0, right - left, top - bottom)
+
+
+# metal 4 and its via, for the straps along a block's edges
+LAYERS.update(via3=(70, 44), met4=(71, 20))
+LABELS["met4"] = (71, 5)
+PINS["met4"] = (71, 16)
+
+
+def via3(canvas, x, y):
+    """met1 up to met4 at one point."""
+    canvas.stack(x, y)
+    canvas.box("met3", x - 0.2, y - 0.31, x + 0.2, y + 0.31)
+    canvas.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
