@@ -13,7 +13,7 @@ lpf: layout
 
 test: pytest layout matching model signoff
 
-# gm_inputs, gm_switch and gm_sum into build/gds
+# the drawn blocks into build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
 
