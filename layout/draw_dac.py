@@ -6,8 +6,8 @@ import re
 
 import klayout.db as db
 
-from parts import (LABELS, MARGIN_Y, PINS, PITCH, SPACE, TAP, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot,
-                   UnitColumns, devices, dummy, join, kind_of, ring, snap, tie, via3)
+from parts import (PINS, SPACE, TAP, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, UnitColumns, devices, dummy, join,
+                   kind_of, ring, snap, tie, via3)
 
 # unit map from the top: R reference, F always on, 0 to 5 the bits, a dot a spare dummy; every bit group is
 # point-symmetric about bit 0, and the reference's odd unit sits just above the centre
@@ -40,10 +40,6 @@ BUS_PITCH = 0.7
 # the straps' width and inset from the boundary
 STRAP = 1.0
 STRAP_INSET = 0.1
-
-# riser channels beside the columns of rows
-BIT_CHANNEL = 0.0
-BIAS_CHANNEL = 0.0
 
 LEFT_PINS = ["IBIAS", "D0", "D1", "D2", "D3", "D4", "D5", "PD"]
 RIGHT_PINS = ["NBIAS", "PBIAS", "PD_BUF", "PDB", "VBP", "VBPC", "VBNC"]
@@ -104,12 +100,11 @@ def plan(members):
 
 
 class Column:
-    """Slots stacked from the bus outward, left-aligned, with a channel for risers on the right."""
+    """Slots stacked from the bus outward, left-aligned."""
 
-    def __init__(self, slots, channel=0.0):
+    def __init__(self, slots):
         self.slots = slots
-        self.channel = channel
-        self.w = max(slot.w for slot in slots) + channel
+        self.w = max(slot.w for slot in slots)
 
     def place(self, canvas, x, base, upward):
         """Places the slots from base, the edge nearest the bus, up or down."""
@@ -122,20 +117,18 @@ class Column:
             slot.place(canvas, x, y if upward else y - slot.h)
             y = slot.outer[3] if upward else slot.outer[1]
             kind = slot.kind
-        for lower, upper in zip(self.slots, self.slots[1:]):
-            if lower.kind == upper.kind:
-                a, b = (lower, upper) if upward else (upper, lower)
-                join(canvas, a, b, "nsdm" if lower.kind == "p" else "psdm")
+        for near, far in zip(self.slots, self.slots[1:]):
+            if near.kind == far.kind:
+                below, above = (near, far) if upward else (far, near)
+                join(canvas, below, above, "nsdm" if near.kind == "p" else "psdm")
         self.x0, self.x1 = x, x + self.w
         return self
 
 
 def band(canvas, columns, x, base, upward, gap):
-    placed = []
     for column in columns:
-        placed.append(column.place(canvas, x, base, upward))
+        column.place(canvas, x, base, upward)
         x = snap(column.x1 + gap)
-    return placed
 
 
 def draw(layout, netlist):
@@ -182,48 +175,46 @@ def draw(layout, netlist):
     # then the power-down logic and the long summing-stage legs; the other bias legs under the bus
     p_bits = [slot([f"XIAP{b}", f"XIBP{b}"], [f"XGU{b}"], [f"XHCG{b}"]) for b in range(6)]
     n_bits = [slot([f"XIAN{b}", f"XIBN{b}", f"XGP{b}"]) for b in range(6)]
-    p_columns = [Column([n_bits[b], p_bits[b], p_bits[b + 1], n_bits[b + 1]], BIT_CHANNEL) for b in (0, 2, 4)]
-    p_columns.append(Column([slot(["XPDIN", "XPDBN"], ["XIH", "XHNBIAS", "XHVBNC"]),
+    upper = [Column([n_bits[b], p_bits[b], p_bits[b + 1], n_bits[b + 1]]) for b in (0, 2, 4)]
+    upper.append(Column([slot(["XPDIN", "XPDBN"], ["XIH", "XHNBIAS", "XHVBNC"]),
                              slot(["XPDIP", "XPDBP"], ["XHPBIAS", "XHVBP", "XHVBPC", "XHVP", "XHVPC"]),
-                             slot(["XSB6"], ["XSB9"], ["XSB10"])], BIT_CHANNEL))
-    n_columns = [
-        Column([slot(["XIS"], ["XIB"], ["XNR1", "XNR2", "XNR3", "XNR4"], ["XNC1", "XNC2", "XNC3", "XNC4"])],
-               BIAS_CHANNEL),
-        Column([slot([f"XMN{k}" for k in range(8)] + ["XMS0", "XMS1"], ["XSQ0", "XSQ1"], ["XSB7"], ["XSB11"])],
-               BIAS_CHANNEL),
-        Column([slot(["XSB1", "XSB2"], ["XSB3", "XSB4"], ["XSB12"])], BIAS_CHANNEL),
-        Column([slot([f"XMP{k}" for k in range(4)], ["XPC"], ["XSB5"], ["XSB8"])], BIAS_CHANNEL),
+                             slot(["XSB6"], ["XSB9"], ["XSB10"])]))
+    lower = [
+        Column([slot(["XIS"], ["XIB"], ["XNR1", "XNR2", "XNR3", "XNR4"], ["XNC1", "XNC2", "XNC3", "XNC4"])]),
+        Column([slot([f"XMN{k}" for k in range(8)] + ["XMS0", "XMS1"], ["XSQ0", "XSQ1"], ["XSB7"], ["XSB11"])]),
+        Column([slot(["XSB1", "XSB2"], ["XSB3", "XSB4"], ["XSB12"])]),
+        Column([slot([f"XMP{k}" for k in range(4)], ["XPC"], ["XSB5"], ["XSB8"])]),
     ]
-    p_gap, n_gap = WELL_SPACE + 2 * WELL, COLUMN_GAP
-    left = snap(array_outer[2] + p_gap)
+    upper_gap, lower_gap = WELL_SPACE + 2 * WELL, COLUMN_GAP
+    left = snap(array_outer[2] + upper_gap)
     spans = [(array_outer[0], array_outer[2])]
-    for column in p_columns:
+    for column in upper:
         spans.append((left, left + column.w))
-        left = snap(left + column.w + p_gap)
+        left = snap(left + column.w + upper_gap)
     left = array_outer[0]
-    for column in n_columns:
+    for column in lower:
         spans.append((left, left + column.w))
-        left = snap(left + column.w + n_gap)
+        left = snap(left + column.w + lower_gap)
 
     # nets of each column, and the bus for those that leave a column or reach a pin
     array_nets = {net for row in array_rows for net in row.levels}
-    column_nets = [array_nets] + [nets_of(column, vdd, vss) for column in p_columns + n_columns]
+    column_nets = [array_nets] + [nets_of(column, vdd, vss) for column in upper + lower]
     pins = LEFT_PINS + RIGHT_PINS
     left_edge, right_edge = min(a for a, _ in spans) - 10, max(b for _, b in spans) + 10
     extents = {}
     for (start, end), nets in zip(spans, column_nets):
-        for net in nets:
+        for net in sorted(nets):
             low, high = extents.get(net, (start, end))
             extents[net] = (min(low, start), max(high, end))
     counts = {net: sum(net in nets for nets in column_nets) for net in extents}
-    bus = [net for net in extents if counts[net] > 1 or net in pins]
+    bus = sorted(net for net in extents if counts[net] > 1 or net in pins)
     for net in LEFT_PINS:
         extents[net] = (left_edge, extents[net][1])
     for net in RIGHT_PINS:
         extents[net] = (extents[net][0], right_edge)
     levels = []
     bus_y = {}
-    for net in sorted(bus, key=lambda name: extents[name][0]):
+    for net in sorted(bus, key=lambda name: (extents[name][0], name)):
         start, end = extents[net]
         for index, last in enumerate(levels):
             if last + 1.0 < start:
@@ -234,13 +225,13 @@ def draw(layout, netlist):
             levels.append(end)
         bus_y[net] = snap(-BUS_PITCH * index)
 
-    band(c, p_columns, spans[1][0], snap(base - 0.5 - TAP), True, p_gap)
-    band(c, n_columns, array_outer[0], snap(-BUS_PITCH * (len(levels) - 1) - BUS_START - WELL), False, n_gap)
+    band(c, upper, spans[1][0], snap(base - 0.5 - TAP), True, upper_gap)
+    band(c, lower, array_outer[0], snap(-BUS_PITCH * (len(levels) - 1) - BUS_START - WELL), False, lower_gap)
 
     # supply ties, and a via stack on each ring up or down to its strap: pmos rings at a top corner,
     # nmos rings at a bottom corner, moved along the ring where a spine of the other supply passes
     corners = [(vdd, array_outer[0] + TAP / 2, array_outer[3] - TAP / 2)]
-    for column in p_columns + n_columns:
+    for column in upper + lower:
         for each in column.slots:
             net = vdd if each.kind == "p" else vss
             tie(c, each, net)
@@ -256,7 +247,7 @@ def draw(layout, netlist):
 
     # risers: each net once in each column, down or up to its bus line
     landings = {net: [] for net in bus}
-    columns = [None] + p_columns + n_columns
+    columns = [None] + upper + lower
     order = sorted(range(len(columns)), key=lambda index: index == 0)
     for index in order:
         column = columns[index]
