@@ -245,19 +245,15 @@ def draw(layout, netlist):
         via3(c, x, y)
         riser.drawn.append((net, x, y - 0.2, y + 0.2))
 
-    # risers: each net once in each column, down or up to its bus line
+    # risers: each net once in each column, down or up to its bus line; the array's spread over it
     landings = {net: [] for net in bus}
-    columns = [None] + upper + lower
-    order = sorted(range(len(columns)), key=lambda index: index == 0)
-    for index in order:
-        column = columns[index]
+    for column in upper + lower + [None]:
+        entries = {}
         if column is None:
-            entries = {}
             for row in array_rows:
                 for net in row.levels:
                     entries.setdefault(net, []).append((row, None, inner))
         else:
-            entries = {}
             for each in column.slots:
                 for row in each.rows:
                     for net, gate in row.pieces:
@@ -274,7 +270,7 @@ def draw(layout, netlist):
             else:
                 high = column.x1 - 0.3
                 row, gate, _ = spots[0]
-                prefer = row.extent(net, gate)[1] if hasattr(row, "extent") else low
+                prefer = row.extent(net, gate)[1]
             x = riser.free(net, snap(prefer), ys, low, high)
             ys = [row.reach(net, x, gate) for row, gate, _ in spots] + ([bus_y[net]] if net in bus else [])
             riser(net, x, ys)
