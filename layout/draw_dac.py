@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 
 from parts import (PINS, SPACE, TAP, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, UnitColumns, devices, dummy, join,
-                   kind_of, ring, snap, tie, via3)
+                   kind_of, ring, snap, split, tie, via3)
 
 # unit map from the top: R reference, F always on, 0 to 5 the bits, a dot a spare dummy; every bit group is
 # point-symmetric about bit 0, and the reference's odd unit sits just above the centre
@@ -24,9 +24,6 @@ MAP = [
 ]
 
 UNIT = re.compile(r"XS(R|F|B\d)_(\d+)$")
-
-# widest finger in the bias rows
-FINGER = 5.0
 
 # room inside the array's ring, and between the columns of rows
 ARRAY_MARGIN = 0.8
@@ -71,11 +68,12 @@ def check_map(groups):
 
 
 def plan(members):
-    """Devices of one size in a row, fingers no wider than FINGER, chained wherever they share diffusion.
-    Short rows get a dummy on the body at each end."""
+    """Devices of one size in a row, chained wherever they share diffusion, each in as many fingers as
+    split gives, so that the tail copies keep the tails' finger width and model bin. Short rows get a dummy
+    on the body at each end."""
     first = members[0]
     body = first.nets[3]
-    count = max(1, math.ceil(first.width / FINGER - 1e-9))
+    count = split(first)
     for device in members:
         if (device.model, device.width, device.length, device.nets[3]) != (first.model, first.width, first.length, body):
             raise ValueError(f"{first.name} and {device.name} differ")
