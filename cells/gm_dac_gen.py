@@ -121,13 +121,13 @@ def main():
     sink_stack("NC", "vpc", 4, 1)
     emit()
 
-    emit("* cascode bias diode, lvt 0.5/4 at 0.45 uA, leaves the unit sources 0.28 v to 0.42 v of v_sd")
+    emit("* cascode bias diode, lvt 0.5/4 at 0.45 uA, leaves the unit sources 0.28 v to 0.44 v of v_sd")
     fet("PC", "vpc", "vpc", "VDD", "VDD", PFET_LVT, 0.5, 4)
     emit()
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
     emit(f"* {REFERENCE_UNITS} units set I_u near 91 nA, which puts 40 uS near code 25 at tt with the 6.4 kOhm pairs")
-    emit("* unit source pfet_01v8 1/2, ic near 0.8, v_dsat 0.09 v, about 4 % mismatch, so the msb step stays within 0.35 lsb")
+    emit("* unit source pfet_01v8 1/2, ic near 0.8, v_dsat 0.07 v to 0.10 v, about 4 % mismatch, so the msb step stays within 0.35 lsb")
     emit("* at l = 8 the array would not fit its area and the common gate would reach about 7 pf")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):
