@@ -127,7 +127,8 @@ def main():
 
     emit(f"* pmos reference, {REFERENCE_UNITS} unit pairs, cascode drain on vp for a wide-swing bias")
     emit(f"* {REFERENCE_UNITS} units set I_u near 91 nA, which puts 40 uS near code 25 at tt with the 6.4 kOhm pairs")
-    emit("* unit source pfet_01v8 1/2, ic near 0.8, v_dsat 0.07 v to 0.10 v, about 4 % mismatch, so the msb step stays within 0.35 lsb")
+    emit("* unit source pfet_01v8 1/2, ic near 0.8, v_dsat 0.07 v to 0.10 v")
+    emit("* about 4 % unit mismatch, which keeps the msb step within 0.35 lsb")
     emit("* at l = 8 the array would not fit its area and the common gate would reach about 7 pf")
     emit("* unit cascode lvt 1/1, weak inversion, lvt because it sits under a pmos")
     for k in range(REFERENCE_UNITS):

@@ -74,8 +74,9 @@ def plan(members):
     first = members[0]
     body = first.nets[3]
     count = split(first)
+    size = (first.model, first.width, first.length, body)
     for device in members:
-        if (device.model, device.width, device.length, device.nets[3]) != (first.model, first.width, first.length, body):
+        if (device.model, device.width, device.length, device.nets[3]) != size:
             raise ValueError(f"{first.name} and {device.name} differ")
     islands, strips, gates = [], [], []
     for device in members:
