@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,11 +12,21 @@ all: lpf
 lpf: layout
 	signoff sim signoff/hurdlefree_gm.toml lpf --corner tt
 
-test: pytest layout matching model signoff
+test: pytest layout lef matching model signoff
 
-# the drawn blocks into build/gds
+# the four blocks, then the whole cell from them, into build/gds
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
+
+# the whole cell's abstract, written by Magic from its GDS
+.PHONY: lef
+
+lef: layout
+	mkdir -p build/lef
+	rm -f build/lef/hurdlefree_gm.lef
+	GDS=build/gds/hurdlefree_gm.gds CELL=hurdlefree_gm LEF=build/lef/hurdlefree_gm.lef \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/magic.log
+	grep -q "^MACRO hurdlefree_gm" build/lef/hurdlefree_gm.lef
 
 # extracted wiring capacitance of each matched pair of nets in the drawn blocks
 .PHONY: matching
@@ -27,7 +38,9 @@ matching: layout
 	    rm -f build/extracted/$$block.spice; \
 	    signoff extract signoff/$$block.toml $$block || exit 1; \
 	done
-	$(PYTHON) -m gmcell.matching build/extracted $(DRAWN)
+	@rm -f build/extracted/hurdlefree_gm.spice
+	signoff extract signoff/gm_top.toml hurdlefree_gm
+	$(PYTHON) -m gmcell.matching build/extracted $(DRAWN) hurdlefree_gm
 
 pytest:
 	$(PYTHON) -m pytest -q tests

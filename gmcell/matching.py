@@ -11,6 +11,7 @@ PAIRS = {
     "gm_inputs": [("INP", "INN"), ("DP1", "DP2"), ("DN1", "DN2"), ("SN1", "SN2"), ("SP1", "SP2")],
     "gm_switch": [("SWN1", "SWN2"), ("SWP1", "SWP2")],
     "gm_sum": [("DN1", "DN2"), ("DP1", "DP2"), ("MB1", "MB2")],
+    "hurdlefree_gm": [("INP", "INN"), ("DN1", "DN2"), ("DP1", "DP2")],
 }
 
 # a pair passes when its nets differ by at most this share of the larger, or by the floor
@@ -89,9 +90,9 @@ def judge(totals, pairs, cell=""):
 
 
 def table(rows):
-    lines = [f"{'block':<10} {'pair':<10} {'first fF':>9} {'second fF':>10} {'diff fF':>8} {'limit fF':>9}  verdict"]
+    lines = [f"{'block':<13} {'pair':<10} {'first fF':>9} {'second fF':>10} {'diff fF':>8} {'limit fF':>9}  verdict"]
     for row in rows:
-        lines.append(f"{row['cell']:<10} {row['pair']:<10} {row['first']:9.2f} {row['second']:10.2f} "
+        lines.append(f"{row['cell']:<13} {row['pair']:<10} {row['first']:9.2f} {row['second']:10.2f} "
                      f"{row['difference']:8.2f} {row['limit']:9.2f}  {row['verdict']}")
     return "\n".join(lines)
 

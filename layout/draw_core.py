@@ -1,6 +1,6 @@
-"""Draws gm_dac, gm_inputs, gm_switch and gm_sum into one GDS a block.
+"""Draws gm_dac, gm_inputs, gm_switch and gm_sum into one GDS a block, then hurdlefree_gm from those GDS.
 
-Usage: draw_core.py [FOLDER] [BLOCK ...]   (default build/gds and all four)
+Usage: draw_core.py [FOLDER] [CELL ...]   (default build/gds, the four blocks and hurdlefree_gm)
 """
 
 import sys
@@ -15,6 +15,7 @@ import draw_dac  # noqa: E402
 import draw_inputs  # noqa: E402
 import draw_sum  # noqa: E402
 import draw_switch  # noqa: E402
+import draw_top  # noqa: E402
 
 BLOCKS = {
     "gm_dac": draw_dac.draw,
@@ -22,20 +23,26 @@ BLOCKS = {
     "gm_switch": draw_switch.draw,
     "gm_sum": draw_sum.draw,
 }
+TOP = "hurdlefree_gm"
 
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else HERE.parent / "build" / "gds"
-    names = argv[2:] or list(BLOCKS)
-    unknown = [name for name in names if name not in BLOCKS]
+    names = argv[2:] or [*BLOCKS, TOP]
+    unknown = [name for name in names if name not in BLOCKS and name != TOP]
     if unknown:
-        print(f"draw_core: no block {', '.join(unknown)}", file=sys.stderr)
+        print(f"draw_core: no cell {', '.join(unknown)}", file=sys.stderr)
         return 2
     folder.mkdir(parents=True, exist_ok=True)
+    cells = HERE.parent / "cells"
     for name in names:
         layout = db.Layout()
         layout.dbu = 0.001
-        BLOCKS[name](layout, HERE.parent / "cells" / f"{name}.spice")
+        if name == TOP:
+            # the blocks come from their own GDS, so each must be drawn first
+            draw_top.draw(layout, cells / f"{TOP}.spice", folder)
+        else:
+            BLOCKS[name](layout, cells / f"{name}.spice")
         layout.write(str(folder / f"{name}.gds"))
         print(f"wrote {folder / f'{name}.gds'}")
     return 0
