@@ -154,6 +154,10 @@ def _levels(nets, order):
     return levels + [[net] for net in nets if net not in placed]
 
 
+def is_local(row, net, gate):
+    return net in row.local or (net, gate) in row.local
+
+
 def _ordered(names):
     seen = []
     for name in names:
@@ -168,13 +172,14 @@ class Row:
     islands is a list of (diffusion nets, gate nets), each island with one more diffusion
     than gates. Each diffusion strip is strapped on metal 1 down to a metal 2 track of its
     net below the row, and each gate up to a metal 2 track of its net above it. The tracks
-    stack in the given order, nearest first. Nets in local get a track piece for each run of
-    their own contacts (dummies at the ends), and each pair in swap trades levels at the axis,
-    so that both see the same neighbours.
+    stack in the given order, nearest first (gate_order, where given, for the gate tracks). Nets
+    in local get a track piece for each run of their own contacts (dummies at the ends), and each
+    pair in swap trades levels at the axis, so that both see the same neighbours. An entry of local
+    may be a (net, gate) pair, which makes only that side's track local.
     """
 
     def __init__(self, canvas, x, y, kind, width, length, islands, lvt=False, gap=ISLAND_GAP,
-                 order=(), swap=(), local=(), axis=None):
+                 order=(), swap=(), local=(), axis=None, gate_order=None):
         if kind not in ("n", "p"):
             raise ValueError("kind is n or p")
         self.canvas = canvas
@@ -207,7 +212,8 @@ class Row:
         if lvt:
             canvas.box("lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + HEAD + 0.05)
 
-        self._tracks(self.y0 - BELOW, self.y1 + HEAD + ABOVE, order, swap, local, axis)
+        self._tracks(self.y0 - BELOW, self.y1 + HEAD + ABOVE, order, swap, local, axis,
+                     order if gate_order is None else gate_order)
         for centre, net in self.strips:
             self._strip(centre, net)
         for left, right, net in self.gates:
@@ -236,7 +242,7 @@ class Row:
         c.box("met1", left + 0.03, head - 0.06, right - 0.03, track + 0.16)
         c.box("via1", middle - 0.075, track - 0.075, middle + 0.075, track + 0.075)
 
-    def _tracks(self, first_below, first_above, order, swap, local, axis):
+    def _tracks(self, first_below, first_above, order, swap, local, axis, gate_order):
         self.axis = snap((self.x0 + self.x1) / 2 if axis is None else axis)
         self.local = set(local)
         self.swap = [tuple(pair) for pair in swap]
@@ -244,7 +250,7 @@ class Row:
         self.levels = {}
         for gate, first, sign in ((False, first_below, -1), (True, first_above, 1)):
             points = self._points(gate)
-            levels = _levels(_ordered(net for _, net in points), order)
+            levels = _levels(_ordered(net for _, net in points), gate_order if gate else order)
             for index, level in enumerate(levels):
                 for net in level:
                     self.levels[(net, gate)] = snap(first + sign * PITCH * index)
@@ -252,7 +258,7 @@ class Row:
                 if any(net in pair for pair in self.swap):
                     continue
                 y = self.levels[(net, gate)]
-                if net in self.local:
+                if is_local(self, net, gate):
                     runs, run = [], []
                     for x, name in points:
                         if name == net:
@@ -454,7 +460,8 @@ class Plan:
 
     margin = MARGIN_X
 
-    def __init__(self, kind, width, length, islands, lvt=False, order=(), swap=(), local=(), gap=ISLAND_GAP):
+    def __init__(self, kind, width, length, islands, lvt=False, order=(), swap=(), local=(), gap=ISLAND_GAP,
+                 gate_order=None):
         self.kind = kind
         self.width = snap(width)
         self.height = self.width
@@ -463,6 +470,7 @@ class Plan:
         self.lvt = lvt
         self.order, self.swap, self.local = order, swap, local
         self.gap = gap
+        self.gate_order = gate_order
 
     def span(self):
         strips = sum(len(diffs) for diffs, _ in self.islands)
@@ -471,7 +479,8 @@ class Plan:
 
     def _count(self, part):
         nets = _ordered(net for island in self.islands for net in island[part])
-        return len(_levels(nets, self.order))
+        order = self.gate_order if part == 1 and self.gate_order is not None else self.order
+        return len(_levels(nets, order))
 
     def below(self):
         """Depth of the diffusion tracks under the diffusion, to the last track's edge."""
@@ -483,7 +492,7 @@ class Plan:
 
     def draw(self, canvas, x, y, axis=None):
         return Row(canvas, x, y, self.kind, self.width, self.length, self.islands, lvt=self.lvt, gap=self.gap,
-                   order=self.order, swap=self.swap, local=self.local, axis=axis)
+                   order=self.order, swap=self.swap, local=self.local, axis=axis, gate_order=self.gate_order)
 
 
 class Slot:
@@ -553,7 +562,7 @@ def tie(canvas, slot, net, row=None):
                 continue
             for piece in row.pieces[(net, gate)]:
                 sides = [left, right]
-                if net in row.local:
+                if is_local(row, net, gate):
                     sides = [left if (piece[0] + piece[1]) / 2 < row.axis else right]
                 for x in sides:
                     row.reach(net, x, gate)
@@ -602,15 +611,19 @@ class Risers:
                     return candidate
         raise ValueError(f"no room for a riser of {net} near x {x}")
 
-    def __call__(self, net, x, ys):
-        bottom, top = min(ys) - 0.2, max(ys) + 0.2
+    def __call__(self, net, x, ys, up=()):
+        """A riser over ys, via 2 down onto metal 2 at each of ys and via 3 up onto metal 4 at each of up."""
+        ends = [(y, 0.2) for y in ys] + [(y, 0.25) for y in up]
+        bottom, top = min(y - half for y, half in ends), max(y + half for y, half in ends)
         meets = self._meets(net, x, bottom, top)
         if meets:
             raise ValueError(f"riser of {net} at x {x} meets {meets[0]} at x {meets[1]}")
         self.drawn.append((net, x, bottom, top))
-        self.canvas.vwire("met3", x, bottom, top)
+        self.canvas.vwire("met3", x, min(y for y, _ in ends) - 0.2, max(y for y, _ in ends) + 0.2)
         for y in ys:
             self.canvas.via2(x, y)
+        for y in up:
+            via3(self.canvas, x, y)
 
 
 def chain(start, letters, by_letter):
