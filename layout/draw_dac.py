@@ -28,7 +28,12 @@ UNIT = re.compile(r"XS(R|F|B\d)_(\d+)$")
 # room inside the array's ring, and between the columns of rows
 ARRAY_MARGIN = 0.8
 ARRAY_ROW_GAP = 0.4
-COLUMN_GAP = 1.0
+# a bus line takes a level only 1 um past the end of the last line on it, so columns 1.1 um apart can
+# hand a level on from one to the next
+COLUMN_GAP = 1.1
+
+# a column of two bits is wider than its rows, for the risers of its ten nets
+BIT_COLUMN = 8.0
 
 # from the rings to the first bus line, and the bus's pitch, wide enough for a pin's via beside the next pin
 BUS_START = 0.7
@@ -67,10 +72,10 @@ def check_map(groups):
                 raise ValueError(f"bit {letter} is not point-symmetric at row {row}, column {column}")
 
 
-def plan(members):
+def plan(members, ends=True):
     """Devices of one size in a row, chained wherever they share diffusion, each in as many fingers as
-    split gives, so that the tail copies keep the tails' finger width and model bin. Short rows get a dummy
-    on the body at each end."""
+    split gives, so that the tail copies keep the tails' finger width and model bin. Short mirror rows get
+    a dummy on the body at each end, while logic rows, which match nothing, go without."""
     first = members[0]
     body = first.nets[3]
     count = split(first)
@@ -93,7 +98,7 @@ def plan(members):
                     islands.append((strips, gates))
                 strips, gates = [drain, source], [gate]
     islands.append((strips, gates))
-    if first.length <= 2:
+    if ends and first.length <= 2:
         islands = [dummy(body)] + islands + [dummy(body)]
     return Plan(kind_of(first), first.width / count, first.length, islands, first.lvt, order=[body])
 
@@ -101,9 +106,9 @@ def plan(members):
 class Column:
     """Slots stacked from the bus outward, left-aligned."""
 
-    def __init__(self, slots):
+    def __init__(self, slots, width=0.0):
         self.slots = slots
-        self.w = max(slot.w for slot in slots)
+        self.w = max([slot.w for slot in slots] + [width])
 
     def place(self, canvas, x, base, upward):
         """Places the slots from base, the edge nearest the bus, up or down."""
@@ -139,6 +144,38 @@ def draw(layout, netlist):
     sample = groups["R"][0]
     vdd, vss = sample[0].nets[3], found["XIB"].nets[3]
 
+    def named(*names):
+        return [found[name] for name in names]
+
+    def slot(*groups_of_names):
+        return Slot([plan(named(*names)) for names in groups_of_names])
+
+    def logic(*groups_of_names):
+        return Slot([plan(named(*names), ends=False) for names in groups_of_names])
+
+    # the bits' logic left of the array, two bits a column, each bit's nmos and pmos rows together, so that
+    # the pins' and the cascode gates' bus lines part at the columns; the pbias diode, the pmos legs and the
+    # power-down logic right of the array, and the other bias legs under the bus
+    p_bits = [logic([f"XIAP{b}", f"XIBP{b}"], [f"XGU{b}"], [f"XHCG{b}"]) for b in range(6)]
+    n_bits = [logic([f"XIAN{b}", f"XIBN{b}", f"XGP{b}"]) for b in range(6)]
+    bits = [Column([n_bits[b], p_bits[b], p_bits[b + 1], n_bits[b + 1]], BIT_COLUMN) for b in (4, 2, 0)]
+    legs = Column([slot([f"XMP{k}" for k in range(4)], ["XPC"], ["XSB5"], ["XSB8"]),
+                   logic(["XPDIP", "XPDBP"], ["XHPBIAS", "XHVBP", "XHVBPC", "XHVP", "XHVPC"]),
+                   logic(["XPDIN", "XPDBN"], ["XIH", "XHNBIAS", "XHVBNC"])])
+    upper = bits + [legs]
+    lower = [
+        Column([Slot([plan(named("XIS"), ends=False), plan(named("XIB")),
+                      plan(named("XNR1", "XNR2", "XNR3", "XNR4")), plan(named("XNC1", "XNC2", "XNC3", "XNC4"))])]),
+        Column([slot([f"XMN{k}" for k in range(8)] + ["XMS0", "XMS1"], ["XSQ0", "XSQ1"], ["XSB7"], ["XSB11"])]),
+        Column([slot(["XSB1", "XSB2"], ["XSB3", "XSB4"], ["XSB12"]), slot(["XSB6"], ["XSB9"], ["XSB10"])]),
+    ]
+    upper_gap, lower_gap = WELL_SPACE + 2 * WELL, COLUMN_GAP
+    spans = []
+    left = 0.0
+    for column in bits:
+        spans.append((left, left + column.w))
+        left = snap(left + column.w + upper_gap)
+
     # unit array from the bottom, in a ring of dummies
     taken = {letter: iter(units) for letter, units in groups.items()}
     width = len(MAP[0]) + 2
@@ -150,7 +187,7 @@ def draw(layout, netlist):
             columns.append(next(taken[letter]) if letter != "." else (-1 if index < units[0] else 1))
         pattern.append(columns + [1])
     pattern.append([1] * width)
-    x0 = ARRAY_MARGIN + TAP
+    x0 = snap(left + ARRAY_MARGIN + TAP)
     base = snap(BUS_START + WELL + TAP + 0.5)
     array_rows = []
     y = base
@@ -164,33 +201,10 @@ def draw(layout, netlist):
     for row in array_rows:
         row.rail(inner[0], inner[2])
 
-    def named(*names):
-        return [found[name] for name in names]
-
-    def slot(*groups_of_names):
-        return Slot([plan(named(*names)) for names in groups_of_names])
-
-    # the bits' logic beside the array, two bits a column, each bit's nmos and pmos rows together,
-    # then the power-down logic and the long summing-stage legs; the other bias legs under the bus
-    p_bits = [slot([f"XIAP{b}", f"XIBP{b}"], [f"XGU{b}"], [f"XHCG{b}"]) for b in range(6)]
-    n_bits = [slot([f"XIAN{b}", f"XIBN{b}", f"XGP{b}"]) for b in range(6)]
-    upper = [Column([n_bits[b], p_bits[b], p_bits[b + 1], n_bits[b + 1]]) for b in (0, 2, 4)]
-    upper.append(Column([slot(["XPDIN", "XPDBN"], ["XIH", "XHNBIAS", "XHVBNC"]),
-                             slot(["XPDIP", "XPDBP"], ["XHPBIAS", "XHVBP", "XHVBPC", "XHVP", "XHVPC"]),
-                             slot(["XSB6"], ["XSB9"], ["XSB10"])]))
-    lower = [
-        Column([slot(["XIS"], ["XIB"], ["XNR1", "XNR2", "XNR3", "XNR4"], ["XNC1", "XNC2", "XNC3", "XNC4"])]),
-        Column([slot([f"XMN{k}" for k in range(8)] + ["XMS0", "XMS1"], ["XSQ0", "XSQ1"], ["XSB7"], ["XSB11"])]),
-        Column([slot(["XSB1", "XSB2"], ["XSB3", "XSB4"], ["XSB12"])]),
-        Column([slot([f"XMP{k}" for k in range(4)], ["XPC"], ["XSB5"], ["XSB8"])]),
-    ]
-    upper_gap, lower_gap = WELL_SPACE + 2 * WELL, COLUMN_GAP
+    spans.insert(0, (array_outer[0], array_outer[2]))
     left = snap(array_outer[2] + upper_gap)
-    spans = [(array_outer[0], array_outer[2])]
-    for column in upper:
-        spans.append((left, left + column.w))
-        left = snap(left + column.w + upper_gap)
-    left = array_outer[0]
+    spans.append((left, left + legs.w))
+    left = 0.0
     for column in lower:
         spans.append((left, left + column.w))
         left = snap(left + column.w + lower_gap)
@@ -224,8 +238,9 @@ def draw(layout, netlist):
             levels.append(end)
         bus_y[net] = snap(-BUS_PITCH * index)
 
-    band(c, upper, spans[1][0], snap(base - 0.5 - TAP), True, upper_gap)
-    band(c, lower, array_outer[0], snap(-BUS_PITCH * (len(levels) - 1) - BUS_START - WELL), False, lower_gap)
+    band(c, bits, spans[1][0], snap(base - 0.5 - TAP), True, upper_gap)
+    band(c, [legs], spans[len(bits) + 1][0], snap(base - 0.5 - TAP), True, upper_gap)
+    band(c, lower, 0.0, snap(-BUS_PITCH * (len(levels) - 1) - BUS_START - WELL), False, lower_gap)
 
     # supply ties, and a via stack on each ring up or down to its strap: pmos rings at a top corner,
     # nmos rings at a bottom corner, moved along the ring where a spine of the other supply passes

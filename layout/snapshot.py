@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-BLOCKS = ("gm_inputs", "gm_switch", "gm_sum")
+BLOCKS = ("gm_dac", "gm_inputs", "gm_switch", "gm_sum")
 WIDTH = 480
 # metals above metal 1 hide the devices, so only the front end and the first two metals are shown
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (125, 44)}
