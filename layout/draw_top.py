@@ -18,22 +18,23 @@ BLOCKS = {"xdac": "gm_dac", "xsw": "gm_switch", "xin": "gm_inputs", "xsum": "gm_
 
 PIN_LAYERS = {(70, 16): "met3", (71, 16): "met4"}
 
-# gap beside gm_dac: spines at this pitch, clear of both edges
-SPINE_PITCH = 1.2
-SPINE_WIDTH = 0.6
-SPINE_CLEAR = 1.0
+# gap beside gm_dac: signal spines at this pitch from gm_dac outward, then the VSS and VDD spines
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.4
+SPINE_CLEAR = 0.6
+SUPPLY = 1.0
+SUPPLY_SPACE = 0.6
+# room between the VDD spine and the column for gm_switch's VSS strap to land on its bridge
+LANDING = 1.2
 
-# channel under gm_switch: metal-2 lines at this pitch
-CHANNEL_PITCH = 0.8
-CHANNEL_CLEAR = 1.2
+# channel under gm_switch: metal-2 lines at this pitch, clear of both blocks
+CHANNEL_PITCH = 0.7
+CHANNEL_CLEAR = 0.8
 
-# supply bands along the cell's top and bottom over the blocks' straps, stubs where a strap lies lower,
-# trunks on the right
+# supply bands along the cell's top and bottom over the blocks' straps, stubs where a strap lies lower
 BAND = 2.0
 STUB = 2.0
 STUB_PITCH = 12.0
-TRUNK = 2.0
-TRUNK_CLEAR = 1.2
 
 STRAP = 0.4
 MET2 = 0.3
@@ -191,32 +192,31 @@ def draw(layout, netlist, folder):
 
     top = Top(layout, "hurdlefree_gm")
     nets = gap_nets(cells)
-    gap = snap(2 * SPINE_CLEAR + SPINE_PITCH * (len(nets) - 1) + SPINE_WIDTH)
+    gap = snap(2 * SPINE_CLEAR + SPINE_PITCH * (len(nets) - 1) + SPINE_WIDTH + 2 * SUPPLY + SUPPLY_SPACE + LANDING)
 
-    # placement, bottom band first
+    # gm_inputs and gm_sum abut, their drain pins meeting at one edge
     dac = Block(*cells["xdac"], "xdac", 0, 0)
     inputs = Block(*cells["xin"], "xin", dac.x + dac.w + gap, dac.y)
     sum_cell, sum_ports = cells["xsum"]
     probe = Block(sum_cell, sum_ports, "xsum", 0, 0)
     offset = inputs.pin(first_matched(inputs), "right")[1].center().y - inputs.y - (
         probe.pin(first_matched(probe), "left")[1].center().y)
-    summing = Block(sum_cell, sum_ports, "xsum", inputs.x + inputs.w + CHANNEL_CLEAR, inputs.y + offset)
+    summing = Block(sum_cell, sum_ports, "xsum", inputs.x + inputs.w, inputs.y + offset)
     channel_nets = channel_lines(cells)
     channel_bottom = max(inputs.box.top, summing.box.top)
-    channel = snap(2 * CHANNEL_CLEAR + CHANNEL_PITCH * (len(channel_nets) + 2))
+    channel = snap(2 * CHANNEL_CLEAR + CHANNEL_PITCH * (len(channel_nets) - 1))
     switch = Block(*cells["xsw"], "xsw", inputs.x, channel_bottom + channel)
     blocks = [dac, switch, inputs, summing]
     for block in blocks:
         top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(block.x, block.y))))
 
-    right = max(block.box.right for block in blocks)
-    vss_trunk = snap(right + TRUNK_CLEAR + TRUNK / 2)
-    vdd_trunk = snap(vss_trunk + TRUNK + TRUNK_CLEAR)
-    width = snap(vdd_trunk + TRUNK / 2 + TRUNK_CLEAR)
+    width = snap(max(block.box.right for block in blocks))
     height = snap(max(dac.box.top, switch.box.top))
+    vdd_spine = snap(inputs.x - LANDING - SUPPLY / 2)
+    vss_spine = snap(vdd_spine - SUPPLY - SUPPLY_SPACE)
 
-    supplies(top, blocks, dac, switch, inputs, summing, width, height, vss_trunk, vdd_trunk)
-    lines = {net: snap(channel_bottom + CHANNEL_CLEAR + CHANNEL_PITCH * (index + 1))
+    supplies(top, dac, switch, inputs, summing, width, height, vss_spine, vdd_spine)
+    lines = {net: snap(channel_bottom + CHANNEL_CLEAR + CHANNEL_PITCH * index)
              for index, net in enumerate(channel_nets)}
     spines(top, gap_order(nets, dac, (inputs, switch), lines), lines, dac, switch, inputs, summing)
     matched_straps(top, inputs, summing)
@@ -260,45 +260,46 @@ def channel_lines(cells):
     return [cells["xsum"][1][port] for port in ("VBP", "VBPC", "VBNC")]
 
 
-def supplies(top, blocks, dac, switch, inputs, summing, width, height, vss_trunk, vdd_trunk):
-    """Bands, stubs onto every block's straps, and the two trunks that reach the middle straps."""
+def supplies(top, dac, switch, inputs, summing, width, height, vss_spine, vdd_spine):
+    """Bands over the outer straps, and spines in the gap beside gm_dac for the straps that face the channel."""
     bands = {"VSS": db.DBox(0, 0, width, BAND), "VDD": db.DBox(0, height - BAND, width, height)}
     for net, band in bands.items():
         top.wire("met4", net, band.left, band.bottom, band.right, band.top)
         top.pin("met4", net, band)
 
-    # the outer straps drop straight onto the bands
-    for block, port, band in ((dac, "VSS", "VSS"), (inputs, "VSS", "VSS"), (summing, "VSS", "VSS"),
-                              (dac, "VDD", "VDD"), (switch, "VDD", "VDD")):
-        strap = block.strap(port)
-        towards = bands[band]
-        y0, y1 = (towards.top, strap.bottom + 0.1) if band == "VSS" else (strap.top - 0.1, towards.bottom)
+    for block, net in ((dac, "VSS"), (inputs, "VSS"), (summing, "VSS"), (dac, "VDD"), (switch, "VDD")):
+        strap = block.strap(net)
+        band = bands[net]
+        y0, y1 = (band.top, strap.bottom + 0.1) if net == "VSS" else (strap.top - 0.1, band.bottom)
         if y1 <= y0:
             continue
         for x in stub_places(strap):
-            top.wire("met4", band, x - STUB / 2, y0, x + STUB / 2, y1)
+            top.wire("met4", net, x - STUB / 2, y0, x + STUB / 2, y1)
 
-    # the middle straps reach the trunks on metal 4, and the trunks run on metal 3 to the bands
+    # gm_sum's VDD strap hangs from gm_inputs' over the room above gm_sum
+    high = inputs.strap("VDD")
+    low = summing.strap("VDD")
+    top.wire("met4", "VDD", high.right - 0.1, high.bottom, low.right, high.top)
+    if low.top < high.bottom:
+        for x in stub_places(low):
+            top.wire("met4", "VDD", x - STUB / 2, low.top - 0.1, x + STUB / 2, high.bottom + 0.1)
+
+    # VDD reaches gm_inputs' strap straight from the top band
+    top.wire("met4", "VDD", vdd_spine - SUPPLY / 2, high.bottom, high.left + 0.1, high.top)
+    top.wire("met4", "VDD", vdd_spine - SUPPLY / 2, high.bottom, vdd_spine + SUPPLY / 2, bands["VDD"].bottom + 0.1)
+
+    # gm_switch's VSS strap crosses the VDD spine on a metal-3 bridge, then drops to the bottom band
     strap = switch.strap("VSS")
-    vss = db.DBox(strap.right - 0.1, strap.bottom, vss_trunk + TRUNK / 2, strap.top)
-    top.wire("met4", "VSS", vss.left, vss.bottom, vss.right, vss.top)
-    trunk_vss = db.DBox(vss_trunk - TRUNK / 2, bands["VSS"].bottom + 0.2, vss_trunk + TRUNK / 2, vss.top)
-    top.wire("met3", "VSS", trunk_vss.left, trunk_vss.bottom, trunk_vss.right, trunk_vss.top)
-    top.via3_array(trunk_vss, vss)
-    top.via3_array(trunk_vss, bands["VSS"])
-
-    tops = []
-    for block in (inputs, summing):
-        strap = block.strap("VDD")
-        reach = db.DBox(strap.right - 0.1, strap.bottom, vdd_trunk + TRUNK / 2, strap.top)
-        top.wire("met4", "VDD", reach.left, reach.bottom, reach.right, reach.top)
-        tops.append(reach)
-    trunk_vdd = db.DBox(vdd_trunk - TRUNK / 2, min(strap.bottom for strap in tops), vdd_trunk + TRUNK / 2,
-                        bands["VDD"].top - 0.2)
-    top.wire("met3", "VDD", trunk_vdd.left, trunk_vdd.bottom, trunk_vdd.right, trunk_vdd.top)
-    for strap in tops:
-        top.via3_array(trunk_vdd, strap)
-    top.via3_array(trunk_vdd, bands["VDD"])
+    reach = db.DBox(vdd_spine + SUPPLY / 2 + 0.4, strap.bottom, strap.left + 0.1, strap.top)
+    if reach.width() < 0.8:
+        raise ValueError("no room for gm_switch's VSS strap to land beside the VDD spine")
+    top.wire("met4", "VSS", reach.left, reach.bottom, reach.right, reach.top)
+    bridge = db.DBox(vss_spine - SUPPLY / 2, strap.bottom, reach.left + 0.6, strap.top)
+    top.wire("met3", "VSS", bridge.left, bridge.bottom, bridge.right, bridge.top)
+    spine = db.DBox(vss_spine - SUPPLY / 2, bands["VSS"].top - 0.1, vss_spine + SUPPLY / 2, strap.top)
+    top.wire("met4", "VSS", spine.left, spine.bottom, spine.right, spine.top)
+    top.via3_array(bridge, reach)
+    top.via3_array(bridge, spine)
 
 
 def stub_places(strap):

@@ -9,13 +9,16 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-BLOCKS = ("gm_inputs", "gm_switch", "gm_sum")
+BLOCKS = ("gm_dac", "gm_inputs", "gm_switch", "gm_sum", "hurdlefree_gm")
 WIDTH = 480
+TOP_WIDTH = 800
 # metals above metal 1 hide the devices, so only the front end and the first two metals are shown
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (125, 44)}
+# the whole cell's own straps and supply bands are on metal 4
+TOP_SHOWN = SHOWN | {(71, 20)}
 
 
-def picture(gds, png):
+def picture(gds, png, shown=SHOWN):
     view = lay.LayoutView()
     view.load_layout(str(gds))
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -26,13 +29,14 @@ def picture(gds, png):
     while not iterator.at_end():
         node = iterator.current()
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
-        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        node.visible = info is not None and (info.layer, info.datatype) in shown
         iterator.next()
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image(str(png), WIDTH, height)
+    width = TOP_WIDTH if shown is TOP_SHOWN else WIDTH
+    height = max(200, int(width * box.height() / box.width()))
+    view.save_image(str(png), width, height)
 
 
 def main(argv):
@@ -46,7 +50,7 @@ def main(argv):
         if not gds.exists():
             print(f"snapshot: {gds} not found", file=sys.stderr)
             return 1
-        picture(gds, target / f"{name}.png")
+        picture(gds, target / f"{name}.png", TOP_SHOWN if name == "hurdlefree_gm" else SHOWN)
         print(f"wrote {target / f'{name}.png'}")
     return 0
 
