@@ -45,13 +45,16 @@ matching: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side on the machine's cores; each keeps its own log and time
+# the configurations run side by side on the machine's cores; each keeps its own log and time.
+# A command bench holds the whole extracted cell and the kit's models in about 1 GB, so each block's
+# configuration runs one simulation at a time and the cell's own eight, 13 at once in 24 GiB
 signoff:
 	@rm -rf build/ci && mkdir -p build/ci
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
+	    jobs=$$(case $$name in hurdlefree_gm) echo 8;; *) echo 1;; esac); \
 	    ( /usr/bin/time -f "$$name: cpu %U s user, %S s system, wall %e s" -o build/ci/$$name.time \
-	        signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	        signoff run -j $$jobs $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -703,3 +703,66 @@ the commit named in the row, run before the third revision's gm_switch was drawn
        on the garbled data overflowed it.
      - An overflowing trial counts as a failed step of the search, like one that is not
        finite (bc27534): model_gm 32.5% at tt on the same copy with that fit.
+
+Whole cell
+----------
+
+Each failure met while gm_dac was drawn, the other blocks were given their edges and
+gm_switch was repacked, and the whole cell was assembled. DRC and LVS figures come from
+``signoff run signoff/CONFIG.toml --only drc,lvs,pex`` on the drawing as it stood, the
+matching figure from ``make matching``, and the gm_mid and gm_ratio figures from ``signoff sim
+signoff/gm_dac.toml trim --corner tt`` on the drawing before and after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 32 18
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - gm_dac
+     - LVS matched, but with gm_dac extracted tt trimmed at code 41 with a Gm ratio of 1.64,
+       and VREFP - VREFN went negative.
+     - The PBIAS diode was drawn in 5 um fingers, which fall in another model bin than the
+       P tail's 10 um fingers. PBIAS moved 11.5 mV and the P tail ran about 10% low.
+     - Every bias row keeps its device's own finger width: code 25 and a ratio of 1.109 at
+       tt, gm_mid 40.21 uS.
+   * - gm_switch, repacked
+     - SWP1 and SWP2 differed by 4.65 fF against a limit of 4.13 fF.
+     - With the P resistors at one end of the block, one line of the pair ran beside other
+       nets for its whole length.
+     - The two lines swap places halfway along the bus: 40.35 fF and 39.80 fF.
+   * - hurdlefree_gm
+     - Metal-3 spacing errors at gm_dac's right edge in both decks.
+     - The stubs to the pins were 0.4 um tall on pins 0.3 um tall at a 0.7 um pitch, and the
+       via pads 0.5 um square, which left 0.25 um to the next stub.
+     - Each stub is as tall as its pin and each via pad 0.4 um square on the stub.
+   * - hurdlefree_gm
+     - Metal-3 minimum area where a spine meets its channel line, and via-3 cuts outside
+       metal 3 where a supply trunk met its band.
+     - A via-3 pad over a via-2 pad alone is 0.16 um^2, and the cut array filled the band's
+       height while the trunk ended 0.2 um short of it.
+     - A 0.5 um metal-3 pad at each junction, and cuts only in the overlap of the two
+       metals.
+   * - gm_top, LVS
+     - LVS stopped with an error instead of a verdict.
+     - signoff takes the port order of a cell with a lef key from its LEF, and the LEF did
+       not exist yet.
+     - ``make test`` writes the LEF (``make lef``) before ``signoff run``.
+   * - hurdlefree_gm, area
+     - The first assembly came to 31,215 um^2 against 25,000 um^2.
+     - gm_switch was 62.46 um tall and gm_dac 9,572 um^2, and the cell spent about 2,700
+       um^2 on supply trunks along its right edge, a 9.8 um gap beside gm_dac and a 6.4 um
+       channel under gm_switch.
+     - gm_switch 48.45 um tall with its bus on metal 4 (27,737 um^2), then gm_inputs and
+       gm_sum abutted, a 3.0 um channel and the inner straps fed from two spines beside
+       gm_dac (25,983 um^2), then gm_dac repacked to 7,769 um^2 with its bit logic left of
+       the array: 24,505 um^2.
+   * - CI, gm_top
+     - In the CI run of 9b4d1e2 the lpf bench at ss_cold exited with -9 and gave no value.
+     - The kernel's out-of-memory killer ended it. Six configurations ran side by side with
+       signoff's default cores each, about 30 simulations at once, and a command bench on
+       the whole extracted cell holds about 1 GB with the kit's models.
+     - ``make signoff`` caps each configuration's runs with ``signoff run -j``: 8 for the
+       cell's own configuration and 1 for each of the other five, 13 at once.

@@ -1,7 +1,7 @@
 Results by corner
 =================
 
-Every figure below was printed by the CI run of commit 492c121, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its schematic with estimated wire loads. The last sections give the configurations of kind analog, in which only the named block is extracted. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
+Every figure below was printed by the CI run of commit 9b4d1e2, in which ``signoff run`` ran each configuration in signoff/. In signoff/hurdlefree_gm.toml the whole cell is one netlist extracted flat from its layout (capacitance only), wiring between the blocks included. The last sections give the configurations of kind analog, in which only the named block is extracted, and the whole cell's own. The corners are those of the locked limits. This page is written by ``python3 -m gmcell.results`` from that run's folders.
 
 Trim and common-mode sweep
 --------------------------
@@ -19,112 +19,112 @@ The trim bench searches the code at VDD/2 at each corner's own temperature, then
      - ff_hot
    * - code
      - 26
-     - 21
+     - 20
      - 34
-     - 15
-     - 23
+     - 14
+     - 22
    * - gm_mid_us
-     - 40.1
-     - 40.31
-     - 39.98
-     - 40.25
-     - 40.19
+     - 40.17
+     - 39.78
+     - 40.06
+     - 39.7
+     - 39.83
    * - gm_ratio
      - 1.126
-     - 1.134
-     - 1.183
-     - 1.117
-     - 1.16
+     - 1.128
+     - 1.184
+     - 1.118
+     - 1.159
    * - gm_min_us
-     - 37.85
-     - 36.53
-     - 35.07
-     - 39.51
-     - 36.82
+     - 37.9
+     - 36.21
+     - 35.1
+     - 39.02
+     - 36.58
    * - gm_max_us
-     - 42.61
-     - 41.41
-     - 41.49
-     - 44.13
-     - 42.72
+     - 42.67
+     - 40.86
+     - 41.56
+     - 43.62
+     - 42.39
    * - gm_code0_us
-     - 25.77
-     - 26.25
-     - 22.97
-     - 30.12
-     - 28.42
+     - 25.82
+     - 26.32
+     - 23.01
+     - 30.18
+     - 28.54
    * - gm_code32_us
-     - 42.97
-     - 47.7
-     - 39.09
-     - 50.21
-     - 44.22
+     - 43.04
+     - 47.88
+     - 39.16
+     - 50.3
+     - 44.31
    * - gm_code63_us
-     - 56.03
-     - 73.67
-     - 51.79
-     - 65.32
-     - 56.31
+     - 56.12
+     - 74.65
+     - 51.88
+     - 65.43
+     - 56.38
    * - gap_trim_mv
-     - 513.6
-     - 170.6
-     - 411.4
-     - 486.3
-     - 773.1
+     - 513.5
+     - 172.2
+     - 411.1
+     - 486
+     - 773.2
    * - gap_code63_mv
-     - 469.8
-     - 99.42
-     - 351.3
+     - 469.5
+     - 98.94
+     - 350.8
      - 488.8
-     - 760.1
+     - 760
    * - sp_minus_dp1_low_mv
      - 397.4
-     - 635.1
-     - 354.1
-     - 469.7
-     - 185.8
+     - 634.6
+     - 354.2
+     - 469.3
+     - 185.5
    * - sn_low_mv
-     - 209.3
-     - 119.8
+     - 209.2
+     - 119.9
      - 162
-     - 323.6
-     - 348.5
+     - 325.3
+     - 350
    * - dn1_minus_sn_high_mv
-     - 410.2
-     - 535
-     - 344.3
-     - 497.2
-     - 321.2
+     - 410
+     - 535.8
+     - 344
+     - 498.4
+     - 322.5
    * - vdd_minus_sp_high_mv
      - 122.5
-     - 117.5
-     - 120.8
-     - 142.7
+     - 116.7
+     - 120.7
+     - 142.8
      - 131.8
    * - tail_n_ua
-     - 2.518
-     - 2.088
-     - 2.783
-     - 2.093
-     - 2.634
+     - 2.524
+     - 2.056
+     - 2.79
+     - 2.054
+     - 2.6
    * - tail_p_ua
-     - 2.693
-     - 2.153
-     - 2.95
-     - 2.264
-     - 2.89
+     - 2.699
+     - 2.12
+     - 2.957
+     - 2.223
+     - 2.854
    * - idd_max_ua
-     - 36.86
-     - 30.8
-     - 39.42
-     - 32.17
-     - 38.79
+     - 36.94
+     - 30.39
+     - 39.51
+     - 31.66
+     - 38.35
    * - gm_hysteresis_us
-     - 0.0007089
-     - 1.049e-05
-     - 0.0006214
-     - 0.0001079
-     - 0.0009665
+     - 0.0007135
+     - 1.02e-05
+     - 0.0006231
+     - 0.0001025
+     - 0.001119
 
 Open-loop gain
 --------------
@@ -141,11 +141,11 @@ Gain in dB at VDD/2 with the output free, at codes 0, 32 and 63. Where a bench p
      - ff_cold
      - ff_hot
    * - gain_db
-     - 57.81 to 59.25
-     - 55.32 to 62.69
-     - 52.81 to 57.02
-     - 57.64 to 59.25
-     - 59.49 to 61.08
+     - 57.79 to 59.25
+     - 55.34 to 62.93
+     - 52.78 to 57.02
+     - 57.65 to 59.25
+     - 59.47 to 61.07
 
 Follower loop
 -------------
@@ -162,47 +162,47 @@ Tian loop gain of the unity-gain follower on the 5 pF MIM capacitor at codes 0, 
      - ff_cold
      - ff_hot
    * - pm_deg
-     - 87.06 to 87.67
-     - 88.16 to 88.43
-     - 87.68 to 87.86
-     - 86.69 to 87.87
-     - 86.42 to 87.51
+     - 87.03 to 87.64
+     - 88.13 to 88.4
+     - 87.66 to 87.83
+     - 86.65 to 87.84
+     - 86.38 to 87.47
    * - unity_code0_mhz
-     - 0.7672
-     - 0.7035
-     - 0.6132
-     - 1.008
-     - 0.9423
+     - 0.7676
+     - 0.7046
+     - 0.6136
+     - 1.009
+     - 0.9447
    * - unity_code32_mhz
-     - 1.277
-     - 1.264
+     - 1.278
+     - 1.267
      - 1.04
      - 1.678
      - 1.468
    * - unity_code63_mhz
-     - 1.663
-     - 1.909
+     - 1.664
+     - 1.928
      - 1.368
      - 2.179
      - 1.867
    * - excess_code0_deg
-     - 3.952
-     - 3.601
-     - 4.611
-     - 2.889
-     - 3.633
+     - 4.004
+     - 3.641
+     - 4.666
+     - 2.933
+     - 3.682
    * - excess_code32_deg
-     - 2.8
-     - 1.706
-     - 2.941
-     - 2.102
-     - 2.743
+     - 2.836
+     - 1.722
+     - 2.973
+     - 2.13
+     - 2.778
    * - excess_code63_deg
-     - 2.154
-     - 1.393
-     - 2.047
-     - 1.746
-     - 2.305
+     - 2.177
+     - 1.465
+     - 2.059
+     - 1.766
+     - 2.329
 
 Start-up, code 32
 -----------------
@@ -219,17 +219,17 @@ Supply current after a 10 us power-up ramp, and after a wake from power-down, wi
      - ff_cold
      - ff_hot
    * - idd_error_pct
-     - 0.0001801 to 0.01317
-     - 6.081e-05 to 0.0009984
-     - 0.0001052 to 0.009951
-     - 7.25e-05 to 0.01091
-     - 0.0001537 to 0.01383
+     - 0.0001271 to 0.01113
+     - 1.853e-05 to 0.0009807
+     - 0.0001066 to 0.006628
+     - 5.561e-05 to 0.008839
+     - 6.281e-05 to 0.01231
    * - idd_dc_ua
-     - 32.09 to 35.95
-     - 29.61 to 33.05
-     - 30.46 to 34.27
-     - 33.74 to 37.59
-     - 34.84 to 39.23
+     - 32.17 to 36.03
+     - 29.71 to 33.16
+     - 30.52 to 34.35
+     - 33.82 to 37.67
+     - 34.93 to 39.33
 
 Start-up, code 63
 -----------------
@@ -246,17 +246,17 @@ The same at code 63, in its own deck so that the two codes run side by side.
      - ff_cold
      - ff_hot
    * - idd_error_pct
-     - 0.0001521 to 0.008087
-     - 8.444e-05 to 0.0004599
-     - 6.651e-05 to 0.06058
-     - 5.343e-05 to 0.007608
-     - 2.316e-05 to 0.009616
+     - 2.168e-05 to 0.006881
+     - 5.328e-05 to 0.0004178
+     - 5.649e-05 to 0.0008399
+     - 8.16e-05 to 0.006412
+     - 3.243e-05 to 0.008914
    * - idd_dc_ua
-     - 45.35 to 51.1
-     - 46.01 to 50.01
-     - 42.83 to 48.53
-     - 47.64 to 53.36
-     - 48.22 to 54.56
+     - 45.45 to 51.21
+     - 46.46 to 50.26
+     - 42.92 to 48.64
+     - 47.76 to 53.49
+     - 48.32 to 54.67
 
 Low-pass
 --------
@@ -274,28 +274,28 @@ The trimmed first-order gm-C low-pass on 5 pF, with gm_trim co-simulated in Icar
      - ff_hot
    * - code
      - 26
-     - 21
+     - 20
      - 34
-     - 15
-     - 23
+     - 14
+     - 22
    * - loaded_code
      - 26
-     - 21
+     - 20
      - 34
-     - 15
-     - 23
+     - 14
+     - 22
    * - lag_deg
-     - 2.77
-     - 2.683
-     - 3.108
-     - 2.502
-     - 2.996
+     - 2.802
+     - 2.741
+     - 3.142
+     - 2.559
+     - 3.053
    * - f3db_mhz
-     - 1.257
-     - 1.099
-     - 1.102
-     - 1.401
-     - 1.398
+     - 1.26
+     - 1.088
+     - 1.103
+     - 1.383
+     - 1.406
 
 Model
 -----
@@ -312,47 +312,47 @@ The model bench fits model/hurdlefree_gm.va at each corner and compares its Gm w
      - ff_cold
      - ff_hot
    * - gm_error_pct
-     - 0.7181
-     - 1.191
-     - 0.2612
-     - 0.8001
-     - 0.6942
+     - 0.7179
+     - 1.135
+     - 0.2608
+     - 0.7919
+     - 0.6066
    * - gm_error_rms_pct
-     - 0.282
-     - 0.3699
-     - 0.1175
-     - 0.3279
-     - 0.1812
+     - 0.2816
+     - 0.3649
+     - 0.1174
+     - 0.3239
+     - 0.1805
    * - fit_gm_max_pct
-     - 0.7425
-     - 1.19
-     - 0.4708
-     - 0.753
-     - 1.175
+     - 0.7429
+     - 1.172
+     - 0.4713
+     - 0.754
+     - 1.147
    * - fit_difference_max_pct
      - 10.04
-     - 10.4
-     - 13.34
-     - 10.59
-     - 36.38
+     - 10.23
+     - 13.39
+     - 10.56
+     - 36.45
    * - k
-     - 2.001
-     - 1.935
-     - 2.174
-     - 2.136
-     - 2.023
+     - 2
+     - 1.939
+     - 2.177
+     - 2.133
+     - 2.021
    * - top_ratio
-     - 0.9824
-     - 0.9919
-     - 0.9798
+     - 0.9823
+     - 0.9829
+     - 0.9812
      - 1.105
-     - 0.7072
+     - 0.6994
    * - top_offset
      - 1.25e-06
-     - 1.402e-06
-     - 1.268e-06
-     - 1.316e-06
-     - 3.682e-06
+     - 1.409e-06
+     - 1.269e-06
+     - 1.319e-06
+     - 3.734e-06
    * - r_n
      - 6436
      - 6907
@@ -366,11 +366,11 @@ The model bench fits model/hurdlefree_gm.va at each corner and compares its Gm w
      - 5542
      - 5855
    * - f_p2
-     - 2.78e+07
-     - 5.183e+07
-     - 2.838e+07
-     - 3.384e+07
-     - 2.66e+07
+     - 2.746e+07
+     - 5.156e+07
+     - 2.813e+07
+     - 3.338e+07
+     - 2.625e+07
 
 Power at typical
 ----------------
@@ -383,7 +383,7 @@ Code 32, common-mode plateaus after a power-up transient.
    * - Figure
      - tt
    * - power_uw
-     - 75.79 to 90.36
+     - 75.92 to 90.53
 
 Noise at typical
 ----------------
@@ -396,13 +396,13 @@ Input-referred noise at 100 kHz from .noise as a follower at code 24, and the th
    * - Figure
      - tt
    * - vn_nv
-     - 56.88
+     - 56.82
    * - noise_share1_pct
-     - 42.75
+     - 59.51
    * - noise_share2_pct
-     - 16.91
+     - 16.98
    * - noise_share3_pct
-     - 16.79
+     - 15.8
 
 Third harmonic at typical
 -------------------------
@@ -415,7 +415,7 @@ Output current held at VDD/2, 100 mVpp differential at 10 kHz.
    * - Figure
      - tt
    * - hd3_dbc
-     - -40.49
+     - -40.51
 
 Offset at typical
 -----------------
@@ -428,11 +428,11 @@ Sigma of the offset of 50 mismatch samples at each common mode.
    * - Where
      - Value
    * - tt vicm=0.3, sigma of 50 samples
-     - 4.019 mV
+     - 3.976 mV
    * - tt vicm=0.9, sigma of 50 samples
-     - 2.985 mV
+     - 2.912 mV
    * - tt vicm=1.5, sigma of 50 samples
-     - 2.316 mV
+     - 2.845 mV
 
 Switch loop recovery
 --------------------
@@ -445,45 +445,45 @@ Supply current after a 30 uA pull out of SN and then a 30 uA push into SP, each 
    * - Where
      - Value
    * - tt code=32 rail=0
-     - 0.0001492 %
+     - 4.964e-05 %
    * - tt code=32 rail=1
-     - 0.0033 %
+     - 0.003324 %
    * - tt code=63 rail=0
-     - 0.0001047 %
+     - 0 %
    * - tt code=63 rail=1
-     - 0.00227 %
+     - 0.002507 %
    * - ss_cold code=32 rail=0
-     - 0.000688 %
+     - 0.0009054 %
    * - ss_cold code=32 rail=1
-     - 0.004109 %
+     - 0.004063 %
    * - ss_cold code=63 rail=0
-     - 0.001015 %
+     - 0.001129 %
    * - ss_cold code=63 rail=1
-     - 0.002961 %
+     - 0.003174 %
    * - ss_hot code=32 rail=0
-     - 0.0007042 %
+     - 0.0006506 %
    * - ss_hot code=32 rail=1
-     - 0.004333 %
+     - 0.004324 %
    * - ss_hot code=63 rail=0
-     - 0.001028 %
+     - 0.001227 %
    * - ss_hot code=63 rail=1
-     - 0.003388 %
+     - 0.003381 %
    * - ff_cold code=32 rail=0
-     - 0.0001426 %
+     - 2.37e-05 %
    * - ff_cold code=32 rail=1
-     - 0.002811 %
+     - 0.002982 %
    * - ff_cold code=63 rail=0
-     - 3.339e-05 %
+     - 4.996e-05 %
    * - ff_cold code=63 rail=1
-     - 0.002033 %
+     - 0.002153 %
    * - ff_hot code=32 rail=0
-     - 0.0003194 %
+     - 0.0002048 %
    * - ff_hot code=32 rail=1
-     - 0.003071 %
+     - 0.003378 %
    * - ff_hot code=63 rail=0
-     - 0.000229 %
+     - 0.0001959 %
    * - ff_hot code=63 rail=1
-     - 0.002364 %
+     - 0.00236 %
 
 Current in power-down
 ---------------------
@@ -496,25 +496,25 @@ Current from VDD and from the PMOS mirror that feeds IBIAS with PD high, in nA, 
    * - Where
      - Value
    * - tt code=32
-     - 0.3732 nA
+     - 0.3733 nA
    * - tt code=63
-     - 0.3732 nA
+     - 0.3733 nA
    * - ss_cold code=32
-     - 0.2911 nA
+     - 0.291 nA
    * - ss_cold code=63
-     - 0.2911 nA
+     - 0.291 nA
    * - ss_hot code=32
-     - 0.5764 nA
+     - 0.5584 nA
    * - ss_hot code=63
-     - 0.5764 nA
+     - 0.5584 nA
    * - ff_cold code=32
-     - 0.3885 nA
+     - 0.3883 nA
    * - ff_cold code=63
-     - 0.3885 nA
+     - 0.3883 nA
    * - ff_hot code=32
-     - 0.9282 nA
+     - 0.9088 nA
    * - ff_hot code=63
-     - 0.9282 nA
+     - 0.9088 nA
 
 OUT current in power-down
 -------------------------
@@ -531,9 +531,9 @@ Current into OUT with PD high, OUT held at 0.3 V and at VDD-0.3 V, in nA.
    * - tt code=63
      - 0.005894 nA
    * - ss_cold code=32
-     - 0.004082 nA
+     - 0.004081 nA
    * - ss_cold code=63
-     - 0.004082 nA
+     - 0.004081 nA
    * - ss_hot code=32
      - 0.01745 nA
    * - ss_hot code=63
@@ -558,65 +558,65 @@ Time from PD falling until the supply current stays within 1% of its final value
    * - Where
      - Value
    * - tt code=32 park=0
-     - 5.26 us
+     - 3.376 us
    * - tt code=32 park=1
-     - 5.26 us
+     - 3.458 us
    * - tt code=32 park=2
-     - 5.204 us
+     - 3.395 us
    * - tt code=63 park=0
-     - 4.253 us
+     - 2.379 us
    * - tt code=63 park=1
-     - 4.193 us
+     - 2.493 us
    * - tt code=63 park=2
-     - 4.223 us
+     - 2.398 us
    * - ss_cold code=32 park=0
-     - 5.974 us
+     - 3.89 us
    * - ss_cold code=32 park=1
-     - 5.74 us
+     - 3.666 us
    * - ss_cold code=32 park=2
-     - 6.016 us
+     - 4.042 us
    * - ss_cold code=63 park=0
-     - 4.981 us
+     - 2.966 us
    * - ss_cold code=63 park=1
-     - 4.848 us
+     - 2.795 us
    * - ss_cold code=63 park=2
-     - 5.014 us
+     - 3.009 us
    * - ss_hot code=32 park=0
-     - 4.708 us
+     - 2.75 us
    * - ss_hot code=32 park=1
-     - 4.785 us
+     - 2.974 us
    * - ss_hot code=32 park=2
-     - 4.867 us
+     - 3.008 us
    * - ss_hot code=63 park=0
-     - 4.298 us
+     - 2.266 us
    * - ss_hot code=63 park=1
-     - 4.283 us
+     - 2.207 us
    * - ss_hot code=63 park=2
-     - 4.127 us
+     - 2.172 us
    * - ff_cold code=32 park=0
-     - 6.198 us
-   * - ff_cold code=32 park=1
-     - 5.513 us
-   * - ff_cold code=32 park=2
-     - 5.435 us
-   * - ff_cold code=63 park=0
-     - 4.716 us
-   * - ff_cold code=63 park=1
-     - 4.581 us
-   * - ff_cold code=63 park=2
-     - 4.445 us
-   * - ff_hot code=32 park=0
-     - 5.47 us
-   * - ff_hot code=32 park=1
-     - 5.232 us
-   * - ff_hot code=32 park=2
-     - 5.826 us
-   * - ff_hot code=63 park=0
-     - 4.489 us
-   * - ff_hot code=63 park=1
-     - 4.147 us
-   * - ff_hot code=63 park=2
      - 4.673 us
+   * - ff_cold code=32 park=1
+     - 3.612 us
+   * - ff_cold code=32 park=2
+     - 3.655 us
+   * - ff_cold code=63 park=0
+     - 3.04 us
+   * - ff_cold code=63 park=1
+     - 2.771 us
+   * - ff_cold code=63 park=2
+     - 2.692 us
+   * - ff_hot code=32 park=0
+     - 3.769 us
+   * - ff_hot code=32 park=1
+     - 3.555 us
+   * - ff_hot code=32 park=2
+     - 4.305 us
+   * - ff_hot code=63 park=0
+     - 2.639 us
+   * - ff_hot code=63 park=1
+     - 2.634 us
+   * - ff_hot code=63 park=2
+     - 3.114 us
 
 Low-pass after a wake
 ---------------------
@@ -629,15 +629,15 @@ Time from PD falling until the first-order low-pass's output, left 0.3 V below i
    * - Where
      - Value
    * - tt
-     - 4.958 us
+     - 3.096 us
    * - ss_cold
-     - 5.698 us
+     - 3.599 us
    * - ss_hot
-     - 4.842 us
+     - 3.007 us
    * - ff_cold
-     - 4.936 us
+     - 3.036 us
    * - ff_hot
-     - 4.15 us
+     - 2.459 us
 
 gm_inputs drawn alone
 ---------------------
@@ -660,29 +660,29 @@ The trim bench with gm_inputs extracted and the other blocks as schematics.
      - 14
      - 22
    * - gm_mid_us
-     - 39.99
+     - 40.06
+     - 40.27
+     - 40.03
      - 40.16
-     - 39.95
-     - 40.08
-     - 40.07
+     - 40.17
    * - gm_ratio
-     - 1.124
-     - 1.138
+     - 1.125
+     - 1.14
      - 1.208
-     - 1.113
-     - 1.138
+     - 1.112
+     - 1.139
    * - tail_n_ua
-     - 2.475
-     - 2.049
-     - 2.741
-     - 2.049
-     - 2.591
+     - 2.481
+     - 2.055
+     - 2.748
+     - 2.054
+     - 2.6
    * - tail_p_ua
-     - 2.648
-     - 2.113
-     - 2.906
-     - 2.217
-     - 2.844
+     - 2.654
+     - 2.12
+     - 2.913
+     - 2.223
+     - 2.854
 
 gm_switch drawn alone
 ---------------------
@@ -705,29 +705,29 @@ The trim bench with gm_switch extracted and the other blocks as schematics.
      - 14
      - 22
    * - gm_mid_us
-     - 40.15
-     - 40.16
-     - 39.95
-     - 40.2
-     - 40
+     - 40.22
+     - 40.28
+     - 40.02
+     - 40.28
+     - 40.1
    * - gm_ratio
-     - 1.109
-     - 1.096
-     - 1.195
-     - 1.123
-     - 1.141
+     - 1.11
+     - 1.095
+     - 1.196
+     - 1.122
+     - 1.142
    * - gap_trim_mv
-     - 514.6
-     - 172.5
-     - 413.6
+     - 514.5
+     - 172.2
+     - 413.3
      - 486
      - 773.2
    * - gap_code63_mv
-     - 469.8
-     - 99.42
-     - 351.3
+     - 469.5
+     - 98.94
+     - 350.8
      - 488.8
-     - 760.1
+     - 760
 
 gm_sum drawn alone
 ------------------
@@ -744,26 +744,104 @@ The follower bench with gm_sum extracted and the other blocks as schematics.
      - ff_cold
      - ff_hot
    * - pm_deg
-     - 87.17 to 87.86
-     - 88.28 to 88.49
-     - 87.74 to 87.99
-     - 86.86 to 88.03
-     - 86.61 to 87.7
+     - 87.16 to 87.85
+     - 88.28 to 88.48
+     - 87.73 to 87.98
+     - 86.85 to 88.02
+     - 86.6 to 87.69
    * - excess_code0_deg
-     - 3.605
-     - 3.311
-     - 4.269
-     - 2.635
-     - 3.327
+     - 3.615
+     - 3.318
+     - 4.282
+     - 2.642
+     - 3.332
    * - excess_code32_deg
-     - 2.601
-     - 1.68
-     - 2.826
-     - 1.95
-     - 2.558
+     - 2.608
+     - 1.682
+     - 2.833
+     - 1.956
+     - 2.565
    * - excess_code63_deg
+     - 2.069
+     - 1.301
+     - 2.018
+     - 1.65
+     - 2.187
+
+gm_dac drawn alone
+------------------
+
+The trim bench with gm_dac extracted and the other blocks as schematics.
+
+.. list-table:: trim, gm_dac
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code
+     - 25
+     - 20
+     - 33
+     - 14
+     - 22
+   * - gm_mid_us
+     - 40.21
+     - 40.25
+     - 39.98
+     - 40.28
+     - 40.1
+   * - gm_ratio
+     - 1.109
+     - 1.097
+     - 1.195
+     - 1.122
+     - 1.142
+   * - tail_n_ua
+     - 2.486
      - 2.064
-     - 1.29
-     - 2.011
-     - 1.645
-     - 2.181
+     - 2.755
+     - 2.058
+     - 2.603
+   * - tail_p_ua
+     - 2.655
+     - 2.121
+     - 2.914
+     - 2.223
+     - 2.854
+
+The whole cell in its own configuration
+---------------------------------------
+
+The lpf bench on hurdlefree_gm drawn whole and extracted flat, the configuration that judges the whole cell's layout.
+
+.. list-table:: lpf, gm_top
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code
+     - 26
+     - none
+     - 34
+     - 14
+     - 22
+   * - f3db_mhz
+     - 1.26
+     - none
+     - 1.103
+     - 1.383
+     - 1.406
+   * - lag_deg
+     - 2.802
+     - none
+     - 3.142
+     - 2.559
+     - 3.053

@@ -71,6 +71,13 @@ SECTIONS = [
     ("gm_sum", "follower", "gm_sum drawn alone",
      "The follower bench with gm_sum extracted and the other blocks as schematics.",
      ["pm_deg", "excess_code0_deg", "excess_code32_deg", "excess_code63_deg"]),
+    ("gm_dac", "trim", "gm_dac drawn alone",
+     "The trim bench with gm_dac extracted and the other blocks as schematics.",
+     ["code", "gm_mid_us", "gm_ratio", "tail_n_ua", "tail_p_ua"]),
+    ("gm_top", "lpf", "The whole cell in its own configuration",
+     "The lpf bench on hurdlefree_gm drawn whole and extracted flat, the configuration that "
+     "judges the whole cell's layout.",
+     ["code", "f3db_mhz", "lag_deg"]),
 ]
 
 
@@ -183,10 +190,10 @@ def row_section(root, configuration, row, title, text, greatest=False):
 def write(run, root, target):
     lines = ["Results by corner", "=================", "",
              f"Every figure below was printed by {run}, in which ``signoff run`` ran each "
-             "configuration in signoff/. In signoff/hurdlefree_gm.toml gm_inputs, gm_switch and "
-             "gm_sum are netlists extracted from their layouts (capacitance only) and gm_dac is its "
-             "schematic with estimated wire loads. The last sections give the configurations of "
-             "kind analog, in which only the named block is extracted. The corners are those of "
+             "configuration in signoff/. In signoff/hurdlefree_gm.toml the whole cell is one netlist "
+             "extracted flat from its layout (capacitance only), wiring between the blocks included. "
+             "The last sections give the configurations of kind analog, in which only the named "
+             "block is extracted, and the whole cell's own. The corners are those of "
              "the locked limits. This page is written by ``python3 -m gmcell.results`` from that "
              "run's folders.", ""]
     for entry in SECTIONS:
