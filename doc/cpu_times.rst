@@ -4,48 +4,82 @@ CPU time record
 Configurations
 --------------
 
-CI runs the four configurations side by side on the machine's 8 cores, and ``make signoff``
+CI runs the six configurations side by side on the machine's 8 cores, and ``make signoff``
 prints the CPU and wall time of each from ``/usr/bin/time``. The figures below are from the CI
-run of 492c121 on a clean clone with an empty HOME, the third revision of the cell.
+run of 9b4d1e2 on a clean clone with an empty HOME, with the whole cell drawn. In that run each
+configuration took signoff's default number of cores, about 30 simulations ran at once, and the
+kernel ended gm_top's lpf bench at ss_cold for want of memory (doc/failures.rst). Since then
+``make signoff`` runs at most eight simulations at once in signoff/hurdlefree_gm.toml and one in
+each of the other five.
 
-.. list-table:: CPU and wall time of each configuration
+.. list-table:: CPU and wall time of each configuration, CI run of 9b4d1e2
    :header-rows: 1
 
    * - Configuration
      - CPU (user plus system)
      - Wall
      - What runs
+   * - gm_dac
+     - 445 s
+     - 320 s
+     - DRC, LVS, extraction, trim at 5 corners
+   * - gm_inputs
+     - 299 s
+     - 261 s
+     - DRC, LVS, extraction, trim at 5 corners, the layout fault
+   * - gm_switch
+     - 532 s
+     - 333 s
+     - DRC, LVS, extraction, trim at 5 corners
+   * - gm_sum
+     - 44 s
+     - 35 s
+     - DRC, LVS, extraction, follower at 5 corners
+   * - gm_top
+     - 313 s
+     - 235 s
+     - DRC, LVS, the abstract's check and extraction of the whole cell, lpf at 5 corners (4
+       gave a value)
+   * - hurdlefree_gm
+     - 6511 s
+     - 1415 s
+     - every bench at its rows' corners on the whole cell extracted flat, five planted faults
+       (the spec stage took 852 s and the faults 563 s of wall time)
+   * - whole CI run
+     - 8207 s (user 7872 s, system 335 s)
+     - 1475 s
+     - pytest, the layout, the abstract, ``make matching``, the model, the six configurations
+
+On average 5.6 cores were busy. Against the third revision's CI run of 492c121 (6388 CPU-s in
+1210 s), with only the core extracted, the whole cell adds gm_dac's 305 devices to every
+simulation of signoff/hurdlefree_gm.toml, which took 18% more CPU, and two configurations. The
+third revision's figures follow for comparison.
+
+.. list-table:: CPU and wall time of each configuration, CI run of 492c121
+   :header-rows: 1
+
+   * - Configuration
+     - CPU (user plus system)
+     - Wall
    * - gm_inputs
      - 298 s
      - 177 s
-     - DRC, LVS, extraction, trim at 5 corners, the layout fault
    * - gm_switch
      - 459 s
      - 239 s
-     - DRC, LVS, extraction, trim at 5 corners
    * - gm_sum
      - 45 s
      - 26 s
-     - DRC, LVS, extraction, follower at 5 corners
    * - hurdlefree_gm
      - 5527 s
      - 1154 s
-     - every bench at its rows' corners with the core extracted, 20 loop recovery cases, 10
-       power-down cases and 30 wake cases, the start-up decks with their wake cases, 150
-       offset samples, the model bench and the co-simulated lpf at 5 corners, the register's
-       benches and flow, five planted faults (the spec stage took 652 s and the faults 502 s
-       of wall time)
    * - whole CI run
      - 6388 s (user 6220 s, system 168 s)
      - 1210 s
-     - pytest, the layout, ``make matching``, the model, the four configurations
 
-On average 5.3 cores were busy. Against the second revision's CI run of f165433 (3223 CPU-s in
-590 s) the third revision adds the loop recovery and power-down benches, the start-up decks'
-wake cases and two planted faults, and the model bench's sweeps reach their start by
-continuation. A planted fault without the switch mirrors' clamps took 2098 s of wall time
-alone in the CI run of bc27534, which ran 2768 s, so it was withdrawn (doc/failures.rst). The
-second revision's figures follow for comparison.
+In that run 5.3 cores were busy on average. A planted fault without the switch mirrors' clamps
+took 2098 s of wall time alone in the CI run of bc27534, which ran 2768 s, so it was withdrawn
+(doc/failures.rst). The second revision's figures follow for comparison.
 
 .. list-table:: CPU and wall time of each configuration, CI run of f165433
    :header-rows: 1

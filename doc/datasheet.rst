@@ -24,28 +24,28 @@ Block diagram
 
 ::
 
-     IBIAS        CLK RST_N SEN SDI UPD
-       |                  |
-       |          +-------v--------+
-       |          | gm_trim        |---> SDO
-       |          | shift, count,  |
-       |          | code register  |
-       |          +-------+--------+
-       |                  | D5..D0
-    +--v------------------v-------+   NBIAS, PBIAS: tails, scaled by the code
-PD->| gm_dac                      |------------+--------------------+
-    | bias, 6-bit IDAC, PD        |            |                    |
-    +-------+---------------------+   +--------v-------+   +--------v--------+
-            |                         | gm_inputs      |SN | gm_switch       |
-    INP, INN ------------------------>| N pair, tail   |<->| VREFN, VREFP    |
-            |                         | P pair, tail   |SP | switches, 1:2   |
-            | VBP VBPC VBNC           +----------------+   | clamped mirrors |
-            |                          DN1 DN2 DP1 DP2     +-----------------+
-            |                               |
-          +-v-------------------------------v-+
-          | gm_sum                            |---> OUT, Gm (V(INP) - V(INN))
-          | folded cascode, bottom mirror     |
-          +-----------------------------------+
+         IBIAS        CLK RST_N SEN SDI UPD
+           |                  |
+           |          +-------v--------+
+           |          | gm_trim        |---> SDO
+           |          | shift, count,  |
+           |          | code register  |
+           |          +-------+--------+
+           |                  | D5..D0
+        +--v------------------v-------+   NBIAS, PBIAS: tails, scaled by the code
+    PD->| gm_dac                      |------------+--------------------+
+        | bias, 6-bit IDAC, PD        |            |                    |
+        +-------+---------------------+   +--------v-------+   +--------v--------+
+                |                         | gm_inputs      |SN | gm_switch       |
+        INP, INN ------------------------>| N pair, tail   |<->| VREFN, VREFP    |
+                |                         | P pair, tail   |SP | switches, 1:2   |
+                | VBP VBPC VBNC           +----------------+   | clamped mirrors |
+                |                          DN1 DN2 DP1 DP2     +-----------------+
+                |                               |
+              +-v-------------------------------v-+
+              | gm_sum                            |---> OUT, Gm (V(INP) - V(INN))
+              | folded cascode, bottom mirror     |
+              +-----------------------------------+
 
 Pins
 ----
@@ -112,7 +112,7 @@ and picks the code whose Gm lies nearest 40 uS by a successive-approximation sea
 by a check of both neighbours, which also covers a non-monotonic carry. A target outside the
 DAC's range is reported as an error with the end code. Trim is made at the part's own
 temperature and supply. After reset gm_trim holds code 32, which gives 43.0 uS at typical
-before trim (extracted core, openloop bench in the CI run of 492c121).
+before trim (whole cell extracted, openloop bench in the CI run of 9b4d1e2).
 
 A code is loaded by shifting its six bits MSB first into SDI while SEN is high, one bit on
 each rising edge of CLK. SEN is then taken low, and a rising edge of CLK that sees UPD high
@@ -168,14 +168,16 @@ gm_dac through inverters at L = 0.5 um.
 
 When PD falls the input diode charges within a fraction of a microsecond, the DAC's common
 gate slews down from VDD on the reference sink, and the tails and the switch references
-follow. The cell is on its operating point 4 us to 6.2 us after PD falls. The settling of the
+follow. The cell is on its operating point 2.2 us to 4.7 us after PD falls. The settling of the
 biases drives a charge into OUT, so a gm-C filter does not keep its state across power-down
 and settles again after wake within a few of its time constants.
 
-The currents and wake times below come from the CI run of 492c121, and the charge and the droop
-from ``make powerdown-records`` on its tree.
+The currents and wake times below come from the CI run of 9b4d1e2, in which the whole cell is
+simulated as one netlist extracted flat from its layout. The charge and the droop come from
+``make powerdown-records`` on the tree of 492c121, which was not repeated, so in those two rows
+only gm_inputs, gm_switch and gm_sum are extracted and gm_dac is its schematic.
 
-.. list-table:: Power-down at the five corners, core extracted
+.. list-table:: Power-down at the five corners
    :header-rows: 1
 
    * - Parameter
@@ -184,7 +186,7 @@ from ``make powerdown-records`` on its tree.
      - Worst corner
    * - current from VDD and the reference
      - PD high, inputs at VDD/2 and at both rails, codes 32 and 63
-     - 0.28 nA to 0.93 nA
+     - 0.28 nA to 0.91 nA
      - ff_hot
    * - OUT current
      - PD high, OUT at 0.3 V and VDD-0.3 V
@@ -193,11 +195,11 @@ from ``make powerdown-records`` on its tree.
    * - wake time
      - supply current within 1%, VREFP, VREFN, SN and SP within 5 mV, codes 32 and 63,
        input at VDD/2 and at each half-steered point
-     - 4.1 us to 6.2 us
+     - 2.2 us to 4.7 us
      - ff_cold, code 32, input at VDD/2
    * - wake time of a first-order low-pass
      - output 0.3 V below VDD/2 in power-down, within 1 mV, code 32
-     - 4.2 us to 5.7 us
+     - 2.46 us to 3.60 us
      - ss_cold
    * - largest charge into OUT after wake
      - OUT held at VDD/2, code 32, input at VDD/2
@@ -215,11 +217,14 @@ The figures below hold from 1.62 V to 1.98 V and -40 C to 85 C with a 10 uA refe
 a 5 pF cap_mim_m3_1 load and the code picked by the trim procedure at each corner, unless the
 conditions say otherwise. Min and max are taken over the five corners of the specification
 (tt at 1.80 V and 27 C, ss at 1.62 V and -40 C or 85 C, ff at 1.98 V and -40 C or 85 C, with
-the kit's R and C corners), and the tt column is typical. gm_inputs, gm_switch and gm_sum are
-simulated as netlists extracted from their layouts and gm_dac as its schematic with wire
-loads. The run column names what printed each figure: CI is the CI run of commit 492c121,
-curves is ``make curves`` on the tree of 492c121 (benches/curves, outside CI), and model is
-the model bench in that CI run.
+the kit's R and C corners), and the tt column is typical. The run column names what printed
+each figure. CI is the CI run of commit 9b4d1e2, in which the whole cell is simulated as one
+netlist extracted flat from its layout (capacitance only), its four blocks and the wiring
+between them included, and model is the model bench in that run. gm_code is ``signoff sim
+benches/curves/curves.toml gm_code`` at each corner on the tree of 9b4d1e2, on the whole cell
+too. curves is ``make curves`` (benches/curves, outside CI) on the tree of 492c121, which was
+not repeated on the whole cell, so in those rows only gm_inputs, gm_switch and gm_sum are
+extracted and gm_dac is its schematic with wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -234,37 +239,37 @@ the model bench in that CI run.
      - Run
    * - Gm after trim
      - VDD/2 common mode, OUT at VDD/2
-     - 39.98
-     - 40.10
-     - 40.31
+     - 39.70
+     - 40.17
+     - 40.17
      - uS
      - CI, trim
    * - trimmed code
      -
-     - 15
+     - 14
      - 26
      - 34
      -
      - CI, trim
    * - Gm at code 0
      - VDD/2 common mode
-     - 22.94
-     - 25.77
-     - 30.24
+     - 22.99
+     - 25.82
+     - 30.30
      - uS
      - CI, openloop
    * - Gm at code 32 (after reset)
      - VDD/2 common mode
-     - 39.05
-     - 42.97
-     - 50.32
+     - 39.12
+     - 43.04
+     - 50.41
      - uS
      - CI, openloop
    * - Gm at code 63
      - VDD/2 common mode
-     - 51.75
-     - 56.03
-     - 73.33
+     - 51.84
+     - 56.12
+     - 74.25
      - uS
      - CI, openloop
    * - Gm step from one code to the next
@@ -273,19 +278,19 @@ the model bench in that CI run.
      -
      - 2.65
      - %
-     - curves, gm_code
+     - gm_code
    * - Gm over common mode
      - 0.1 V to VDD-0.1 V, trimmed code
-     - 35.07
+     - 35.10
      -
-     - 44.13
+     - 43.62
      - uS
      - CI, trim
    * - Gm ratio, max over min
      - 0.1 V to VDD-0.1 V, trimmed code
      -
      - 1.126
-     - 1.183
+     - 1.184
      -
      - CI, trim
    * - open-loop DC gain
@@ -298,8 +303,8 @@ the model bench in that CI run.
    * - output resistance
      - codes 0, 32, 63
      - 8.4
-     - 13.9 to 31.4
-     - 35.8
+     - 13.8 to 31.4
+     - 35.7
      - MOhm
      - CI, openloop
    * - output range with 50 dB gain
@@ -319,57 +324,57 @@ the model bench in that CI run.
    * - phase margin
      - follower on 5 pF, worst of codes 0, 32, 63
      - 86.4
-     - 87.1
+     - 87.0
      -
      - deg
      - CI, follower
    * - excess phase at 1.273 MHz
      - follower loop gain, codes 0, 32, 63 (tt: code 32)
-     - 1.39
-     - 2.80
-     - 4.61
+     - 1.47
+     - 2.84
+     - 4.67
      - deg
      - CI, follower
    * - lag of the output current at 1.273 MHz
      - trimmed code, against the voltage across the inputs
-     - 2.50
-     - 2.77
-     - 3.11
+     - 2.56
+     - 2.80
+     - 3.14
      - deg
      - CI, lpf
    * - f_3dB of the first-order gm-C low-pass
      - INN on OUT, 5 pF, code loaded by gm_trim
-     - 1.099
-     - 1.257
-     - 1.401
+     - 1.088
+     - 1.260
+     - 1.406
      - MHz
      - CI, lpf
    * - input offset, sigma
      - untrimmed, 50 samples, worst of 0.3 V, 0.9 V, 1.5 V
      -
-     - 4.02
+     - 3.98
      -
      - mV
      - CI, offset
    * - supply current into VDD
      - code 32, over the common mode, without IBIAS
      -
-     - 32.1 to 40.2
+     - 32.2 to 40.3
      -
      - uA
      - CI, power
    * - power, IBIAS counted at VDD
      - code 32, worst common mode
      -
-     - 90.4
+     - 90.5
      -
      - uW
      - CI, power
    * - start-up supply current error
      - 10 us supply ramp and wake from power-down, codes 32 and 63
      -
-     - 0.013
-     - 0.061
+     - 0.011
+     - 0.012
      - %
      - CI, startup
    * - input capacitance at INP
@@ -382,14 +387,14 @@ the model bench in that CI run.
    * - HD3 of the output current
      - 100 mVpp differential, 10 kHz, code 24
      -
-     - -40.49
+     - -40.51
      -
      - dBc
      - CI, hd3
    * - input noise
      - 100 kHz, follower, code 24
      -
-     - 56.9
+     - 56.8
      -
      - nV/rtHz
      - CI, noise
@@ -404,7 +409,7 @@ the model bench in that CI run.
      - 0.1 V to VDD-0.1 V, trimmed code
      - 0.26
      - 0.72
-     - 1.19
+     - 1.14
      - %
      - model
 
@@ -418,10 +423,13 @@ VDD/2.
 Typical curves
 --------------
 
-Each plot is drawn by gmcell/plots.py (``make datasheet-plots``) from the run folders of the
-CI run of commit 492c121 (Gm against common mode, loop gain, low-pass step) and of ``make
-curves`` on the tree of 492c121 (the others). The core is extracted in every run, and each PNG's
-metadata names its generator and its input folder.
+Each plot is drawn by gmcell/plots.py (``make datasheet-plots``). Gm against common mode, the
+loop gain and the low-pass step come from the run folders of the CI run of commit 9b4d1e2, and
+Gm against code from ``signoff sim benches/curves/curves.toml gm_code`` at each corner on its
+tree, all on the whole cell extracted. The gain, input capacitance and drift curves come from
+``make curves`` on the tree of 492c121, in which gm_inputs, gm_switch and gm_sum are extracted
+and gm_dac is its schematic with wire loads. Each PNG's metadata names its generator and its
+input folder.
 
 .. figure:: plots/gm_cm.png
 
@@ -457,11 +465,59 @@ metadata names its generator and its input folder.
 Layout
 ------
 
-gm_inputs, gm_switch and gm_sum are drawn by layout/draw_core.py and pass DRC (the kit's
-KLayout deck and Magic's rules) and LVS (Magic and netgen) in their own configurations.
-gm_dac is not drawn, so the core's area below leaves out the DAC and the bias. The areas,
-which include a 1.3 um border to each block's boundary, and the wiring capacitance extracted
-by Magic come from the CI run of 492c121, and gm_trim's from that of a2b0ddd.
+hurdlefree_gm is drawn whole and placed as one block of 226.23 um x 108.32 um (24,505 um^2),
+with its origin at the lower left and metal 5 free. gm_dac stands on the left at full height.
+gm_switch lies along the top right, over gm_inputs and gm_sum, which abut so that DN1, DN2, DP1
+and DP2 pass straight from one to the other. The biases leave gm_dac on its right edge and climb
+metal-4 spines in the gap beside it, and the summing stage's biases cross a 3 um channel under
+gm_switch on metal 2. VDD and VSS run as metal-4 bands along the top and bottom edges and are
+pinned over their whole length. gm_trim is a block of its own, laid out by the stock flow.
+
+Magic writes the cell's abstract (``make lef``, build/lef/hurdlefree_gm.lef) as CLASS BLOCK,
+with every pin on its metal and obstructions on the layers drawn. cells/hurdlefree_gm.sym is
+the xschem symbol, with the subcircuit's pins in its order.
+
+.. list-table:: Pin placement of hurdlefree_gm
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place
+   * - VDD
+     - top
+     - metal 4
+     - the whole edge, y 106.32 um to 108.32 um
+   * - VSS
+     - bottom
+     - metal 4
+     - the whole edge, y 0 to 2.00 um
+   * - PD, IBIAS, D5, D4, D3, D2, D1, D0
+     - left
+     - metal 3
+     - y 39.40 um to 44.30 um at a 0.7 um pitch, in that order upward
+   * - INP, INN
+     - bottom
+     - metal 3
+     - x 114.16 um and 116.76 um
+   * - OUT
+     - bottom
+     - metal 3
+     - x 192.40 um
+
+layout/draw_core.py draws each block with klayout.db from the device sizes and nets in its
+netlist, then the whole cell from the blocks' GDS and the instance lines of
+cells/hurdlefree_gm.spice (``make layout``). Each block has a boundary 1.3 um outside its
+devices, its signal pins on metal 3 at the edge that faces the block they join, and VDD and VSS
+straps on metal 4 along its top and bottom. The four blocks and the whole cell pass DRC (the
+kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) in their own
+configurations. In the CI run of 9b4d1e2 the whole cell's own configuration (gm_top) also
+passed its abstract check, but its lpf bench at ss_cold was ended by the kernel for want of
+memory and gave no value. The same whole-cell netlist gave 1.088 MHz there in
+signoff/hurdlefree_gm.toml.
+
+The areas, which include the 1.3 um border to each boundary, and the wiring capacitance
+extracted by Magic come from the CI run of 9b4d1e2, and gm_trim's from that of a2b0ddd.
 
 .. list-table::
    :header-rows: 1
@@ -469,18 +525,36 @@ by Magic come from the CI run of 492c121, and gm_trim's from that of a2b0ddd.
    * - Block
      - Area
      - Wiring capacitance
+   * - gm_dac
+     - 7,769 um^2 (76.29 um x 101.84 um)
+     - 1,183 fF
    * - gm_inputs
-     - 3296 um^2
-     - 351.4 fF
+     - 3,295 um^2 (57.94 um x 56.87 um)
+     - 377 fF
    * - gm_switch
-     - 8836 um^2
-     - 1069.3 fF
+     - 6,737 um^2 (139.05 um x 48.45 um)
+     - 1,130 fF
    * - gm_sum
-     - 3318 um^2
-     - 283.8 fF
+     - 3,318 um^2 (81.80 um x 40.56 um)
+     - 305 fF
+   * - hurdlefree_gm, the four blocks and their wiring
+     - 24,505 um^2 (226.23 um x 108.32 um)
+     - 3,087 fF
    * - gm_trim (stock flow, sky130hd)
-     - 3600 um^2 block, 821 um^2 of cells
+     - 3,600 um^2 block, 821 um^2 of cells
      -
+
+.. figure:: plots/hurdlefree_gm.png
+
+   hurdlefree_gm: gm_dac on the left, gm_switch along the top right, gm_inputs and gm_sum
+   abutting under it, the bias spines in the gap beside gm_dac, and the supply bands along the
+   top and bottom edges.
+
+.. figure:: plots/gm_dac.png
+
+   gm_dac: the 13 x 9 array of unit source and cascode columns in its ring of dummies, the
+   bits' logic to its left, the pbias diode, the PMOS bias legs and the power-down logic to its
+   right, and the other bias legs below.
 
 .. figure:: plots/gm_inputs.png
 
@@ -490,9 +564,11 @@ by Magic come from the CI run of 492c121, and gm_trim's from that of a2b0ddd.
 
 .. figure:: plots/gm_switch.png
 
-   gm_switch: the switches at the pairs' finger widths with their replica devices between
-   their halves and their source resistors, the mirrors over their clamp units, the replica
-   tails and the power-down switches.
+   gm_switch: the switches at the pairs' finger widths, each with its replica device between
+   its halves, the P switch in three wells along the top and the N switch row over its source
+   resistors. The two mirrors stand one over the other to the left, each in one row with a
+   clamp unit under every mirror unit, with the replica tails beside the lower one, the
+   power-down switches at the top left, and the bus on metal 4.
 
 .. figure:: plots/gm_sum.png
 
@@ -534,10 +610,10 @@ Gm does not change when i_b0, the slope factors and the specific currents are sc
 so the Gm sweeps are fitted first with the current scale held, and the differential sweeps then
 fix that scale and the top sources. The source resistances are not fitted, since the bench
 measures the schematic's own resistor at the corner, and the two clamps keep their design ratios
-of 5/4 and 9/8. The figures below are the fit on the extracted core, from the model bench in the
-CI run of 492c121.
+of 5/4 and 9/8. The figures below are the fit on the whole cell extracted flat, from the model
+bench in the CI run of 9b4d1e2.
 
-.. list-table:: Fitted parameters at tt, core extracted
+.. list-table:: Fitted parameters at tt, whole cell extracted
    :header-rows: 1
 
    * - Parameter
@@ -545,21 +621,21 @@ CI run of 492c121.
      - Parameter
      - Value
    * - i_b0, leak_units
-     - 2.452 uA, -0.04
+     - 2.457 uA, -0.04
      - k
-     - 2.001
+     - 2.000
    * - tail_ratio
-     - 1.033
+     - 1.034
      - lambda_n, lambda_p
-     - 0.058 /V, 0.063 /V
+     - 0.056 /V, 0.063 /V
    * - n_n, ns_n
      - 1.513, 1.595
      - n_p, ns_p
-     - 1.949, 1.460
+     - 1.950, 1.461
    * - i_spec_n
-     - 4.37 uA
+     - 4.38 uA
      - i_spec_p
-     - 9.46 uA
+     - 9.51 uA
    * - r_n
      - 6435 Ohm
      - r_p
@@ -567,11 +643,11 @@ CI run of 492c121.
    * - v_swn, dv_swn, dvi_swn
      - 0.741 V, -0.091 V, 0.079 V
      - v_swp, dv_swp, dvi_swp
-     - 0.530 V, -0.003 V, 0.061 V
+     - 0.530 V, -0.003 V, 0.060 V
    * - w_n, dw_n
      - 44.7 mV, 0.264
      - w_p, dw_p
-     - 53.3 mV, 0.156
+     - 53.4 mV, 0.156
    * - v_hn, dv_hn, w_hn
      - -0.118 V, -0.000 V, 18 mV
      - v_hp, dv_hp, w_hp
@@ -579,13 +655,13 @@ CI run of 492c121.
    * - top_ratio, top_offset
      - 0.982, 1.250 uA
      - g_out0, g_out1
-     - 9.67 nS, 35.9 nS
+     - 9.56 nS, 36.1 nS
    * - f_p2
-     - 27.8 MHz
+     - 27.5 MHz
      - c_in
-     - 0.348 pF
+     - 0.355 pF
 
-.. list-table:: The fit at every corner, core extracted
+.. list-table:: The fit at every corner, whole cell extracted
    :header-rows: 1
 
    * - Corner
@@ -598,46 +674,46 @@ CI run of 492c121.
    * - tt
      - 26
      - 0.72%
-     - 2.001
-     - 1.033
+     - 2.000
+     - 1.034
      - 0.0
      - 0.982, 1.25 uA
    * - ss_cold
-     - 21
-     - 1.19%
-     - 1.935
+     - 20
+     - 1.14%
+     - 1.939
      - 0.999
-     - -1.4
-     - 0.992, 1.40 uA
+     - -1.3
+     - 0.983, 1.41 uA
    * - ss_hot
      - 34
      - 0.26%
-     - 2.174
+     - 2.177
      - 1.025
-     - -2.1
-     - 0.980, 1.27 uA
+     - -2.2
+     - 0.981, 1.27 uA
    * - ff_cold
-     - 15
-     - 0.80%
-     - 2.136
-     - 1.004
+     - 14
+     - 0.79%
+     - 2.133
+     - 1.008
      - -0.9
      - 1.105, 1.32 uA
    * - ff_hot
-     - 23
-     - 0.69%
-     - 2.023
+     - 22
+     - 0.61%
+     - 2.021
      - 0.884
-     - 5.5
-     - 0.707, 3.68 uA
+     - 5.8
+     - 0.699, 3.73 uA
 
-At the trimmed code the model's Gm stays within 1.19% of the transistors' over the whole
+At the trimmed code the model's Gm stays within 1.14% of the transistors' over the whole
 common-mode range at every corner. The fitted k lies within 9% of the mirrors' ratio of 2, and
 tail_ratio within 4% of 1 at four corners. At ff_hot the fit gives tail_ratio 0.884 and
-top_ratio 0.707 where the trim bench reads the P tail 10% above the N tail, so its ff_hot
-parameters are not physical, although its Gm holds within 0.69%. About 5.5 units' worth of the
-DAC current does not follow the code there. The large-signal current follows the differential sweeps within 10.0% (tt)
-to 36.4% (ff_hot) of their largest current, so slew and distortion beyond 100 mVpp from the
+top_ratio 0.699 where the trim bench reads the P tail 10% above the N tail, so its ff_hot
+parameters are not physical, although its Gm holds within 0.61%. About 5.8 units' worth of the
+DAC current does not follow the code there. The large-signal current follows the differential
+sweeps within 10.0% (tt) to 36.5% (ff_hot) of their largest current, so slew and distortion beyond 100 mVpp from the
 model are estimates.
 
 On the tree of f165433 (``make records-model``, doc/records.rst) the model's HD3 at 100 mVpp

@@ -11,8 +11,9 @@ cell's drawing and of the second-order low-pass. The last column names what cove
 finding in the project as it stands, or says that nothing does yet.
 The figures in that column for DR1 to DR13 were printed by the CI run of commit a2b0ddd at
 the five corners, and those for DR14 to DR23 by the CI run of commit f165433. Those for DR24
-to DR42 were printed by the CI run of commit 492c121, the third revision. Each has
-gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row says otherwise.
+to DR42 were printed by the CI run of commit 492c121, the third revision, with gm_inputs,
+gm_switch and gm_sum extracted from their layouts, unless the row says otherwise. The rows of
+DR22, DR29, DR33, DR34 and DR36 give the whole cell as drawn, from the CI run of 9b4d1e2.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +203,13 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - pins inside the blocks, no common boundary or origin, power only on metal-1 rings
      - no whole cell, no macro
      - edge pins on metal 3, a 1.3 um halo, supply straps, the whole cell with a LEF
-     - not yet built: the blocks have their 1.3 um halo and lower-left origin, but the
-       edge pins, straps and the whole cell are later work
+     - built. Every block has its signal pins on metal 3 at the edge facing the block they
+       join and metal-4 VDD and VSS straps with vias onto every tap ring, and the whole cell
+       is assembled with metal-4 supply bands and its abstract (``make lef``). gm_top passes
+       DRC, LVS and signoff's lef check on the whole cell, and lpf reads 1.103 MHz to 1.406
+       MHz at four corners there (CI run of 9b4d1e2, where ss_cold gave no value because
+       the kernel ended the bench for memory; the models configuration read 1.088 MHz on the
+       same netlist)
    * - DR23
      - switches and replicas drawn at other finger widths than the pairs that they track
      - systematic threshold error
@@ -254,9 +260,9 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - a locked row shown as open by nothing
      - each stands in signoff/pending as NAME:spec:ROW with its reason until its
        configuration runs
-     - signoff/pending lists gm_dac:spec:gm_mid and gm_top:spec:lpf, and CI prints it.
-       signoff/gm_dac.toml and gm_top.toml are not yet built: the drawn DAC and the whole
-       cell are later work
+     - signoff/gm_dac.toml and gm_top.toml run both locked rows, and signoff/pending no
+       longer lists them. gm_dac: SIGNOFF PASS, gm_mid 39.98 uS to 40.28 uS with gm_dac
+       extracted (CI run of 9b4d1e2)
    * - DR30
      - HD3 was set aside because k near 2 latched; the latch is the switch loop's unbounded
        mirrored current, not k
@@ -286,14 +292,16 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
      - the whole cell cannot fit 16,000 um^2
      - an area target that fails by arithmetic
      - 25,000 um^2 with gm_switch repacked
-     - not yet built: the whole cell is later work. gm_switch grew to 8,836 um^2 with its
-       clamps and power-down switches, and the three drawn blocks take 15,450 um^2
+     - the whole cell takes 24,505 um^2 (226.23 um x 108.32 um), with gm_switch repacked to
+       6,737 um^2 and its bus on metal 4 (CI run of 9b4d1e2)
    * - DR34
      - gm_dac cannot fit 6,000 um^2 at L = 8 um units
      - an area target that fails by arithmetic
      - units W = 1 um, L = 2 um, gate nets on metal 3, 10,000 um^2
-     - not yet built: gm_dac's drawing is later work, and its units are still W = 1 um,
-       L = 8 um in the schematic
+     - built with W = 1 um, L = 2 um units in source-cascode columns: gm_dac takes 7,769
+       um^2 (CI run of 9b4d1e2). Gm rises at every code step at all five corners, 0.63% to
+       2.65% a step (gm_code record on the tree of 9b4d1e2), and pd_wake fell to at most 4.67
+       us
    * - DR35
      - charge flows into OUT at wake, so a filter does not keep its state across power-down
      - a false product claim
@@ -306,8 +314,10 @@ gm_inputs, gm_switch and gm_sum extracted from their layouts, unless the row say
        and a gm_inputs subcircuit that no longer exist
      - every trim row fails
      - flat names and tails found by their terminals
-     - not yet built: the whole cell is not extracted yet, and the trim bench still probes
-       x1.xsw.vrefp and the gm_inputs subcircuit
+     - built. The command benches take flat names (x1.xsw_vrefp) and find the tails by their
+       terminals in a flat cell, with tests on a small flat netlist. Every locked row runs on
+       the whole cell extracted flat in signoff/hurdlefree_gm.toml (SIGNOFF PASS, CI run of
+       9b4d1e2), and the wire loads left hurdlefree_gm.spice and gm_dac.spice
    * - DR37
      - a switch that held the IBIAS pin at VSS in power-down would sink the chip's 10 uA where
        no bench counts it

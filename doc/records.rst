@@ -2,8 +2,9 @@ Records outside CI
 ==================
 
 These runs are too long for CI and were made once, by the make targets named below. The
-first cut's crossings and the mismatch run simulated the schematic, and the later records the
-core extracted from its layout. Each section names the tree that it ran on.
+first cut's crossings and the mismatch run simulated the schematic, the later records the core
+extracted from its layout, and the latest the whole cell. Each section names the tree that it
+ran on.
 
 Power-down
 ----------
@@ -56,6 +57,45 @@ stage settle first.
 
 Third revision
 --------------
+
+The Gm-against-code record was run again on the whole cell drawn and extracted, with gm_dac's
+units at W = 1 um, L = 2 um, by ``signoff sim benches/curves/curves.toml gm_code --corner
+CORNER`` at each corner on the tree of 9b4d1e2. Gm rises at every one of the 63 steps at every
+corner.
+
+.. list-table:: gm_code, whole cell extracted, tree of 9b4d1e2
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 63
+     - Smallest step
+     - Largest step
+   * - tt
+     - 25.82 uS
+     - 56.12 uS
+     - 0.69%
+     - 2.41%
+   * - ss_cold
+     - 26.31 uS
+     - 74.25 uS
+     - 1.41%
+     - 2.65%
+   * - ss_hot
+     - 22.99 uS
+     - 51.84 uS
+     - 0.73%
+     - 2.49%
+   * - ff_cold
+     - 30.30 uS
+     - 65.53 uS
+     - 0.67%
+     - 2.39%
+   * - ff_hot
+     - 28.56 uS
+     - 56.53 uS
+     - 0.63%
+     - 1.99%
 
 The records below ran on the tree of 492c121 with the core extracted.
 
