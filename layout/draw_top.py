@@ -1,11 +1,4 @@
-"""Layout of hurdlefree_gm: the four drawn blocks placed, strapped and pinned.
-
-gm_dac sits on the left at full height. To its right gm_switch lies on top, with gm_inputs and
-gm_sum side by side below it. The nets between the blocks are hand-placed straps: the biases
-from gm_dac run up metal-4 spines in the gap beside it, the summing-stage biases cross the
-channel under gm_switch on metal 2, and DN1, DN2, DP1 and DP2 run straight across from
-gm_inputs to gm_sum on metal 3, all four of one length.
-"""
+"""Layout of hurdlefree_gm: the four drawn blocks placed, strapped and pinned."""
 
 from pathlib import Path
 
@@ -194,7 +187,8 @@ def draw(layout, netlist, folder):
     nets = gap_nets(cells)
     gap = snap(2 * SPINE_CLEAR + SPINE_PITCH * (len(nets) - 1) + SPINE_WIDTH + 2 * SUPPLY + SUPPLY_SPACE + LANDING)
 
-    # gm_inputs and gm_sum abut, their drain pins meeting at one edge
+    # gm_dac at full height on the left; gm_switch over gm_inputs and gm_sum, which abut, their drain
+    # pins meeting at one edge
     dac = Block(*cells["xdac"], "xdac", 0, 0)
     inputs = Block(*cells["xin"], "xin", dac.x + dac.w + gap, dac.y)
     sum_cell, sum_ports = cells["xsum"]
