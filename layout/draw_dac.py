@@ -1,13 +1,10 @@
 """Layout of gm_dac: the unit array on its common-centroid map, the bits' pin inverters, steering switches and
 holds, the power-down logic, and the reference, tail and summing-stage bias legs."""
 
-import math
 import re
 
-import klayout.db as db
-
-from parts import (PINS, SPACE, TAP, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, UnitColumns, devices, dummy, join,
-                   kind_of, ring, snap, split, tie, tower)
+from parts import (SPACE, TAP, WELL, WELL_SPACE, Canvas, Plan, Risers, Slot, UnitColumns, devices, dummy, finish, frame,
+                   join, kind_of, mark, ring, snap, split, tie, tower)
 
 # unit map from the top: R reference, F always on, 0 to 5 the bits, a dot a spare dummy; every bit group is
 # point-symmetric about bit 0, and the reference's odd unit sits just above the centre
@@ -292,9 +289,7 @@ def draw(layout, netlist):
                 landings[net].append(x)
 
     # bus lines, the pins on them, and the boundary with its straps
-    box = c.cell.dbbox()
-    edge = (math.floor((box.left - 1.3) / 0.01) * 0.01, math.floor((box.bottom - 1.3) / 0.01) * 0.01,
-            math.ceil((box.right + 1.3) / 0.01) * 0.01, math.ceil((box.top + 1.3) / 0.01) * 0.01)
+    edge = frame(c)
     for net in bus:
         xs = landings[net]
         if net in LEFT_PINS:
@@ -308,19 +303,18 @@ def draw(layout, netlist):
             c.via2(x, bus_y[net])
             stub = (edge[side], bus_y[net] - 0.15, x, bus_y[net] + 0.15)
             c.box("met3", *stub)
-            pin(c, "met3", stub, net)
+            mark(c, "met3", stub, net)
     for net, y0, y1 in ((vdd, edge[3] - STRAP_INSET - STRAP, edge[3] - STRAP_INSET),
                         (vss, edge[1] + STRAP_INSET, edge[1] + STRAP_INSET + STRAP)):
         strap = (edge[0], y0, edge[2], y1)
         c.box("met4", *strap)
-        pin(c, "met4", strap, net)
+        mark(c, "met4", strap, net)
     for net, x, y in corners:
         if net == vdd:
             c.box("met4", x - 0.2, y, x + 0.2, edge[3] - STRAP_INSET - STRAP / 2)
         else:
             c.box("met4", x - 0.2, edge[1] + STRAP_INSET + STRAP / 2, x + 0.2, y)
-    c.box("boundary", *edge)
-    c.cell.transform(db.DTrans(db.DVector(-edge[0], -edge[1])))
+    finish(c, edge)
 
 
 def crosses(first, second, vdd):
@@ -335,8 +329,3 @@ def nets_of(column, vdd, vss):
     return {net for each in column.slots for part in each.plans for island in part.islands for nets in island
             for net in nets} - {vdd, vss}
 
-
-def pin(canvas, metal, box, net):
-    """A port's pin shape over the whole box, and its label at the centre."""
-    canvas.cell.shapes(canvas.layer(PINS[metal])).insert(db.DBox(*[snap(value) for value in box]))
-    canvas.name(metal, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, net)
