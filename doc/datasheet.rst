@@ -3,10 +3,10 @@ hurdlefree_gm datasheet
 
 hurdlefree_gm is a rail-to-rail tunable transconductor for SKY130 and the gm cell of the
 chip's gm-C filters. It delivers 40 uS, trimmed to within 3% by a 6-bit code held in its
-serial trim register gm_trim, and keeps Gm flat from 0.1 V to VDD-0.1 V input common mode. It
-runs from 1.62 V to 1.98 V over -40 C to 85 C, takes a 10 uA reference current, and drives a
-5 pF cap_mim_m3_1 integrating capacitor, which places its unity-gain frequency near
-1.27 MHz.
+serial trim register gm_trim, and keeps Gm flat from 0.1 V to VDD-0.1 V input common mode at
+the trimmed code. It runs from 1.62 V to 1.98 V over -40 C to 85 C, takes a 10 uA reference
+current, and drives a 5 pF cap_mim_m3_1 integrating capacitor, which places its unity-gain
+frequency near 1.27 MHz.
 
 Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs cover the input range, each device with a
 res_high_po resistor of 6.4 kOhm in its source. Two constant-gm current switches, set by
@@ -174,8 +174,7 @@ and settles again after wake within a few of its time constants.
 
 The currents and wake times below come from the CI run of 9b4d1e2, in which the whole cell is
 simulated as one netlist extracted flat from its layout. The charge and the droop come from
-``make powerdown-records`` on the tree of 492c121, which was not repeated, so in those two rows
-only gm_inputs, gm_switch and gm_sum are extracted and gm_dac is its schematic.
+``make powerdown-records`` on the tree of 706ca06, on the whole cell extracted flat as well.
 
 .. list-table:: Power-down at the five corners
    :header-rows: 1
@@ -203,11 +202,11 @@ only gm_inputs, gm_switch and gm_sum are extracted and gm_dac is its schematic.
      - ss_cold
    * - largest charge into OUT after wake
      - OUT held at VDD/2, code 32, input at VDD/2
-     - 0.87 pC to 1.22 pC (174 mV to 243 mV on 5 pF)
+     - 1.52 pC to 1.99 pC (304 mV to 397 mV on 5 pF)
      - ss_cold
    * - droop of a first-order low-pass
      - 100 us in power-down, code 32, ff_hot
-     - 17.4 mV, after a 14.0 mV step as PD rises
+     - 17.5 mV, after a 15.0 mV step as PD rises
      - ff_hot
 
 Electrical characteristics
@@ -315,21 +314,21 @@ extracted and gm_dac is its schematic with wire loads.
      - V
      - curves, gain_out
    * - unity-gain frequency
-     - follower on 5 pF, code 32
+     - follower on 5 pF, code 32, input at VDD/2
      - 1.04
      - 1.28
      - 1.68
      - MHz
      - CI, follower
    * - phase margin
-     - follower on 5 pF, worst of codes 0, 32, 63
+     - follower on 5 pF, worst of codes 0, 32, 63, input at VDD/2
      - 86.4
      - 87.0
      -
      - deg
      - CI, follower
    * - excess phase at 1.273 MHz
-     - follower loop gain, codes 0, 32, 63 (tt: code 32)
+     - follower loop gain, codes 0, 32, 63 (tt: code 32), input at VDD/2
      - 1.47
      - 2.84
      - 4.67
@@ -343,7 +342,7 @@ extracted and gm_dac is its schematic with wire loads.
      - deg
      - CI, lpf
    * - f_3dB of the first-order gm-C low-pass
-     - INN on OUT, 5 pF, code loaded by gm_trim
+     - INN on OUT, 5 pF, code loaded by gm_trim, input at VDD/2
      - 1.088
      - 1.260
      - 1.406
@@ -418,7 +417,8 @@ their stretch limits of 60 nV/rtHz and -40 dBc. Gm at a fixed code
 falls with temperature because the reference current is fixed, and trim at the part's own
 temperature takes this out. The open-loop gain stays above 50 dB only over part of the output
 range (0.41 V to 0.91 V at ss_hot), so the cell is meant to drive filter nodes that sit near
-VDD/2.
+VDD/2. A follower or a first-order low-pass follows its input only while OUT stays within that
+range, and it fails with its input near either rail.
 
 Typical curves
 --------------

@@ -307,8 +307,9 @@ DR22, DR29, DR33, DR34 and DR36 give the whole cell as drawn, from the CI run of
      - a false product claim
      - the claim is dropped, pd_wake_lpf bounds the low-pass's settling, the charge is
        recorded
-     - pd_wake_lpf at most 5.70 us at every corner; the wake charge (0.87 pC to 1.22 pC,
-       ``make powerdown-records`` on the tree of 492c121) and the droop are in the records
+     - pd_wake_lpf at most 5.70 us at every corner; the wake charge (1.52 pC to 1.99 pC on
+       the whole cell extracted, ``make powerdown-records`` on the tree of 706ca06) and the
+       droop are in the records
    * - DR36
      - with the whole cell extracted, the command benches probe hierarchical inner names
        and a gm_inputs subcircuit that no longer exist

@@ -9,14 +9,14 @@ ran on.
 Power-down
 ----------
 
-``make powerdown-records`` runs two decks of benches/powerdown/records.toml on the extracted
-core. They ran on the tree of 492c121. wake_charge holds OUT at VDD/2 at code 32 with the input
-at VDD/2 and integrates the current into OUT from PD falling, less the settled output current.
-The running charge swings out and back as VBNC, VBPC and the tails settle, so its largest value
-is the one that a 5 pF capacitor would see. On the schematic, on the tree that added the
-power-down (446357e), the largest charge was 0.59 pC (ff_hot) to 0.86 pC (ss_cold).
+``make powerdown-records`` runs two decks of benches/powerdown/records.toml on the whole cell
+extracted flat from its layout. They ran on the tree of 706ca06, with gm_dac's units at
+W = 1 um, L = 2 um. wake_charge holds OUT at VDD/2 at code 32 with the input at VDD/2 and
+integrates the current into OUT from PD falling, less the settled output current. The running
+charge swings out and back as VBNC, VBPC and the tails settle, so its largest value is the one
+that a 5 pF capacitor would see.
 
-.. list-table:: Charge into OUT at wake, core extracted
+.. list-table:: Charge into OUT at wake, whole cell extracted, tree of 706ca06
    :header-rows: 1
 
    * - Corner
@@ -25,34 +25,34 @@ power-down (446357e), the largest charge was 0.59 pC (ff_hot) to 0.86 pC (ss_col
      - Charge at the end
      - Current peaks
    * - tt
-     - 1.087 pC
-     - 217 mV
-     - 0.794 pC
-     - +3.18 uA, -4.92 uA
+     - 1.819 pC
+     - 364 mV
+     - 1.537 pC
+     - +4.47 uA, -4.34 uA
    * - ss_cold
-     - 1.216 pC
-     - 243 mV
-     - 0.979 pC
-     - +3.41 uA, -4.38 uA
+     - 1.986 pC
+     - 397 mV
+     - 1.758 pC
+     - +4.25 uA, -3.74 uA
    * - ss_hot
-     - 1.030 pC
-     - 206 mV
-     - 0.798 pC
-     - +2.62 uA, -3.48 uA
+     - 1.781 pC
+     - 356 mV
+     - 1.562 pC
+     - +3.92 uA, -3.03 uA
    * - ff_cold
-     - 1.139 pC
-     - 228 mV
-     - 0.789 pC
-     - +3.75 uA, -6.61 uA
+     - 1.838 pC
+     - 368 mV
+     - 1.497 pC
+     - +5.01 uA, -5.91 uA
    * - ff_hot
-     - 0.870 pC
-     - 174 mV
-     - 0.518 pC
-     - +3.16 uA, -5.24 uA
+     - 1.518 pC
+     - 304 mV
+     - 1.177 pC
+     - +4.24 uA, -4.90 uA
 
 droop runs the first-order low-pass on 5 pF awake at code 32 with the input at VDD/2, raises PD
-at 1 us and holds it for 100 us. At ff_hot OUT steps by -14.0 mV as PD rises, then droops by
-17.4 mV over 100 us, 3.4 mV of it in the second 50 us, since the floating nodes of the summing
+at 1 us and holds it for 100 us. At ff_hot OUT steps by -15.0 mV as PD rises, then droops by
+17.5 mV over 100 us, 3.4 mV of it in the second 50 us, since the floating nodes of the summing
 stage settle first.
 
 Third revision
